@@ -61,7 +61,7 @@ def size(ctx, block):
 @click.pass_context
 def spec(ctx):
     """Print the spec table (`slab spec`) or check results (`slab spec check RESULTS...`)."""
-    from slab.spec import cli as spec_cli
+    from slab.spec.cli import cli as spec_cli
     spec_cli.main(args=ctx.args, prog_name="slab spec", standalone_mode=False)
 
 

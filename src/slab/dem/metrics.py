@@ -1,0 +1,141 @@
+"""Spectral metrics of a unit-element DAC driven by a selection sequence.
+
+Public entry point (used by lab 1, lab 2, the DWA RTL bench and the layout bench):
+
+    selection_metrics(sel, weights, osr, *, fin_bin=None, low_band=None) -> dict
+
+Conventions
+- DAC output y[n] = sel[n] @ w, with w the unit weights normalised to mean 1 (a common gain
+  error is not a mismatch); ideal output = code[n] = sum(sel[n]); mismatch error e = y - code.
+- Full scale is the DAC's range 0..units; 0 dBFS is the power of a full-scale sine, (units/2)^2/2.
+- Spectra: Hann window, one-sided, scaled so that summing bins gives power for tones and noise.
+  Band = bins 1..N/(2 OSR). The tone occupies fin_bin +/- 2 bins, DC bins 0..2 are excluded.
+- sndr_db, snr_db, sfdr_db: of the output y, in band (so the modulator's own shaped
+  quantisation noise is included). snr_db leaves out harmonics 2..10 (those in band).
+  sfdr_db = tone power over the largest other in-band bin (a spur's peak bin).
+- inband_err_dbfs: in-band power of e in dBFS (DC bins excluded).
+- slope_db_dec: least-squares slope of 10 log10(power of e) against log10(f), with the error
+  power averaged in 8 log-spaced sub-bands per decade over the low band. Default low band:
+  bins 8 .. N/(2 OSR) (for N = 2^16, OSR 32: fs/8192 .. fs/64, about two decades).
+"""
+from __future__ import annotations
+
+import numpy as np
+
+from slab.errors import SlabError
+
+
+def psd(x: np.ndarray) -> np.ndarray:
+    """One-sided Hann-window power per bin; sum over bins = power (tones and noise alike)."""
+    n = x.size
+    w = np.hanning(n)
+    X = np.fft.rfft(x * w)
+    p = np.abs(X) ** 2 / (n * np.sum(w ** 2))
+    p[1:] *= 2
+    if n % 2 == 0:
+        p[-1] /= 2
+    return p
+
+
+def find_tone(p: np.ndarray, band: int) -> int:
+    return int(np.argmax(p[3:band + 1]) + 3)
+
+
+def fit_slope(p: np.ndarray, lo: int, hi: int, per_decade: int = 8):
+    """Slope in dB/decade of the band-averaged power between bins lo and hi.
+
+    Returns (slope, intercept_db, centres, band_db) with centres in bins."""
+    edges = np.unique(np.round(np.logspace(np.log10(lo), np.log10(hi + 1),
+                                           max(int(per_decade * np.log10((hi + 1) / lo)), 3) + 1)).astype(int))
+    cs, ds = [], []
+    for a, b in zip(edges[:-1], edges[1:]):
+        if b <= a:
+            continue
+        m = p[a:b].mean()
+        if m > 0:
+            cs.append(np.sqrt(a * (b - 1)) if b - 1 > a else a)
+            ds.append(10 * np.log10(m))
+    cs, ds = np.array(cs, float), np.array(ds)
+    if cs.size < 3:
+        raise SlabError(f"low band {lo}..{hi} too narrow to fit a slope")
+    k, b0 = np.polyfit(np.log10(cs), ds, 1)
+    return float(k), float(b0), cs, ds
+
+
+def selection_metrics(sel, weights, osr, *, fin_bin=None, low_band=None, full=False) -> dict:
+    """Metrics of a unit-element DAC from its selection sequence.
+
+    sel: (N, units) 0/1 array, one row per sample (row sum = code). N should be a power of two
+         and the test tone coherent (an integer, preferably odd, bin).
+    weights: (units,) relative unit weights (1.0 nominal; e.g. 1 + mismatch, or extracted caps).
+    osr: oversampling ratio (band = N / (2 osr) bins).
+    fin_bin: test-tone bin; found as the largest in-band peak of the output if None.
+    low_band: (lo_bin, hi_bin) for the slope fit; default (8, N/(2 osr)).
+    full: also return the spectra (keys 'err_psd', 'out_psd', 'fit') for plotting.
+    Returns dict with slope_db_dec, sndr_db, snr_db, sfdr_db, inband_err_dbfs, fin_bin,
+    low_band, band_bins.
+    """
+    sel = np.asarray(sel)
+    w = np.asarray(weights, dtype=float).ravel()
+    if sel.ndim != 2:
+        raise SlabError(f"sel must be an (N, units) array, got shape {sel.shape}")
+    n, units = sel.shape
+    if w.size != units:
+        raise SlabError(f"weights has {w.size} entries but sel has {units} units")
+    if units < 2:
+        raise SlabError("need at least 2 units")
+    if not np.all((sel == 0) | (sel == 1)):
+        raise SlabError("sel must hold only 0 and 1")
+    if osr < 2:
+        raise SlabError(f"OSR must be >= 2 (got {osr})")
+    if np.any(w <= 0):
+        raise SlabError("weights must be positive")
+    band = n // (2 * osr)
+    if band < 16:
+        raise SlabError(f"only {band} bins in band: use more samples or a lower OSR")
+    w = w / w.mean()
+    code = sel.sum(axis=1).astype(float)
+    y = sel.astype(float) @ w
+    e = y - code
+    fs_power = (units / 2) ** 2 / 2
+    py = psd(y - y.mean())
+    pe = psd(e)
+    if fin_bin is None:
+        fin_bin = find_tone(py, band)
+    fin_bin = int(fin_bin)
+    if not 3 <= fin_bin <= band - 3:
+        raise SlabError(f"tone bin {fin_bin} not inside the band 3..{band - 3}")
+    inb = np.zeros(py.size, bool)
+    inb[3:band + 1] = True
+    sig = np.zeros_like(inb)
+    sig[fin_bin - 2:fin_bin + 3] = True
+    harm = np.zeros_like(inb)
+    for h in range(2, 11):
+        k = h * fin_bin
+        if k + 2 <= band:
+            harm[k - 2:k + 3] = True
+    ps = py[sig].sum()
+    pnd = py[inb & ~sig].sum()
+    pn = py[inb & ~sig & ~harm].sum()
+    spur = py[inb & ~sig].max()
+    lo, hi = low_band if low_band is not None else (8, band)
+    lo, hi = int(lo), int(hi)
+    if not (1 <= lo < hi < pe.size):
+        raise SlabError(f"bad low band {lo}..{hi}")
+    k, b0, cs, ds = fit_slope(pe, lo, hi)
+    out = {
+        "slope_db_dec": k,
+        "sndr_db": float(10 * np.log10(ps / pnd)),
+        "snr_db": float(10 * np.log10(ps / pn)),
+        "sfdr_db": float(10 * np.log10(ps / spur)),
+        "inband_err_dbfs": float(10 * np.log10(pe[3:band + 1].sum() / fs_power)),
+        "signal_dbfs": float(10 * np.log10(ps / fs_power)),
+        "fin_bin": fin_bin,
+        "low_band": [lo, hi],
+        "band_bins": band,
+    }
+    if full:
+        out["err_psd"] = pe / fs_power
+        out["out_psd"] = py / fs_power
+        out["fit"] = (k, b0 - 10 * np.log10(fs_power), cs, ds - 10 * np.log10(fs_power))
+    return out

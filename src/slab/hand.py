@@ -1,0 +1,124 @@
+"""Milestone 1: hand analysis written as code. SI units inside; each figure states its unit in its name.
+
+Every number the spec table calls a "hand estimate" comes from `estimates()`. Kit facts are quoted
+from ../shared/KIT_NOTES.md (measured on this kit): cmim matching 1 %/sqrt(um2), cmim density
+1.5 fF/um2 + 0.04 fF/um perimeter, hv nmos Pelgrom 7 mV*um.
+"""
+from __future__ import annotations
+
+import math
+
+K_B = 1.380649e-23          # J/K
+T_ROOM_K = 300.0
+
+# Course brief
+F_CONV_HZ = 2e6             # conversion rate
+N_BITS = 4
+N_UNITS = 15                # 16 levels from 15 unit elements
+VREF_V = 3.3                # analog supply used as DAC reference
+VDD_LOGIC_V = 1.2
+SIGMA_UNIT_MAX = 0.003      # 0.3 % unit-cap sigma
+SETTLE_LSB = 0.1            # settle to 0.1 LSB in half a clock
+OFFSET_SIGMA_MAX_V = 10e-3
+OVERDRIVE_V = 10e-3
+
+# Kit facts (KIT_NOTES.md)
+CMIM_MATCH_PCT_UM = 1.0     # sigma(dC/C) = 1 %/sqrt(A/um2)
+CMIM_F_PER_UM2 = 1.5e-15
+CMIM_F_PER_UM = 0.04e-15
+AVT_HV_NMOS_V_UM = 7e-3
+AVT_HV_PMOS_V_UM = 4.5e-3
+
+# Design choices
+SAR_PHASES = 6              # 1 sample + 4 bit decisions + 1 for reset/DEM pointer update
+OFFSET_SHARE_INPUT_PAIR = 0.7   # the input pair takes 70 % of the offset budget (latch the rest)
+CMIM_PITCH_EXTRA_UM = 2.0   # cap-to-cap space plus routing per unit side (layout estimate)
+DUMMY_RING = 1              # one ring of dummy units around the array
+COMPARATOR_AREA_UM2 = 400.0 # StrongARM at 3.3 V with a ~2 um2 pair, plus clock buffers
+SWITCH_AREA_UM2 = 15 * 12.0 # one bottom-plate switch pair per unit
+
+
+def sar_clock():
+    f_clk = F_CONV_HZ * SAR_PHASES
+    t_clk = 1.0 / f_clk
+    return f_clk, t_clk, t_clk / 2
+
+
+def lsb_v():
+    return VREF_V / 2 ** N_BITS
+
+
+def unit_cap_min_um2():
+    """Smallest unit area meeting the unit sigma: 1 %/sqrt(A) <= 0.3 %."""
+    return (CMIM_MATCH_PCT_UM / (SIGMA_UNIT_MAX * 100)) ** 2
+
+
+def cmim_cap_f(side_um: float) -> float:
+    return CMIM_F_PER_UM2 * side_um ** 2 + CMIM_F_PER_UM * 4 * side_um
+
+
+def settling_tau_count():
+    """Time constants to settle a full-scale step (2^N LSB) to SETTLE_LSB."""
+    return math.log(2 ** N_BITS / SETTLE_LSB)
+
+
+def estimates() -> dict:
+    f_clk, t_clk, t_half = sar_clock()
+    a_unit = unit_cap_min_um2()
+    side = math.sqrt(a_unit)
+    c_unit = cmim_cap_f(side)
+    c_total = N_UNITS * c_unit
+    ktc = math.sqrt(K_B * T_ROOM_K / c_total)
+    n_tau = settling_tau_count()
+    ron_max = t_half / (n_tau * c_unit)
+    settle_err_lsb = 2 ** N_BITS * math.exp(-t_half / (10e3 * c_unit))  # with a 10 kohm switch
+    # offset: pair difference sigma = sqrt(2) * Avt / sqrt(WL) <= share * limit
+    wl_pair = (math.sqrt(2) * AVT_HV_NMOS_V_UM / (OFFSET_SHARE_INPUT_PAIR * OFFSET_SIGMA_MAX_V)) ** 2
+    offset_sigma = math.sqrt(2) * AVT_HV_NMOS_V_UM / math.sqrt(wl_pair) / OFFSET_SHARE_INPUT_PAIR
+    # dynamic currents: C*V*f
+    c_comp_nodes = 4 * 20e-15       # four StrongARM nodes precharged per decision
+    i_comp = c_comp_nodes * VREF_V * f_clk
+    i_dac = c_total * VREF_V * F_CONV_HZ  # worst case: whole array recharged once per conversion
+    i_logic = 60e-15 * 40 * VDD_LOGIC_V * f_clk * 0.25  # ~40 gates, 60 fF, activity 0.25
+    # decision time: regeneration from 10 mV to VDD/2 with tau = C/gm (gm ~ 50 uS, C ~ 20 fF)
+    tau_regen = 20e-15 / 50e-6
+    t_decision = tau_regen * math.log((VREF_V / 2) / OVERDRIVE_V) + 1e-9  # + ~1 ns integration
+    pitch = side + CMIM_PITCH_EXTRA_UM
+    cells_side = math.ceil(math.sqrt(N_UNITS + 1)) + 2 * DUMMY_RING
+    array_um2 = (cells_side * pitch + 2 * 3.0) ** 2   # + guard ring 3 um each side
+    area_mm2 = (array_um2 + SWITCH_AREA_UM2 + COMPARATOR_AREA_UM2) * 1e-6
+    return {
+        "conv_rate_msps": F_CONV_HZ / 1e6,
+        "sar_clock_hz": f_clk,
+        "sar_clock_period_s": t_clk,
+        "half_clock_s": t_half,
+        "lsb_v": lsb_v(),
+        "ktc_noise_v": ktc,
+        "ktc_over_lsb": ktc / lsb_v(),
+        "unit_cap_min_um2": a_unit,
+        "unit_cap_side_um": side,
+        "unit_cap_f": c_unit,
+        "dac_total_cap_f": c_total,
+        "unit_cap_sigma_pct": CMIM_MATCH_PCT_UM / math.sqrt(a_unit),
+        "settling_tau_count": n_tau,
+        "switch_ron_max_ohm": ron_max,
+        "dac_settling_lsb_10k": settle_err_lsb,
+        "input_pair_wl_min_um2": wl_pair,
+        "offset_sigma_mv": offset_sigma * 1e3,
+        "decision_time_ns": t_decision * 1e9,
+        "comparator_current_a": i_comp,
+        "dac_current_a": i_dac,
+        "logic_current_a": i_logic,
+        "supply_current_ua": (i_comp + i_dac + i_logic) * 1e6,
+        "array_area_um2": array_um2,
+        "area_mm2": area_mm2,
+    }
+
+
+def main():  # pragma: no cover - convenience print
+    for k, v in estimates().items():
+        print(f"{k:26s} {v:.4g}")
+
+
+if __name__ == "__main__":
+    main()

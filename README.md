@@ -1,0 +1,39 @@
+# slab: DEM DAC and 4-bit SAR quantizer labs on IHP SG13G2
+
+```sh
+make run     # creates .venv, installs everything (Debian packages too), runs `slab lab 1 --ref`
+make test    # same install, then the whole pytest suite (what CI runs through .ci/run)
+```
+
+After either, `. .venv/bin/activate` puts `slab` on PATH (`slab --help`).
+
+A graded lab course for a graduate mixed-signal class on the open IHP SG13G2 process
+(`$PDK_ROOT/ihp-sg13g2`): students design, size for least area, lay out and sign off a 15-unit
+MIM-capacitor DAC with dynamic element matching, then the 4-bit SAR quantizer that uses it.
+
+## What is installed
+`make` installs the Debian packages `libopenblas-dev pkg-config gfortran` when missing (pydsm builds
+against BLAS; uses `sudo` when not root), then a Python 3.11 venv with the package and its
+dependencies from `pyproject.toml`: numpy, scipy, matplotlib, pydsm, jinja2, optuna, pytest, click
+(the CLI library), pyyaml, tqdm (progress bars) and klayout (klayout.db). Every package the course
+names is served; none stands in for another. The EDA tools (ngspice 45, KLayout, Magic, Netgen,
+Yosys, Icarus, OpenVAF, xschem) and the kit are expected on the machine, as on the course's image.
+
+## Commands
+| command | what |
+|---|---|
+| `slab spec` | spec table: brief figure, limit in force, hand estimate (milestone 1, `src/slab/hand.py`), margin, reason |
+| `slab spec check RESULTS...` | holds bench JSON results against the table at each required corner |
+| `slab lab N --ref` / `slab lab N DIR` / `slab lab N --init DIR` | a lab's reference, a student's folder, a starter |
+| `slab size dac --goal area --trials 40` | Optuna sizing over batch ngspice |
+| `slab grade N DIR` | grader (pytest-backed checks, Gradescope `results.json`) |
+
+## Layout of the repository
+- `src/slab/`: `cli.py` (dispatcher), `hand.py` (milestone 1), `spec/` (table and check), `dem/`
+  (behavioural DEM), `spice/` (templates, corners, batch runner), `size/`, `logic/`, `layout/`,
+  `signoff/`, `labs/labN.py`, `grade/labN.py`.
+- `cells/<cell>/`: netlist, klayout.db layout script, benches. `rtl/`: Verilog.
+- `spec/`: `spec.yaml` (the table), `corners.yaml` (every corner named once), `published.yaml`.
+- `docs/`: conventions, datasheets, reports. `tests/`: pytest; `tests/cases/` holds inputs the
+  project writes (planted student errors), `tests/fixtures/` files from elsewhere.
+- Everything generated goes under `build/` (never committed: GDS, .raw, extraction output).
