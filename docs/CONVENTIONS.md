@@ -15,3 +15,5 @@
   code).
 - Makefile targets per lab live in `mk/<lab>.mk` (included by the top Makefile).
 - Tests: pytest under `tests/`; inputs the project writes in `tests/cases/`.
+- Long forms: mark with `@pytest.mark.slow`; they are skipped unless pytest gets `--long`
+  (tests/conftest.py). CI runs the short forms only. The conftest prints a per-file timing table.
