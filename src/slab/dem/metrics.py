@@ -15,7 +15,8 @@ Conventions
   sfdr_db = tone power over the largest other in-band bin (a spur's peak bin).
 - inband_err_dbfs: in-band power of e in dBFS (DC bins excluded).
 - slope_db_dec: least-squares slope of 10 log10(power of e) against log10(f), with the error
-  power averaged in 8 log-spaced sub-bands per decade over the low band. Default low band:
+  power taken as the median bin (divided by ln 2, so noise reads as its mean) of 8 log-spaced
+  sub-bands per decade over the low band; the median keeps harmonic tones out of the fit. Default low band:
   bins 8 .. N/(2 OSR) (for N = 2^16, OSR 32: fs/8192 .. fs/64, about two decades).
 """
 from __future__ import annotations
@@ -51,7 +52,9 @@ def fit_slope(p: np.ndarray, lo: int, hi: int, per_decade: int = 8):
     for a, b in zip(edges[:-1], edges[1:]):
         if b <= a:
             continue
-        m = p[a:b].mean()
+        # median, not mean: a few tone bins (harmonics) must not set a noise slope;
+        # the median of exponential (noise) bins is ln2 times the mean, hence the correction
+        m = np.median(p[a:b]) / np.log(2)
         if m > 0:
             cs.append(np.sqrt(a * (b - 1)) if b - 1 > a else a)
             ds.append(10 * np.log10(m))
@@ -73,7 +76,8 @@ def selection_metrics(sel, weights, osr, *, fin_bin=None, low_band=None, full=Fa
     low_band: (lo_bin, hi_bin) for the slope fit; default (8, N/(2 osr)).
     full: also return the spectra (keys 'err_psd', 'out_psd', 'fit') for plotting.
     Returns dict with slope_db_dec, sndr_db, snr_db, sfdr_db, inband_err_dbfs, fin_bin,
-    low_band, band_bins.
+    low_band, band_bins, max_harmonic_dbc (largest in-band harmonic peak bin, 2..10, over the
+    tone) and harmonic_over_floor_db (that bin over the median in-band noise bin of the output).
     """
     sel = np.asarray(sel)
     w = np.asarray(weights, dtype=float).ravel()
@@ -118,6 +122,8 @@ def selection_metrics(sel, weights, osr, *, fin_bin=None, low_band=None, full=Fa
     pnd = py[inb & ~sig].sum()
     pn = py[inb & ~sig & ~harm].sum()
     spur = py[inb & ~sig].max()
+    floor = np.median(py[inb & ~sig & ~harm])
+    hpk = py[harm & inb].max() if np.any(harm & inb) else floor
     lo, hi = low_band if low_band is not None else (8, band)
     lo, hi = int(lo), int(hi)
     if not (1 <= lo < hi < pe.size):
@@ -129,6 +135,8 @@ def selection_metrics(sel, weights, osr, *, fin_bin=None, low_band=None, full=Fa
         "snr_db": float(10 * np.log10(ps / pn)),
         "sfdr_db": float(10 * np.log10(ps / spur)),
         "inband_err_dbfs": float(10 * np.log10(pe[3:band + 1].sum() / fs_power)),
+        "max_harmonic_dbc": float(10 * np.log10(hpk / ps)),
+        "harmonic_over_floor_db": float(10 * np.log10(hpk / floor)),
         "signal_dbfs": float(10 * np.log10(ps / fs_power)),
         "fin_bin": fin_bin,
         "low_band": [lo, hi],
