@@ -1,0 +1,48 @@
+"""Verilog-A DAC model (cells/dac/views/dac15.va) against the transistor-level DAC, same stimulus.
+
+Stated tolerance: top-plate voltage within 0.001 LSB (LSB = vref/16) at half a clock and at the end of
+every code, and within 0.01 LSB from 2 ns after each control edge on (the model's switch is a linear
+resistor; in the first ns the transistors are current-limited and inject charge, not modelled).
+"""
+import pytest
+
+from slab.views import veriloga
+
+SETTLED_TOL_LSB = 1e-3
+EDGE_TOL_LSB = 1e-2
+
+
+def test_va_file_is_generated_text():
+    assert veriloga.VA_PATH.read_text() == veriloga.va_text()
+
+
+def test_va_compiles(tmp_path):
+    osdi = veriloga.compile_va(veriloga.VA_PATH, tmp_path)
+    assert osdi.stat().st_size > 10_000
+
+
+def _check(r):
+    e = r["extra"]
+    assert e["settled_max_err_lsb"] < SETTLED_TOL_LSB, e
+    assert e["half_clock_max_err_lsb"] < SETTLED_TOL_LSB, e
+    assert e["after_edge_max_err_lsb"] < EDGE_TOL_LSB, e
+    # the bench really swings: full-scale codes reach both ends of the range
+    span = max(e["v_end_spice"]) - min(e["v_end_spice"])
+    assert span > 14 * e["lsb_v"] * 16 / 15 * 0.95
+
+
+def test_va_matches_transistor_level_tt():
+    _check(veriloga.compare("tt_27_3v3"))
+
+
+def test_va_weights_plug_in_tt():
+    """A -3..+3 % skewed array: the model with measured weights agrees, the unity model does not."""
+    r = veriloga.compare("tt_27_3v3", skew=True)
+    _check(r)
+    assert r["extra"]["unity_model"]["settled_max_err_lsb"] > 20 * SETTLED_TOL_LSB
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("corner", ["ss_125_3v0", "ff_m40_3v6"])
+def test_va_matches_transistor_level_corners(corner):
+    _check(veriloga.compare(corner))
