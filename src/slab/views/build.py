@@ -38,3 +38,55 @@ def sar4_views() -> list[Path]:
         raise SlabError("quantizer core netlists missing: " + ", ".join(missing))
     return xschem.write_views("sar4", SAR_FILES, SAR_VIEWS, lib_dirs=[DAC_VIEWS],
                               primitive_pins={"sar4_logic": logic_pins()})
+
+
+ARRAY_SCRIPT = CELLS / "dac_array" / "dac_array.py"
+SIGNED_GDS = BUILD / "dac_array" / "dac_array.gds"
+DAC_LEF = DAC_VIEWS / "dac_array.lef"
+
+
+def dac_array_gds(fresh: bool = False) -> Path:
+    """The DAC array GDS: the sign-off's build/dac_array/dac_array.gds when it is newer than the
+    layout script and the sizes, else one drawn now by the layout script into build/views/."""
+    import subprocess
+    import sys
+    from slab.paths import build_dir
+    deps = [ARRAY_SCRIPT, CELLS / "dac" / "sizes.yaml"]
+    if not ARRAY_SCRIPT.exists():
+        raise SlabError(f"{ARRAY_SCRIPT} not found: the DAC array layout is needed for the LEF")
+    newest = max(p.stat().st_mtime for p in deps if p.exists())
+    if not fresh and SIGNED_GDS.exists() and SIGNED_GDS.stat().st_mtime >= newest:
+        return SIGNED_GDS
+    out = build_dir("views", "dac_array") / "dac_array.gds"
+    r = subprocess.run([sys.executable, str(ARRAY_SCRIPT), str(out)], capture_output=True, text=True)
+    if r.returncode != 0 or not out.exists():
+        raise SlabError(f"layout script {ARRAY_SCRIPT} failed: {(r.stderr or r.stdout).strip()[-300:]}")
+    return out
+
+
+def dac_lef(gds: Path | None = None, out: Path = DAC_LEF) -> Path:
+    from slab.views import lef
+    gds = gds or dac_array_gds()
+    return lef.write_lef(lef.gds_abstract(gds), out, source="cells/dac_array/dac_array.py")
+
+
+def main(argv=None) -> None:
+    import click
+
+    @click.command()
+    @click.option("--compare/--no-compare", default=True, help="run the Verilog-A vs transistor bench")
+    @click.option("--corner", "corners", multiple=True, default=["tt_27_3v3"], show_default=True)
+    def cli(compare, corners):
+        """Regenerate the DAC and quantizer views; optionally run the Verilog-A comparison."""
+        for p in dac_views() + sar4_views() + [dac_lef()]:
+            click.echo(f"wrote {p}")
+        if compare:
+            for c in corners:
+                for skew in (False, True):
+                    r = veriloga.compare(c, skew=skew)
+                    e = r["extra"]
+                    click.echo(f"{r['bench']} {c}: settled {e['settled_max_err_lsb']:.2e} LSB, half clock "
+                               f"{e['half_clock_max_err_lsb']:.2e} LSB, 2 ns after edge "
+                               f"{e['after_edge_max_err_lsb']:.2e} LSB ({e['seconds']['total']:.1f} s) -> {r['_path']}")
+
+    cli.main(args=argv, prog_name="python -m slab.views", standalone_mode=False)
