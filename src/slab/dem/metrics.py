@@ -54,8 +54,8 @@ def fit_slope(p: np.ndarray, lo: int, hi: int, per_decade: int = 8):
             continue
         # median, not mean: a few tone bins (harmonics) must not set a noise slope;
         # the median of exponential (noise) bins is ln2 times the mean, hence the correction
-        m = np.median(p[a:b]) / np.log(2)
-        if m > 0:
+        m = max(np.median(p[a:b]) / np.log(2), 1e-30)   # -300 dB floor: an error-free DAC
+        if True:
             cs.append(np.sqrt(a * (b - 1)) if b - 1 > a else a)
             ds.append(10 * np.log10(m))
     cs, ds = np.array(cs, float), np.array(ds)
@@ -134,7 +134,7 @@ def selection_metrics(sel, weights, osr, *, fin_bin=None, low_band=None, full=Fa
         "sndr_db": float(10 * np.log10(ps / pnd)),
         "snr_db": float(10 * np.log10(ps / pn)),
         "sfdr_db": float(10 * np.log10(ps / spur)),
-        "inband_err_dbfs": float(10 * np.log10(pe[3:band + 1].sum() / fs_power)),
+        "inband_err_dbfs": float(10 * np.log10(max(pe[3:band + 1].sum(), 1e-30) / fs_power)),
         "max_harmonic_dbc": float(10 * np.log10(hpk / ps)),
         "harmonic_over_floor_db": float(10 * np.log10(hpk / floor)),
         "signal_dbfs": float(10 * np.log10(ps / fs_power)),

@@ -46,13 +46,15 @@ def _error_feedback(u: np.ndarray, nlev: int) -> np.ndarray:
 
 def codes(n_samples: int = 2 ** 16, osr: int = 32, seed: int = 1, *, units: int = 15,
           order: int = 4, h_inf: float = 1.5, amp_dbfs: float = -3.0, fin_bin: int | None = None,
-          dither: float = 0.0):
+          dither: float = 0.0, use_cache: bool = True):
     """Modulator output codes for the reference run.
 
     Returns (codes, info): codes is an int array of n_samples values in 0..units (the number of
     unit elements to turn on); info is a dict with fin_bin, amplitude, order, h_inf, engine and the
     quantizer levels. `seed` only matters when `dither` > 0 (uniform dither in units of one step,
     added to the modulator input); the default run is deterministic.
+    use_cache: keep the codes under build/dem/codes/ keyed by every parameter, because importing
+    pydsm (it pulls scipy.signal and matplotlib) costs seconds, more than the whole simulation.
     """
     if n_samples < 64 or n_samples & (n_samples - 1):
         raise SlabError(f"samples must be a power of two >= 64 (got {n_samples})")
@@ -65,6 +67,20 @@ def codes(n_samples: int = 2 ** 16, osr: int = 32, seed: int = 1, *, units: int 
     if fin_bin % 2 == 0 or not 0 < fin_bin < n_samples // (2 * osr):
         raise SlabError(f"tone bin must be odd and in band (1..{n_samples // (2 * osr) - 1}), got {fin_bin}")
     nlev = units + 1
+    key = f"n{n_samples}_osr{osr}_u{units}_o{order}_h{h_inf}_a{amp_dbfs}_f{fin_bin}_d{dither}_s{seed if dither > 0 else 0}"
+    info = dict(fin_bin=int(fin_bin), amp_dbfs=amp_dbfs, order=order, h_inf=h_inf,
+                units=units, levels=nlev, osr=osr, n_samples=n_samples)
+    cache = None
+    if use_cache:
+        from slab.paths import BUILD
+        cache = BUILD / "dem" / "codes" / f"{key}.npz"
+        if cache.is_file():
+            try:
+                z = np.load(cache)
+                info["engine"] = str(z["engine"]) + " (cached)"
+                return z["codes"].astype(np.int64), info
+            except Exception:
+                pass                        # a broken cache is simply recomputed
     amp = 10 ** (amp_dbfs / 20) * units       # modulator scale: levels -units..units step 2
     n = np.arange(n_samples)
     u = amp * np.sin(2 * np.pi * fin_bin * n / n_samples)
@@ -81,6 +97,13 @@ def codes(n_samples: int = 2 ** 16, osr: int = 32, seed: int = 1, *, units: int 
     c = np.rint((np.asarray(v).ravel() + units) / 2).astype(np.int64)
     if c.min() < 0 or c.max() > units:
         raise SlabError("modulator overloaded: lower the amplitude")
-    info = dict(fin_bin=int(fin_bin), amp_dbfs=amp_dbfs, order=order, h_inf=h_inf, engine=engine,
-                units=units, levels=nlev, osr=osr, n_samples=n_samples)
+    info["engine"] = engine
+    if cache is not None:
+        try:
+            cache.parent.mkdir(parents=True, exist_ok=True)
+            tmp = cache.with_suffix(".tmp.npz")
+            np.savez(tmp, codes=c.astype(np.int8), engine=engine)
+            tmp.replace(cache)
+        except OSError:
+            pass
     return c, info

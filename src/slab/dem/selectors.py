@@ -20,6 +20,8 @@ from __future__ import annotations
 
 import numpy as np
 
+RUNAWAY = 2 ** 50      # |state| (x M) taken as "unbounded"; far above any bounded run
+
 # Coefficients of R on (last state, ..., sx), from reference 000 Fig. 3.2 / section 2.2.
 ESL_WEIGHTS = {
     1: (1,),
@@ -69,8 +71,10 @@ def esl(codes, units, order=2, weights=None, return_states=False):
 
     weights: coefficients of R on (last state, ..., sx); default ESL_WEIGHTS[order]. Passing
     (1, 0, ...) gives the plain VQ of Fig. 2.2 that can run away at large inputs.
-    return_states: also return the peak |state| per integrator (in units of one element, i.e.
-    divided by M) over the run, and the peak at each quarter of the run.
+    return_states: also return a dict: peak |state| per integrator (in units of one element,
+    i.e. divided by M) over the run, the peak in each quarter of the run, and diverged_at (the
+    sample where a state passed RUNAWAY and the run stopped, else None; the selections after
+    that sample are filled with thermometer coding).
     The loop over time is inherent (each choice depends on the last); the partial sort per
     sample is numpy's argpartition, not a loop over elements.
     """
@@ -86,9 +90,8 @@ def esl(codes, units, order=2, weights=None, return_states=False):
     # unique integer key: R first, then the lower index wins a tie (a fixed-priority sorter)
     tie = np.arange(m - 1, -1, -1, dtype=np.int64)
     sel = np.zeros((c.size, m), dtype=np.int8)
-    peaks = np.zeros(order)
-    qpeaks = np.zeros((4, order))
-    quarter = max(c.size // 4, 1)
+    diverged = None
+    hist = np.empty((c.size, order, m), dtype=np.int64) if return_states else None
     for n, v in enumerate(c.tolist()):
         r = coef @ s if order > 1 else s[0]
         sv = np.zeros(m, dtype=np.int64)
@@ -102,13 +105,18 @@ def esl(codes, units, order=2, weights=None, return_states=False):
         s[0] += d
         for j in range(1, order):
             s[j] += s[j - 1]                     # s[j-1] already updated: sy += sx[n+1]
-        if return_states:
-            a = np.abs(s).max(axis=1) / m
-            np.maximum(peaks, a, out=peaks)
-            q = min(n // quarter, 3)
-            np.maximum(qpeaks[q], a, out=qpeaks[q])
+        if hist is not None:
+            hist[n] = s
+        if n & 255 == 0 and np.abs(s).max() > RUNAWAY:
+            diverged = n                         # stop before int64 wraps; rest thermometer
+            sel[n + 1:] = np.arange(m)[None, :] < c[n + 1:, None]
+            break
     if return_states:
-        return sel, {"peak": peaks, "quarter_peaks": qpeaks}
+        a = np.abs(hist[:n + 1]).max(axis=2) / m         # (N, order) peak |state| per sample
+        peaks = a.max(axis=0)
+        qpeaks = np.array([q.max(axis=0) for q in np.array_split(a, 4)])
+    if return_states:
+        return sel, {"peak": peaks, "quarter_peaks": qpeaks, "diverged_at": diverged}
     return sel
 
 
