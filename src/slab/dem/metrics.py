@@ -65,7 +65,8 @@ def fit_slope(p: np.ndarray, lo: int, hi: int, per_decade: int = 8):
     return float(k), float(b0), cs, ds
 
 
-def selection_metrics(sel, weights, osr, *, fin_bin=None, low_band=None, full=False) -> dict:
+def selection_metrics(sel, weights, osr, *, fin_bin=None, low_band=None, full=False,
+                      nominal=None) -> dict:
     """Metrics of a unit-element DAC from its selection sequence.
 
     sel: (N, units) 0/1 array, one row per sample (row sum = code). N should be a power of two
@@ -75,6 +76,8 @@ def selection_metrics(sel, weights, osr, *, fin_bin=None, low_band=None, full=Fa
     fin_bin: test-tone bin; found as the largest in-band peak of the output if None.
     low_band: (lo_bin, hi_bin) for the slope fit; default (8, N/(2 osr)).
     full: also return the spectra (keys 'err_psd', 'out_psd', 'fit') for plotting.
+    nominal: (units,) nominal element weights for segmented DACs (default all 1); weights are
+         then scaled so that sum(weights) = sum(nominal), and the ideal output is sel @ nominal.
     Returns dict with slope_db_dec, sndr_db, snr_db, sfdr_db, inband_err_dbfs, fin_bin,
     low_band, band_bins, max_harmonic_dbc (largest in-band harmonic peak bin, 2..10, over the
     tone) and harmonic_over_floor_db (that bin over the median in-band noise bin of the output).
@@ -90,18 +93,31 @@ def selection_metrics(sel, weights, osr, *, fin_bin=None, low_band=None, full=Fa
         raise SlabError("need at least 2 units")
     if not np.all((sel == 0) | (sel == 1)):
         raise SlabError("sel must hold only 0 and 1")
-    if osr < 2:
-        raise SlabError(f"OSR must be >= 2 (got {osr})")
     if np.any(w <= 0):
         raise SlabError("weights must be positive")
+    nom = np.ones(units) if nominal is None else np.asarray(nominal, dtype=float).ravel()
+    if nom.size != units:
+        raise SlabError(f"nominal has {nom.size} entries but sel has {units} units")
+    w = w * nom.sum() / w.sum()
+    s = sel.astype(float)
+    return output_metrics(s @ w, s @ nom, nom.sum(), osr, fin_bin=fin_bin, low_band=low_band, full=full)
+
+
+def output_metrics(y, ideal, full_scale, osr, *, fin_bin=None, low_band=None, full=False) -> dict:
+    """Same metrics from an output sequence y and its ideal (error = y - ideal).
+
+    full_scale: the output range (0 dBFS = sine of amplitude full_scale / 2). Used directly by
+    lab 2 for outputs that are not a plain weighted sum (ISI, segmented two-path DACs).
+    """
+    y = np.asarray(y, dtype=float).ravel()
+    e = y - np.asarray(ideal, dtype=float).ravel()
+    n = y.size
+    if osr < 2:
+        raise SlabError(f"OSR must be >= 2 (got {osr})")
     band = n // (2 * osr)
     if band < 16:
         raise SlabError(f"only {band} bins in band: use more samples or a lower OSR")
-    w = w / w.mean()
-    code = sel.sum(axis=1).astype(float)
-    y = sel.astype(float) @ w
-    e = y - code
-    fs_power = (units / 2) ** 2 / 2
+    fs_power = (full_scale / 2) ** 2 / 2
     py = psd(y - y.mean())
     pe = psd(e)
     if fin_bin is None:
