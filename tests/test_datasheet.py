@@ -1,0 +1,63 @@
+"""Datasheets: every number in the Markdown traces back to a bench result (or the spec table)."""
+import json
+import shutil
+
+import pytest
+
+from slab import datasheet
+from slab.paths import ROOT, TESTS
+
+CASES = TESTS / "cases" / "datasheet"
+
+
+@pytest.fixture()
+def sheets(tmp_path):
+    # results copied under build/ (the checker accepts bench results only from build/)
+    from slab.paths import build_dir
+    res = build_dir("test_datasheet", "results")
+    for f in CASES.glob("*.json"):
+        shutil.copy(f, res / f.name)
+    docs = tmp_path / "docs"
+    out = datasheet.generate(("dac", "sar4"), roots=[res], docs=docs)
+    return {p.stem: p for p in out}, res
+
+
+def test_numbers_traced(sheets):
+    paths, _ = sheets
+    for md in paths.values():
+        assert datasheet.check(md) == [], md
+    dac = paths["datasheet_dac"].read_text()
+    sar = paths["datasheet_sar4"].read_text()
+    # the case results show up where they belong: DAC row in both, comparator rows only in sar4
+    assert "| dac_case | 0.2468 |" in dac and "| dac_case | 0.2468 |" in sar
+    assert "0.4321" in sar and "0.4321" not in dac
+    assert "| comparator_case | 6.789 | +32% | pass |" in sar
+
+
+def test_typed_number_is_caught(sheets):
+    paths, _ = sheets
+    md = paths["datasheet_sar4"]
+    md.write_text(md.read_text() + "\nThe comparator settles in 3.7 ns.\n")
+    assert any("3.7" in p for p in datasheet.check(md))
+
+
+def test_changed_result_is_caught(sheets):
+    paths, res = sheets
+    f = res / "comparator_tt.json"
+    d = json.loads(f.read_text())
+    d["figures"]["decision_time"] = 0.5
+    f.write_text(json.dumps(d))
+    probs = datasheet.check(paths["datasheet_sar4"])
+    assert any("0.4321" in p and "now gives 0.5" in p for p in probs)
+
+
+def test_generated_docs_trace():
+    """The datasheets under docs/ (from `make datasheet`) trace to the results present."""
+    mds = sorted((ROOT / "docs").glob("datasheet_*.md"))
+    if not mds:
+        pytest.skip("no datasheet generated yet (make datasheet)")
+    for md in mds:
+        probs = datasheet.check(md)
+        if probs and all("source file missing" in p for p in probs):
+            pytest.skip(f"{md.name}: its results are not in this build/ (run the benches, make datasheet)")
+        assert probs == [], md
