@@ -19,6 +19,7 @@ from pathlib import Path
 import click
 
 from slab.errors import SlabError
+from slab.paths import BUILD
 from slab.grade.common import Check, Result, exit_code, run_checks
 from slab.labs import lab3
 from slab.spice import ci_corners
@@ -172,7 +173,7 @@ class _Sims:
     def mc(self) -> dict:
         if self._mc is None:
             self._mc = lab3.run_mc_offset(self.text(), self.group, n=self.mc_n, seed=self.seed,
-                                          timeout=max(self.timeout, 60.0) * 3)
+                                          timeout=self.timeout * lab3.MC_BATCH)
         return self._mc
 
 
@@ -183,8 +184,16 @@ def build_checks(folder: Path, timeout: float = DEFAULT_TIMEOUT, mc_n: int = lab
     state: dict = {}
 
     def present():
-        state["lines"] = read_cell(folder)
-        return Result(True, output=f"{lab3.NETLIST} read")
+        path = folder / lab3.NETLIST
+        if not folder.is_dir():
+            raise SlabError(f"folder {folder} not found")
+        if not path.is_file():
+            raise SlabError(f"{path} not found (the grader reads {lab3.NETLIST} in the lab folder)")
+        return Result(True, output=f"{path} ({path.stat().st_size} bytes)")
+
+    def safety():
+        state["lines"] = read_cell(folder)   # follows .include inside the folder, refuses outside
+        return Result(True, output=check_safety(state["lines"]))
 
     def wrap(fn):
         return lambda: Result(True, output=fn(state["lines"]))
@@ -193,16 +202,16 @@ def build_checks(folder: Path, timeout: float = DEFAULT_TIMEOUT, mc_n: int = lab
            "kit devices only"]
     checks = [
         Check(pre[0], present),
-        Check(pre[1], wrap(check_safety), needs=pre[:1]),
-        Check(pre[2], wrap(check_subckt), needs=pre[:2]),
-        Check(pre[3], wrap(check_devices), needs=pre[:3]),
+        Check(pre[1], safety, needs=pre[:1]),
+        Check(pre[2], wrap(check_subckt), needs=pre[1:2]),
+        Check(pre[3], wrap(check_devices), needs=pre[2:3]),
     ]
 
     def corner_check(corner: str, what: str):
         def fn():
             r = sims.corners()[corner]
             if "error" in r:
-                raise SlabError(r["error"])
+                raise SlabError(r["errors"].get(what, r["error"]))
             if what == "decision":
                 v = r["decision_time"]
                 ok = math.isfinite(v) and v <= lim["decision_time"]
@@ -216,11 +225,14 @@ def build_checks(folder: Path, timeout: float = DEFAULT_TIMEOUT, mc_n: int = lab
         return fn
 
     for c in ci_corners():
-        checks.append(Check(f"decision time {c.name}", corner_check(c.name, "decision"), needs=pre))
+        checks.append(Check(f"decision time {c.name}", corner_check(c.name, "decision"), needs=pre[3:]))
     for c in ci_corners():
-        checks.append(Check(f"offset {c.name}", corner_check(c.name, "offset"), needs=pre))
+        checks.append(Check(f"offset {c.name}", corner_check(c.name, "offset"), needs=pre[3:]))
 
     def mc():
+        tt = sims.corners()[ci_corners()[0].name]
+        if "error" in tt:   # the same failure would repeat in every Monte Carlo batch
+            raise SlabError("not run: the tt benches failed (" + tt["error"][:120] + ")")
         m = sims.mc()
         v = m["offset_sigma"]
         note = f"{m['n']} runs, seed {m['seed']}, mean {m['mean_mv']:.2f} mV"
@@ -228,7 +240,7 @@ def build_checks(folder: Path, timeout: float = DEFAULT_TIMEOUT, mc_n: int = lab
             note += f", {m['clipped']} samples at the +/-128 mV search limit"
         return Result(v <= lim["offset_sigma"], f"{v:.2f} mV", f"<= {lim['offset_sigma']:g} mV", note)
 
-    checks.append(Check(f"MC offset sigma ({mc_n} runs)", mc, max_score=3.0, needs=pre))
+    checks.append(Check(f"MC offset sigma ({mc_n} runs)", mc, max_score=3.0, needs=pre[3:]))
     return checks
 
 
@@ -251,5 +263,8 @@ def grade(folder: Path, out: Path | None, timeout: float = DEFAULT_TIMEOUT,
 @click.option("--seed", type=int, default=lab3.MC_SEED, show_default=True)
 def cli(folder, out, timeout, mc_n, seed):
     """Grade the lab 3 comparator in FOLDER (FOLDER/comparator.spice)."""
-    res = grade(folder, out if out is not None else folder / "results.json", timeout, mc_n, seed)
+    if out is None:   # into the student's folder; a missing folder is not created
+        out = folder / "results.json" if folder.is_dir() else \
+            BUILD / "lab3" / "grade" / (folder.name or "unnamed") / "results.json"
+    res = grade(folder, out, timeout, mc_n, seed)
     sys.exit(exit_code(res))

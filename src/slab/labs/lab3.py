@@ -120,8 +120,10 @@ def run_corners(netlist_text: str, corners: list[str], group: str, jobs: int | N
     out = {}
     for i, c in enumerate(corners):
         dec, off, cur = res[3 * i: 3 * i + 3]
-        errs = [r["_error"] for r in (dec, off, cur) if "_error" in r]
-        out[c] = {"error": errs[0]} if errs else summarize_corner(c, dec, off, cur)
+        errs = {b: r["_error"] for b, r in zip(("decision", "offset", "current"), (dec, off, cur))
+                if "_error" in r}
+        out[c] = ({"error": next(iter(errs.values())), "errors": errs} if errs
+                  else summarize_corner(c, dec, off, cur))
     return out
 
 
