@@ -122,7 +122,8 @@ def pointer_steps(codes, sel) -> dict:
     codes = np.asarray(codes)
     s = starts(sel)
     res = {"wrap_steps": 0, "wrap_bad": 0, "advance_steps": 0, "advance_bad": 0,
-           "not_one_run": int(np.sum((s < 0) & (codes > 0) & (codes < UNITS))), "first_bad": None}
+           "not_one_run": int(np.sum((s < 0) & (codes > 0) & (codes < UNITS))),
+           "wrap_first": None, "advance_first": None}
     last, acc = None, 0
     for k in range(codes.size):
         if s[k] >= 0:
@@ -133,8 +134,9 @@ def pointer_steps(codes, sel) -> dict:
                 res[f"{key}_steps"] += 1
                 if not ok:
                     res[f"{key}_bad"] += 1
-                    if res["first_bad"] is None:
-                        res["first_bad"] = f"clock {k}: start {s[k]}, expected {(last + acc) % UNITS}"
+                    if res[f"{key}_first"] is None:
+                        res[f"{key}_first"] = (f"clock {k}: start {s[k]} after start {last} + {acc}, "
+                                               f"expected {(last + acc) % UNITS}")
             last, acc = int(s[k]), 0
         acc += int(codes[k])
     return res
@@ -166,3 +168,91 @@ def long_codes(n: int, osr: int, seed: int = 1) -> tuple[np.ndarray, dict]:
 def random_codes(n: int, seed: int = 7) -> np.ndarray:
     """Uniform random codes 0..15 (usage-count check; every code and many wraps)."""
     return np.random.default_rng(seed).integers(0, UNITS + 1, n)
+
+
+# ---- transistor-level run of the gate netlist ----
+
+TRAN_TEMPLATE = RTL.parent / "cells" / "dwa" / "tran.spice.j2"
+# Wraps several times and hits 0, 15 and a step that lands exactly on the end of the array.
+TRAN_CODES = [7, 8, 15, 0, 14, 1, 9, 13, 2, 11, 5, 12, 3, 6, 10, 4, 15, 9, 7, 14, 1, 0, 8]
+C_LOAD = 5e-15
+LEVEL_MARGIN = 0.1           # a line must sit within 10 % of VDD of its rail when measured
+
+
+def clock_hz() -> float:
+    """The SAR clock of the hand analysis: the DWA gets one SAR phase to update the selection."""
+    try:
+        from slab.hand import estimates
+        return float(estimates()["sar_clock_hz"])
+    except (ImportError, KeyError):
+        return 12e6   # 2 MS/s x 6 SAR phases
+
+
+def tran_deck(spice_netlist: Path, corner: str, codes=TRAN_CODES, f_clk: float | None = None,
+              group: str = "lab4/tran", name: str | None = None, steps_per_clock: int = 20):
+    """A slab.spice Deck for one corner; returns (deck, probes) with probes[(k, i)] = meas name."""
+    from slab.spice import Deck, get_corner, render_file
+    c = get_corner(corner)
+    f = f_clk or clock_hz()
+    t_clk = 1.0 / f
+    t_edge = 0.2e-9
+    vdd = c.vdd_logic
+    n_reset = 2
+    t_rel = n_reset * t_clk                  # reset released on a falling edge
+    margin = min(1e-9, t_clk / 20)
+    codes = [int(x) for x in codes]
+    # falling edges at m*T, rising edges at m*T + T/2
+    pwl = []
+    for b in range(4):
+        pts = [(0.0, 0.0)]
+        level = 0.0
+        for k, v in enumerate(codes):
+            new = vdd if (v >> b) & 1 else 0.0
+            if new != level:
+                t = (n_reset + k) * t_clk
+                pts += [(t, level), (t + t_edge, new)]
+                level = new
+        pwl.append(" ".join(f"{t:.6g} {v:.4g}" for t, v in pts))
+    probes, names = [], {}
+    for i in range(UNITS):     # during reset, before release
+        nm = f"r_{i}"
+        probes.append((nm, f"sel_{i}", f"{t_rel - margin:.6g}"))
+        names[("r", i)] = nm
+    for k in range(len(codes)):
+        t = (n_reset + k + 1) * t_clk + t_clk / 2 - margin
+        for i in range(UNITS):
+            nm = f"s{k}_{i}"
+            probes.append((nm, f"sel_{i}", f"{t:.6g}"))
+            names[(k, i)] = nm
+    t_stop = (n_reset + len(codes) + 1) * t_clk + t_clk / 2
+    text = render_file(TRAN_TEMPLATE, corner=c.name, f_clk=f, vdd=vdd, t_clk=f"{t_clk:.6g}",
+                       t_half=t_clk / 2, t_edge=t_edge, t_rel=t_rel, code_pwl=pwl, c_load=C_LOAD,
+                       probes=probes, margin=margin, t_stop=f"{t_stop:.6g}", t_step="0.1n",
+                       t_max=f"{t_clk / steps_per_clock:.4g}")
+    deck = Deck(name or c.name, text, group=group, files={"dwa.spice": Path(spice_netlist).read_text()},
+                timeout=1200)
+    return deck, names
+
+
+def tran_check(result: dict, names: dict, corner: str, codes=TRAN_CODES) -> dict:
+    """Compare every measured line with the reference selection; levels must sit near the rails."""
+    from slab.spice import get_corner
+    vdd = get_corner(corner).vdd_logic
+    ref = reference_sel(codes)
+    wrong, undefined, worst = [], 0, vdd
+    for (k, i), nm in names.items():
+        v = result.get(nm, float("nan"))
+        want = 0 if k == "r" else int(ref[k, i])
+        if not np.isfinite(v):
+            undefined += 1
+            continue
+        dist = abs(v - (vdd if want else 0.0))
+        worst = min(worst, vdd - dist)
+        if dist > LEVEL_MARGIN * vdd:
+            if dist < (1 - LEVEL_MARGIN) * vdd:
+                undefined += 1
+            wrong.append(f"{'reset' if k == 'r' else f'clock {k}'} sel[{i}]={v:.2f} V want {want}")
+    return {"lines_checked": len(names), "wrong": len(wrong), "undefined": undefined,
+            "first_wrong": wrong[0] if wrong else None, "worst_level_v": worst,
+            "ivdd_avg_ua": -1e6 * result.get("ivdd_avg", float("nan")),
+            "seconds": result.get("_seconds"), "vdd": vdd, "clocks": len(codes)}
