@@ -104,6 +104,13 @@ def flow(folder: Path, out: Path, sizes: Path = SIZES, picture: bool = True,
 
     folder, out = Path(folder), Path(out)
     out.mkdir(parents=True, exist_ok=True)
+    # One snapshot of the sizes for every step: the optimiser may rewrite the file meanwhile.
+    if not Path(sizes).is_file():
+        raise SlabError(f"sizes file {sizes} not found")
+    snap = out / "sizes.yaml"
+    if Path(sizes).resolve() != snap.resolve():
+        shutil.copy(sizes, snap)
+    sizes = snap
     gds = out / "dac_array.gds"
     steps: dict[str, Step] = {}
     names = [s for s in STEPS if picture or s != "picture"]

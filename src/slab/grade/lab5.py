@@ -1,0 +1,86 @@
+"""Grader for lab 5: `slab grade 5 work/ana`.
+
+Runs the student's dac_array.py (subprocess, timeout) and the lab-5 flow on the GDS: kit DRC,
+kit LVS with sizes, the project rule deck (guard ring, dummies, common centroid), Magic
+extraction and the extracted-weight DWA loop; each a check with its figure. results.json goes
+into the student's folder (or --out); outputs under build/lab5/grade/<folder>/.
+"""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+import click
+
+from slab.errors import SlabError
+from slab.grade.common import Check, Result, exit_code, run_checks
+from slab.labs import lab5
+from slab.paths import BUILD
+
+
+def grade(folder: Path, out: Path | None, sizes: Path = lab5.SIZES, picture: bool = True) -> dict:
+    if not folder.is_dir():
+        raise SlabError(f"{folder} is not a folder")
+    work = BUILD / "lab5" / "grade" / (folder.resolve().name or "unnamed")
+    cache: dict = {}
+
+    def steps():
+        if "s" not in cache:
+            cache["s"] = lab5.flow(folder, work, sizes, picture=picture)
+            lab5.report(cache["s"], work, f"Lab 5 grade: {folder}")
+        return cache["s"]
+
+    def from_step(name):
+        def fn():
+            s = steps()[name]
+            return Result(s.passed, s.measured, s.limit, s.output)
+        return fn
+
+    def rule(names, what):
+        def fn():
+            s = steps()["rules"]
+            if "errors" not in s.data:
+                return Result(False, output=s.output)
+            bad = {k: v for k, v in s.data["errors"].items() if k in names}
+            meas = ", ".join(f"{k} {v}" for k, v in bad.items()) or "0 violations"
+            note = what + ("" if not bad else f"; {s.output}")
+            return Result(not bad, meas, "0 violations", note)
+        return fn
+
+    checks = [
+        Check("layout script builds the GDS", from_step("gds")),
+        Check("kit DRC, extra rules, no density", from_step("drc"), 2.0, needs=["layout script builds the GDS"]),
+        Check("kit LVS with pins and sizes", from_step("lvs"), 2.0, needs=["layout script builds the GDS"]),
+        Check("guard ring closed, contacted, Metal1 covered",
+              rule(("RING.a", "RING.b", "RING.c"), "RING.a/b/c of the project deck"), 1.0,
+              needs=["layout script builds the GDS"]),
+        Check("dummy neighbour on every side of every unit",
+              rule(("DUMMY.a",), "DUMMY.a of the project deck"), 1.0, needs=["layout script builds the GDS"]),
+        Check("common centroid of every unit",
+              rule(("CC.a",), "CC.a of the project deck"), 1.0, needs=["layout script builds the GDS"]),
+        Check("Magic extraction of unit capacitances", from_step("pex"), 1.0,
+              needs=["layout script builds the GDS"]),
+        Check("extracted weights in the DWA loop: in-band error", from_step("weights"), 2.0,
+              needs=["Magic extraction of unit capacitances"]),
+    ]
+    if picture:
+        checks.append(Check("layout picture", from_step("picture"), 0.0,
+                            needs=["layout script builds the GDS"]))
+    res = run_checks(checks, out, title=f"lab 5: {folder}")
+    if "s" in cache:
+        click.echo(f"report: {work / 'report.md'}")
+    return res
+
+
+@click.command(context_settings=dict(help_option_names=["-h", "--help"]))
+@click.argument("folder", type=click.Path(path_type=Path))
+@click.option("--out", type=click.Path(path_type=Path), default=None,
+              help="results.json path (default FOLDER/results.json)")
+@click.option("--sizes", type=click.Path(path_type=Path), default=lab5.SIZES, show_default=True)
+@click.option("--no-picture", is_flag=True, help="skip the PNG")
+def cli(folder, out, sizes, no_picture):
+    """Grade the lab 5 DAC array in FOLDER (dac_array.py, dac_array.cdl)."""
+    if out is None:
+        out = folder / "results.json" if folder.is_dir() else None
+    res = grade(folder, out, sizes, picture=not no_picture)
+    sys.exit(exit_code(res))
