@@ -98,7 +98,11 @@ def test_results_json_for_spec_check(tt_eval, tmp_path):
                                        "dac_unit_cap_mc_mc_tt_27_3v3.json"}
     ok, table = check_results(paths)
     print(table)
-    assert ok
+    # tt only here: the two extreme corners are reported MISSING, every measured line passes
+    lines = [ln for ln in table.splitlines() if "dac_" in ln or "MISSING" in ln]
+    measured = [ln for ln in lines if "MISSING" not in ln]
+    assert len(measured) == 3 and all(ln.rstrip().endswith("pass") for ln in measured)
+    assert all("ss_125_3v0" in ln or "ff_m40_3v6" in ln for ln in lines if "MISSING" in ln)
 
 
 @pytest.mark.slow
