@@ -41,7 +41,8 @@ N_UNITS = 15
 N_LEVELS = 16
 
 # kit minima: MIM.a (min MIM width 1.14 um) in the kit DRC deck sg13g2_maximal.drc (MIM.f: area >=
-# 1.3 um2 follows); hv device lengths from KIT_NOTES; 0.30 um switch width floor (hv devices)
+# 1.3 um2 follows); hv lengths: Gat.a3/Gat.a4 (0.45/0.40 um); width floor 0.30 um, our choice
+# (Act.a allows 0.15 um) to keep the switch drawable with contacts in the array pitch
 CMIM_MIN_SIDE_UM = 1.14
 HV_NMOS_LMIN_UM = 0.45
 HV_PMOS_LMIN_UM = 0.40
@@ -414,9 +415,9 @@ SAR clock {tm['f_clk_hz'] / 1e6:.0f} MHz (slab.hand: 6 phases per 2 MS/s convers
 {rows}
 
 The binding row is the unit-cap sigma: settling is met with orders of magnitude to spare even at
-the smallest switches (time constant well under a nanosecond against a 41.7 ns half clock), so the
-switches go to the smallest widths searched and the cap to the smallest side whose Monte Carlo
-sigma bound stays under 0.3 %.
+the smallest switches (time constant well under a nanosecond against a {tm['t_half_s'] * 1e9:.1f} ns half clock), so
+the switch widths only cost area (about {s.switch_area_um2:.2f} um2 of the unit) and the cap side is the
+smallest whose Monte Carlo sigma bound stays under 0.3 %.
 
 ![trials]({plot.name})
 """

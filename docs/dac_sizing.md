@@ -24,8 +24,8 @@ SAR clock 12 MHz (slab.hand: 6 phases per 2 MS/s conversion), half clock
 | ff_m40_3v6 | 7.40e-07 | 210.6 | 3.30 |
 
 The binding row is the unit-cap sigma: settling is met with orders of magnitude to spare even at
-the smallest switches (time constant well under a nanosecond against a 41.7 ns half clock), so the
-switches go to the smallest widths searched and the cap to the smallest side whose Monte Carlo
-sigma bound stays under 0.3 %.
+the smallest switches (time constant well under a nanosecond against a 41.7 ns half clock), so
+the switch widths only cost area (about 0.47 um2 of the unit) and the cap side is the
+smallest whose Monte Carlo sigma bound stays under 0.3 %.
 
 ![trials](dac_sizing.png)
