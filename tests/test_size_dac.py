@@ -1,12 +1,13 @@
 """`slab size dac`: a short optimiser run through the CLI, and its user errors."""
 import os
+import shutil
 import subprocess
 import sys
 
 import yaml
 
 from slab.paths import ROOT
-from slab.size.dac import SIZE_KEYS
+from slab.size.dac import SIZE_KEYS, SIZES_FILE
 
 
 def _slab(args, tmp_path, timeout=600):
@@ -17,12 +18,12 @@ def _slab(args, tmp_path, timeout=600):
 
 def test_short_optimiser_run(tmp_path):
     out = tmp_path / "sizes.yaml"
+    # start from the committed sizes: trial 0 re-measures them, so the run always has a feasible trial
+    shutil.copy(SIZES_FILE, out)
     res = tmp_path / "results"
     p = _slab(["size", "dac", "--goal", "area", "--trials", "3", "--corners", "tt_27_3v3",
                "--sizes", str(out), "--results", str(res), "--no-report"], tmp_path)
     print(p.stdout[-2000:], p.stderr[-2000:])
-    if p.returncode == 2 and "no feasible sizing" in p.stderr:
-        return  # a legal outcome of 3 random trials; the message is checked, not hidden
     assert p.returncode == 0
     data = yaml.safe_load(out.read_text())
     for k in SIZE_KEYS:
@@ -30,6 +31,7 @@ def test_short_optimiser_run(tmp_path):
     assert data["trials"] == 3 and data["source"].startswith("optimiser")
     assert data["measured"]["unit_cap_sigma_upper95_pct"] <= 0.3
     assert data["measured"]["corners"]["tt_27_3v3"]["dac_settling_lsb"] < 0.1
+    assert data["measured"]["unit_area_um2"] <= yaml.safe_load(SIZES_FILE.read_text())["measured"]["unit_area_um2"] + 1e-9
     assert (res / "dac_settling_tt_27_3v3.json").exists()
 
 
