@@ -1,5 +1,6 @@
 """Datasheets: every number in the Markdown traces back to a bench result (or the spec table)."""
 import json
+import os
 import shutil
 
 import pytest
@@ -14,7 +15,7 @@ CASES = TESTS / "cases" / "datasheet"
 def sheets(tmp_path):
     # results copied under build/ (the checker accepts bench results only from build/)
     from slab.paths import build_dir
-    res = build_dir("test_datasheet", "results")
+    res = build_dir("test_datasheet", "cases")
     for f in CASES.glob("*.json"):
         shutil.copy(f, res / f.name)
     docs = tmp_path / "docs"
@@ -29,9 +30,9 @@ def test_numbers_traced(sheets):
     dac = paths["datasheet_dac"].read_text()
     sar = paths["datasheet_sar4"].read_text()
     # the case results show up where they belong: DAC row in both, comparator rows only in sar4
-    assert "| dac_case | 0.2468 |" in dac and "| dac_case | 0.2468 |" in sar
+    assert "| dac_case (`dac`) | 0.2468 |" in dac and "| dac_case (`dac`) | 0.2468 |" in sar
     assert "0.4321" in sar and "0.4321" not in dac
-    assert "| comparator_case | 6.789 | +32% | pass |" in sar
+    assert "| comparator_case (`comparator`) | 6.789 | +32% | pass |" in sar
 
 
 def test_typed_number_is_caught(sheets):
@@ -47,8 +48,9 @@ def test_changed_result_is_caught(sheets):
     d = json.loads(f.read_text())
     d["figures"]["decision_time"] = 0.5
     f.write_text(json.dumps(d))
+    os.utime(f, (1, 1))  # older than the sheet: a changed value, not a newer run
     probs = datasheet.check(paths["datasheet_sar4"])
-    assert any("0.4321" in p and "now gives 0.5" in p for p in probs)
+    assert any(p.startswith("0.4321") and "now gives 0.5" in p for p in probs)
 
 
 def test_generated_docs_trace():
@@ -58,6 +60,6 @@ def test_generated_docs_trace():
         pytest.skip("no datasheet generated yet (make datasheet)")
     for md in mds:
         probs = datasheet.check(md)
-        if probs and all("source file missing" in p for p in probs):
-            pytest.skip(f"{md.name}: its results are not in this build/ (run the benches, make datasheet)")
+        if probs and all("source file missing" in p or p.startswith("stale: ") for p in probs):
+            pytest.skip(f"{md.name}: results missing or rewritten since it was made (make datasheet): {probs[0]}")
         assert probs == [], md

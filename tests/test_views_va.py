@@ -31,18 +31,19 @@ def _check(r):
     assert span > 14 * e["lsb_v"] * 16 / 15 * 0.95
 
 
-def test_va_matches_transistor_level_tt():
-    _check(veriloga.compare("tt_27_3v3"))
+# results go to tmp_path: build/views/ holds the ones `make views` wrote for the datasheet
+def test_va_matches_transistor_level_tt(tmp_path):
+    _check(veriloga.compare("tt_27_3v3", out=tmp_path / "r.json"))
 
 
-def test_va_weights_plug_in_tt():
+def test_va_weights_plug_in_tt(tmp_path):
     """A -3..+3 % skewed array: the model with measured weights agrees, the unity model does not."""
-    r = veriloga.compare("tt_27_3v3", skew=True)
+    r = veriloga.compare("tt_27_3v3", skew=True, out=tmp_path / "r.json")
     _check(r)
     assert r["extra"]["unity_model"]["settled_max_err_lsb"] > 20 * SETTLED_TOL_LSB
 
 
 @pytest.mark.slow
 @pytest.mark.parametrize("corner", ["ss_125_3v0", "ff_m40_3v6"])
-def test_va_matches_transistor_level_corners(corner):
-    _check(veriloga.compare(corner))
+def test_va_matches_transistor_level_corners(corner, tmp_path):
+    _check(veriloga.compare(corner, out=tmp_path / "r.json"))

@@ -129,7 +129,7 @@ def spec_section(sh: Sheet, results, cells: set | None) -> None:
            "Brief: the figure the brief states; limit: the limit in force (spec/spec.yaml). Measured: one "
            "line per bench result (corner `mc_tt_27_3v3` is Monte Carlo, `layout` the drawn layout). "
            "Margin is relative to the limit, positive when passing.", "",
-           "| row | unit | brief | limit | corner | bench | measured | margin | result |",
+           "| row | unit | brief | limit | corner | bench (cell) | measured | margin | result |",
            "|---|---|---|---|---|---|---|---|---|")
     for rid, row in spec["rows"].items():
         sign = ">=" if row["kind"] == "min" else "<="
@@ -146,7 +146,7 @@ def spec_section(sh: Sheet, results, cells: set | None) -> None:
             v = float(d["figures"][rid])
             meas = sh.res(f, ["figures", rid])
             mg = sh.margin(rid, f, ["figures", rid], v)
-            sh.add(f"{cells_()} | `{d['corner']}` | {d['bench']} "
+            sh.add(f"{cells_()} | `{d['corner']}` | {d['bench']} (`{d['cell']}`) "
                    f"| {meas} | {mg} | {'pass' if passes(row, v) else 'FAIL'} |")
         missing = [c for c in row["corners"] if c not in {d["corner"] for _, d in mine}]
         if mine and missing:
@@ -359,7 +359,9 @@ def check(md: Path) -> list[str]:
             problems.append(f"{s['text']}: cannot re-read {s.get('key') or s.get('field')} from {s['file']} ({e})")
             continue
         if fmt(v, s["spec"]) != s["text"]:
-            problems.append(f"{s['text']}: {s['file']} now gives {fmt(v, s['spec'])}")
+            # a result rewritten after the sheet was made: stale (rerun make datasheet), not untraced
+            tag = "stale: " if f.stat().st_mtime > md.stat().st_mtime else ""
+            problems.append(f"{tag}{s['text']}: {s['file']} now gives {fmt(v, s['spec'])}")
         pool[s["text"]] = pool.get(s["text"], 0) + 1
     for tok in NUMBER.findall(md.read_text()):
         if pool.get(tok, 0) > 0:
