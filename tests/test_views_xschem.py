@@ -10,9 +10,16 @@ CASES = {
 }
 
 
+def _need(files):
+    missing = [f.name for f in files if not f.exists()]
+    if missing:
+        pytest.skip("cell netlists not in this checkout yet: " + ", ".join(missing))
+
+
 @pytest.mark.parametrize("top", CASES)
 def test_committed_views_up_to_date(top, tmp_path):
     files, views, libs = CASES[top]
+    _need(files)
     prim = {"sar4_logic": build.logic_pins()} if top == "sar4" else None
     fresh = xschem.write_views(top, files, tmp_path, lib_dirs=libs, primitive_pins=prim)
     assert fresh
@@ -27,6 +34,7 @@ def test_committed_views_up_to_date(top, tmp_path):
 @pytest.mark.parametrize("top", CASES)
 def test_xschem_netlist_matches_cell(top, tmp_path):
     files, views, libs = CASES[top]
+    _need(files)
     net = xschem.netlist(views / f"{top}.sch", libs, tmp_path)
     got = xschem.read_subckts([net])
     cell = xschem.read_subckts(files + (build.DAC_FILES if top == "sar4" else []))
