@@ -78,8 +78,13 @@ def main(argv=None) -> None:
     @click.option("--corner", "corners", multiple=True, default=["tt_27_3v3"], show_default=True)
     def cli(compare, corners):
         """Regenerate the DAC and quantizer views; optionally run the Verilog-A comparison."""
-        for p in dac_views() + sar4_views() + [dac_lef()]:
+        for p in dac_views() + [dac_lef()]:
             click.echo(f"wrote {p}")
+        try:
+            for p in sar4_views():
+                click.echo(f"wrote {p}")
+        except SlabError as e:  # the quantizer core may not be there yet: the DAC views still count
+            click.echo(f"skipped the sar4 views: {e}", err=True)
         if compare:
             for c in corners:
                 for skew in (False, True):
