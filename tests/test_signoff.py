@@ -42,14 +42,17 @@ def test_sized_netlist_substitutes_params(tmp_path):
 
 def test_pex_parser_sums_devices_and_parasitics(tmp_path):
     f = tmp_path / "e.spice"
-    f.write_text("X0 VSS VSS cap_cmim l=2u w=2u\nX1 TOP B0 cap_cmim l=2u w=2u\nX2 TOP B1 cap_cmim l=2u w=2u\n"
-                 "X3 TOP B1 cap_cmim l=2u w=2u\nC0 B0 TOP 1.5f\nC1 TOP VSS 3f\nC2 B0 B1 0.2f\n")
+    f.write_text("X0 VSS.t0 VSS.t1 cap_cmim l=2u w=2u\nX1 TOP B0.t1 cap_cmim l=2u w=2u\nX2 TOP B1.t0 cap_cmim l=2u w=2u\n"
+                 "X3 TOP B1.t1 cap_cmim l=2u w=2u\nC0 B0 TOP 1.5f\nC1 TOP VSS 3f\nC2 B0 B1 0.2f\n"
+                 "R0 B0 B0.t0 10\nR1 B0.t0 B0.t1 5\nR2 B1 B1.t0 20\nR3 B1 B1.t0 20\nR4 B1.t0 B1.t1 4\n")
     r = pex.parse_spice(f)
     one = R.CMIM_CA_FF_UM2 * 4 + R.CMIM_CP_FF_UM * 8
     assert r.device_ff["B0"] == pytest.approx(one)
     assert r.unit_ff["B0"] == pytest.approx(one + 1.5)
     assert r.unit_ff["B1"] == pytest.approx(2 * one)
     assert r.top_other_ff == pytest.approx(3.0)
+    assert r.unit_r_ohm["B0"] == pytest.approx(15.0)
+    assert r.unit_r_ohm["B1"] == pytest.approx(14.0)    # 20 || 20, then 4 to the far cap
 
 
 @pytest.fixture(scope="module")

@@ -159,8 +159,10 @@ def flow(folder: Path, out: Path, sizes: Path = SIZES, picture: bool = True,
         steps["_pex_obj"] = r  # kept for the weight step
         return Step("pex", len(w) == weights.UNITS,
                     f"{min(c):.3f}..{max(c):.3f} fF", f"{weights.UNITS} units",
-                    f"{len(w)} unit nets to TOP; TOP to other nets {r.top_other_ff:.2f} fF",
-                    data={"unit_ff": r.unit_ff, "device_ff": r.device_ff, "parasitic_ff": r.parasitic_ff,
+                    f"{len(w)} unit nets to TOP; TOP to other nets {r.top_other_ff:.2f} fF; "
+                    f"wire R pin to farthest cap {max(r.unit_r_ohm.values()):.1f} ohm (B), "
+                    f"{r.top_r_ohm:.3f} ohm (TOP)",
+                    data={"unit_ff": r.unit_ff, "unit_r_ohm": r.unit_r_ohm, "top_r_ohm": r.top_r_ohm, "device_ff": r.device_ff, "parasitic_ff": r.parasitic_ff,
                           "top_other_ff": r.top_other_ff, "weights": w, "netlist": str(r.netlist)})
 
     def s_weights():
@@ -201,10 +203,11 @@ def report(steps: dict[str, Step], out: Path, title: str) -> Path:
                      f"{s.seconds:.1f} | {note} |")
     if "pex" in steps and steps["pex"].passed:
         d = steps["pex"].data
-        lines += ["", "| unit | device fF | parasitic fF | total fF | weight |", "|---|---|---|---|---|"]
+        lines += ["", "| unit | device fF | parasitic fF | total fF | weight | wire R ohm |",
+                  "|---|---|---|---|---|---|"]
         for i, n in enumerate(sorted(d["unit_ff"], key=lambda n: int(n[1:]))):
             lines.append(f"| {n} | {d['device_ff'][n]:.3f} | {d['parasitic_ff'].get(n, 0):.3f} | "
-                         f"{d['unit_ff'][n]:.3f} | {d['weights'][i]:.5f} |")
+                         f"{d['unit_ff'][n]:.3f} | {d['weights'][i]:.5f} | {d['unit_r_ohm'].get(n, 0):.1f} |")
     if "picture" in steps and steps["picture"].passed:
         lines += ["", f"![layout]({Path(steps['picture'].data['png']).name})"]
     path = out / "report.md"

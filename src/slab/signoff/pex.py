@@ -2,7 +2,9 @@
 
 A unit's capacitance is what its bottom-plate pin B<k> sees to TOP: the cap_cmim devices between
 TOP and B<k> (value from the kit's area and perimeter constants) plus the extracted parasitic
-capacitance between the two nets. Resistance is not extracted: it sets settling, not the weights.
+capacitance between the two nets. With `extresist` (it covered all 17 nets of the reference) the
+netlist also holds wire resistances; they set settling, not weights, and are reported as the
+resistance from each pin to the farthest of its unit's cap terminals.
 """
 from __future__ import annotations
 
@@ -30,6 +32,8 @@ class PexResult:
     device_ff: dict[str, float] = field(default_factory=dict)    # B<k> -> fF of the cap_cmim devices
     parasitic_ff: dict[str, float] = field(default_factory=dict)  # B<k> -> fF extracted TOP-B<k>
     top_other_ff: float = 0.0                                      # TOP to anything else (VSS, ...)
+    unit_r_ohm: dict[str, float] = field(default_factory=dict)    # B<k> -> pin to farthest cap, ohm
+    top_r_ohm: float = 0.0                                         # TOP pin to farthest cap, ohm
     seconds: float = 0.0
     netlist: Path | None = None
 
@@ -41,14 +45,55 @@ class PexResult:
         return [x / mean for x in c]
 
 
+def _net(node: str) -> str:
+    """extresist splits a net into nodes NET.t0, NET.n1, ...: the net is the part before the dot."""
+    return node.split(".")[0]
+
+
+def _far_resistance(edges: list[tuple[str, str, float]], pin: str, terminals: set[str]) -> float:
+    """Largest effective resistance from pin to any terminal node (nodal analysis)."""
+    import numpy as np
+    nodes = sorted({n for a, b, _ in edges for n in (a, b)} | {pin} | terminals)
+    if len(nodes) == 1 or not edges:
+        return 0.0
+    idx = {n: i for i, n in enumerate(nodes)}
+    G = np.zeros((len(nodes), len(nodes)))
+    for a, b, r in edges:
+        g = 1.0 / max(r, 1e-9)
+        i, j = idx[a], idx[b]
+        G[i, i] += g
+        G[j, j] += g
+        G[i, j] -= g
+        G[j, i] -= g
+    keep = [i for i in range(len(nodes)) if i != idx[pin]]
+    Gr = G[np.ix_(keep, keep)]
+    worst = 0.0
+    for t in terminals:
+        if t == pin:
+            continue
+        rhs = np.zeros(len(keep))
+        k = keep.index(idx[t])
+        rhs[k] = 1.0
+        v = np.linalg.lstsq(Gr, rhs, rcond=None)[0]
+        worst = max(worst, float(v[k]))
+    return worst
+
+
 def parse_spice(path: Path, top: str = "TOP") -> PexResult:
     res = PexResult(netlist=path)
+    rs: dict[str, list] = {}
+    terms: dict[str, set] = {}
     for ln in Path(path).read_text().splitlines():
         t = ln.split()
         if not t or t[0].startswith("*") or t[0].startswith("."):
             continue
+        if t[0][0] in "Rr" and len(t) >= 4 and _net(t[1]) == _net(t[2]):
+            rs.setdefault(_net(t[1]), []).append((t[1], t[2], _num(t[3])))
+            continue
         if t[0][0] in "Xx" and "cap_cmim" in t:
-            a, b = t[1], t[2]
+            terms.setdefault(_net(t[1]), set()).add(t[1])
+            terms.setdefault(_net(t[2]), set()).add(t[2])
+            a, b = _net(t[1]), _net(t[2])
             kv = dict(x.split("=", 1) for x in t if "=" in x)
             w, l = _num(kv["w"]) * 1e6, _num(kv["l"]) * 1e6
             mult = float(kv.get("m", "1"))
@@ -60,7 +105,7 @@ def parse_spice(path: Path, top: str = "TOP") -> PexResult:
                 raise SlabError(f"cap_cmim {t[0]} between {a} and {b} has no plate on {top}")
             res.device_ff[other] = res.device_ff.get(other, 0.0) + c
         elif t[0][0] in "Cc" and len(t) >= 4:
-            a, b, v = t[1], t[2], _num(t[3]) * 1e15
+            a, b, v = _net(t[1]), _net(t[2]), _num(t[3]) * 1e15
             if top in (a, b):
                 other = b if a == top else a
                 if re.fullmatch(r"B\d+", other):
@@ -71,10 +116,13 @@ def parse_spice(path: Path, top: str = "TOP") -> PexResult:
         raise SlabError(f"no cap_cmim between {top} and a unit net in {path}")
     for n, c in res.device_ff.items():
         res.unit_ff[n] = c + res.parasitic_ff.get(n, 0.0)
+        res.unit_r_ohm[n] = _far_resistance(rs.get(n, []), n, terms.get(n, set()))
+    res.top_r_ohm = _far_resistance(rs.get(top, []), top, terms.get(top, set()))
     return res
 
 
-def run_pex(gds: Path, run_dir: Path, topcell: str = "dac_array", timeout: float = 300) -> PexResult:
+def run_pex(gds: Path, run_dir: Path, topcell: str = "dac_array", timeout: float = 300,
+            resistance: bool = True) -> PexResult:
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     if not gds.is_file():
         raise SlabError(f"no layout {gds}")
@@ -83,8 +131,10 @@ def run_pex(gds: Path, run_dir: Path, topcell: str = "dac_array", timeout: float
     if out.exists():
         out.unlink()
     script = run_dir / "extract.tcl"
+    res_cmds = ("extract do resistance\n", "ext2sim labels on\next2sim\nextresist tolerance 1\n"
+                "extresist all\next2spice extresist on\n") if resistance else ("", "")
     script.write_text(
-        f"gds read {gds}\nload {topcell}\nselect top cell\nextract all\n"
+        f"gds read {gds}\nload {topcell}\nselect top cell\n{res_cmds[0]}extract all\n{res_cmds[1]}"
         "ext2spice cthresh 0\next2spice rthresh 0\n"
         f"ext2spice -o {out}\nquit -noprompt\n")
     _, secs = run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
