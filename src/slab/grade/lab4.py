@@ -124,12 +124,16 @@ def build_checks(src: Path, work: Path, corners: list[str], timeout: float = SIM
         def c_usage():
             r, _ = runs()
             spread, counts = dwa.usage_spread(r.sel)
-            return Result(spread <= 1, f"spread {spread}", "<= 1",
-                          f"unit use counts {counts.min()}..{counts.max()} over {r.codes.size} random clocks")
+            short = int(r.codes.sum() - counts.sum())   # an idle array would be "even" too
+            note = f"unit use counts {counts.min()}..{counts.max()} over {r.codes.size} random clocks"
+            if short:
+                note += f"; {short} uses short of the codes' sum {int(r.codes.sum())}"
+            return Result(spread <= 1 and short == 0, f"spread {spread}", "<= 1", note)
 
         def c_slope():
             _, r = runs()
-            m = dwa.slope(r.sel, osr)
+            with np.errstate(all="ignore"):     # an all-zero selection has no signal to divide by
+                m = dwa.slope(r.sel, osr)
             beh = dwa.slope(dwa.reference_sel(r.codes), osr)
             st.setdefault("slope", {})[kind] = m
             return Result(m["slope_db_dec"] >= dwa.SLOPE_MIN_DB_DEC, f"{m['slope_db_dec']:.1f} dB/dec",
