@@ -103,14 +103,21 @@ def selection_metrics(sel, weights, osr, *, fin_bin=None, low_band=None, full=Fa
     return output_metrics(s @ w, s @ nom, nom.sum(), osr, fin_bin=fin_bin, low_band=low_band, full=full)
 
 
-def output_metrics(y, ideal, full_scale, osr, *, fin_bin=None, low_band=None, full=False) -> dict:
+def output_metrics(y, ideal, full_scale, osr, *, fin_bin=None, low_band=None, full=False,
+                   fit_gain=False) -> dict:
     """Same metrics from an output sequence y and its ideal (error = y - ideal).
 
     full_scale: the output range (0 dBFS = sine of amplitude full_scale / 2). Used directly by
     lab 2 for outputs that are not a plain weighted sum (ISI, segmented two-path DACs).
+    fit_gain: take the error against the least-squares fit g * ideal + b instead of ideal, so
+    a gain or offset error (harmless, linear) does not show up as a tone in the error.
     """
     y = np.asarray(y, dtype=float).ravel()
-    e = y - np.asarray(ideal, dtype=float).ravel()
+    ideal = np.asarray(ideal, dtype=float).ravel()
+    if fit_gain:
+        g, b = np.linalg.lstsq(np.column_stack([ideal, np.ones_like(ideal)]), y, rcond=None)[0]
+        ideal = g * ideal + b
+    e = y - ideal
     n = y.size
     if osr < 2:
         raise SlabError(f"OSR must be >= 2 (got {osr})")
