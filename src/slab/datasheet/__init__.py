@@ -200,7 +200,12 @@ def va_section(sh: Sheet, results) -> None:
            "driven with the transistor-level `dac15` by one stimulus (reset to mid-supply, then a "
            "rotating code sequence, one code per SAR clock). Top-plate difference in LSB (a sixteenth of vref); "
            "`dac15_va_skew`: unit caps drawn apart in width, model given the measured weights; the last "
-           "column is the unity-weight model on that array.", "",
+           "column is the unity-weight model on that array.", "")
+    f0, d0 = va[0]
+    if "after_edge_s" in d0["extra"]:
+        t = sh.num(d0["extra"]["after_edge_s"] * 1e9, {"file": rel(f0), "key": ["extra", "after_edge_s"], "scale": 1e9})
+        sh.add(f"After edge: the largest difference {t} ns after each control edge.", "")
+    sh.add(
            "| bench | corner | settled | half clock | after edge | unity-weight model | cu (fF) | ron_n (ohm) | ron_p (ohm) | run (s) |",
            "|---|---|---|---|---|---|---|---|---|---|")
     for f, d in sorted(va, key=lambda fd: (fd[1]["bench"], _corner_rank(fd[1]["corner"]))):

@@ -75,7 +75,8 @@ def main(argv=None) -> None:
 
     @click.command()
     @click.option("--compare/--no-compare", default=True, help="run the Verilog-A vs transistor bench")
-    @click.option("--corner", "corners", multiple=True, default=["tt_27_3v3"], show_default=True)
+    @click.option("--corner", "corners", multiple=True,
+                  help="corners of the comparison (default: the CI corners of spec/corners.yaml)")
     def cli(compare, corners):
         """Regenerate the DAC and quantizer views; optionally run the Verilog-A comparison."""
         for p in dac_views() + [dac_lef()]:
@@ -86,12 +87,14 @@ def main(argv=None) -> None:
         except SlabError as e:  # the quantizer core may not be there yet: the DAC views still count
             click.echo(f"skipped the sar4 views: {e}", err=True)
         if compare:
-            for c in corners:
-                for skew in (False, True):
+            from slab.spice import ci_corners
+            runs = [(c, False) for c in (corners or [c.name for c in ci_corners()])] + [("tt_27_3v3", True)]
+            for c, skew in runs:
+                if True:
                     r = veriloga.compare(c, skew=skew)
                     e = r["extra"]
                     click.echo(f"{r['bench']} {c}: settled {e['settled_max_err_lsb']:.2e} LSB, half clock "
-                               f"{e['half_clock_max_err_lsb']:.2e} LSB, 2 ns after edge "
+                               f"{e['half_clock_max_err_lsb']:.2e} LSB, 3 ns after edge "
                                f"{e['after_edge_max_err_lsb']:.2e} LSB ({e['seconds']['total']:.1f} s) -> {r['_path']}")
 
     cli.main(args=argv, prog_name="python -m slab.views", standalone_mode=False)
