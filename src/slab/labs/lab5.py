@@ -159,7 +159,8 @@ def flow(folder: Path, out: Path, sizes: Path = SIZES, picture: bool = True,
         steps["_pex_obj"] = r  # kept for the weight step
         return Step("pex", len(w) == weights.UNITS,
                     f"{min(c):.3f}..{max(c):.3f} fF", f"{weights.UNITS} units",
-                    f"{len(w)} unit nets to TOP; TOP to other nets {r.top_other_ff:.2f} fF; "
+                    f"{len(w)} unit nets to TOP; TOP to other nets {r.top_other_ff:.2f} fF "
+                    f"(+{r.top_node_sub_ff:.2f} fF extresist node caps); "
                     f"wire R pin to farthest cap {max(r.unit_r_ohm.values()):.1f} ohm (B), "
                     f"{r.top_r_ohm:.3f} ohm (TOP)",
                     data={"unit_ff": r.unit_ff, "unit_r_ohm": r.unit_r_ohm, "top_r_ohm": r.top_r_ohm, "device_ff": r.device_ff, "parasitic_ff": r.parasitic_ff,

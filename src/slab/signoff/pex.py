@@ -32,6 +32,7 @@ class PexResult:
     device_ff: dict[str, float] = field(default_factory=dict)    # B<k> -> fF of the cap_cmim devices
     parasitic_ff: dict[str, float] = field(default_factory=dict)  # B<k> -> fF extracted TOP-B<k>
     top_other_ff: float = 0.0                                      # TOP to anything else (VSS, ...)
+    top_node_sub_ff: float = 0.0                                   # extresist node caps of TOP
     unit_r_ohm: dict[str, float] = field(default_factory=dict)    # B<k> -> pin to farthest cap, ohm
     top_r_ohm: float = 0.0                                         # TOP pin to farthest cap, ohm
     seconds: float = 0.0
@@ -106,6 +107,11 @@ def parse_spice(path: Path, top: str = "TOP") -> PexResult:
             res.device_ff[other] = res.device_ff.get(other, 0.0) + c
         elif t[0][0] in "Cc" and len(t) >= 4:
             a, b, v = _net(t[1]), _net(t[2]), _num(t[3]) * 1e15
+            if "**FLOATING" in ln:
+                # extresist's per-node capacitance to the substrate: kept apart from the net caps
+                if top in (a, b):
+                    res.top_node_sub_ff += v
+                continue
             if top in (a, b):
                 other = b if a == top else a
                 if re.fullmatch(r"B\d+", other):
