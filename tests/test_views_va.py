@@ -43,6 +43,19 @@ def test_va_weights_plug_in_tt(tmp_path):
     assert r["extra"]["unity_model"]["settled_max_err_lsb"] > 20 * SETTLED_TOL_LSB
 
 
+@pytest.mark.skipif(not veriloga.PEX_NETLIST.exists(), reason="no extracted DAC array (make pex)")
+def test_va_extracted_weights_tt(tmp_path):
+    """Extracted array + the cell's switches against the model with the extracted weights: settled
+    values within tolerance, where the unity model is off. (The first ns after an edge differ more:
+    coupling between bottom plates is not in the model; stated in the datasheet, not held here.)"""
+    r = veriloga.compare("tt_27_3v3", extracted=True, out=tmp_path / "r.json")
+    e = r["extra"]
+    assert e["settled_max_err_lsb"] < SETTLED_TOL_LSB, e
+    assert e["half_clock_max_err_lsb"] < SETTLED_TOL_LSB, e
+    assert e["unity_model"]["settled_max_err_lsb"] > 20 * SETTLED_TOL_LSB
+    assert max(abs(w - 1) for w in e["weights"]) > 0.01  # the extracted weights are not all one
+
+
 @pytest.mark.slow
 @pytest.mark.parametrize("corner", ["ss_125_3v0", "ff_m40_3v6"])
 def test_va_matches_transistor_level_corners(corner, tmp_path):

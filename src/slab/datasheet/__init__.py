@@ -199,8 +199,11 @@ def va_section(sh: Sheet, results) -> None:
     sh.add("`cells/dac/views/dac15.va` (OpenVAF), parameters characterised on `dac_unit` at each corner, "
            "driven with the transistor-level `dac15` by one stimulus (reset to mid-supply, then a "
            "rotating code sequence, one code per SAR clock). Top-plate difference in LSB (a sixteenth of vref); "
-           "`dac15_va_skew`: unit caps drawn apart in width, model given the measured weights; the last "
-           "column is the unity-weight model on that array.", "")
+           "`dac15_va_skew`: unit caps drawn apart in width, model given the measured weights; "
+           "`dac15_va_pex`: the extracted capacitor array (Magic) with the cell's switches, model given the "
+           "extracted weights, top-plate parasitic and bottom-plate load (coupling between bottom plates is "
+           "not modelled, so it differs more just after an edge). The unity-weight column is the model with "
+           "all weights one on the same array.", "")
     f0, d0 = va[0]
     if "after_edge_s" in d0["extra"]:
         t = sh.num(d0["extra"]["after_edge_s"] * 1e9, {"file": rel(f0), "key": ["extra", "after_edge_s"], "scale": 1e9})

@@ -88,10 +88,14 @@ def main(argv=None) -> None:
             click.echo(f"skipped the sar4 views: {e}", err=True)
         if compare:
             from slab.spice import ci_corners
-            runs = [(c, False) for c in (corners or [c.name for c in ci_corners()])] + [("tt_27_3v3", True)]
-            for c, skew in runs:
+            runs = [(c, {}) for c in (corners or [c.name for c in ci_corners()])] + [("tt_27_3v3", {"skew": True})]
+            if veriloga.PEX_NETLIST.exists():
+                runs.append(("tt_27_3v3", {"extracted": True}))
+            else:
+                click.echo(f"no {veriloga.PEX_NETLIST}: the extracted-weights comparison is skipped", err=True)
+            for c, kw in runs:
                 if True:
-                    r = veriloga.compare(c, skew=skew)
+                    r = veriloga.compare(c, **kw)
                     e = r["extra"]
                     click.echo(f"{r['bench']} {c}: settled {e['settled_max_err_lsb']:.2e} LSB, half clock "
                                f"{e['half_clock_max_err_lsb']:.2e} LSB, 3 ns after edge "

@@ -18,6 +18,7 @@ from __future__ import annotations
 
 import json
 import math
+import re
 import shutil
 import subprocess
 import time
@@ -26,7 +27,7 @@ from pathlib import Path
 import numpy as np
 
 from slab.errors import SlabError
-from slab.paths import CELLS, build_dir
+from slab.paths import BUILD, CELLS, build_dir
 
 UNITS = 15
 VA_PATH = CELLS / "dac" / "views" / "dac15.va"
@@ -257,8 +258,57 @@ ac lin 1 {f} {f}
     return [res[f"c{k}"] for k in range(len(scales))]
 
 
+PEX_NETLIST = BUILD / "dac_array" / "pex" / "dac_array.spice"
+PEX_PORTS = ["TOP"] + [f"B{k}" for k in range(UNITS)] + ["VSS"]
+
+
+def pex_subckt(pex: Path) -> str:
+    """The extracted array (a flat Magic netlist on nets TOP, B0..B14, VSS) as `.subckt dac_array_pex`."""
+    # Magic appends "**FLOATING" to some element lines: an inline comment ngspice would not take
+    body = [re.sub(r"\s\*\*.*$", "", ln) for ln in Path(pex).read_text().splitlines()
+            if not ln.strip().lower().startswith((".end", ".subckt"))]
+    text = "\n".join(body)
+    for p in PEX_PORTS:
+        if not re.search(rf"\b{p}\b", text):
+            raise SlabError(f"extracted netlist {pex} has no net {p}")
+    return f".subckt dac_array_pex {' '.join(PEX_PORTS)}\n{text}\n.ends dac_array_pex\n"
+
+
+def array_caps(corner: str, pex: Path) -> tuple[list[float], float, float]:
+    """AC capacitances of the extracted array at a corner, from one ac run per driven plate:
+    TOP to each B_k; TOP to everything else (VSS); the mean bottom-plate capacitance to VSS
+    (coupling between bottom plates is left out: most of it sees neighbours switching alike)."""
+    from slab.spice import Deck, corner_section, run_one
+    f = 1e6
+    srcs = "\n".join(f"vb{k} b{k} 0 dc 0 ac 0" for k in range(UNITS))
+    steps = []
+    for k in range(UNITS):
+        steps += [f"alter @vb{k}[acmag] = 1", f"ac lin 1 {f} {f}",
+                  f"let c{k} = abs(i(vt))/(2*pi*{f})", f'echo "c{k} = $&c{k}"',
+                  f"let cb{k} = abs(i(vss))/(2*pi*{f})", f'echo "cb{k} = $&cb{k}"', f"alter @vb{k}[acmag] = 0"]
+    steps += ["alter @vss[acmag] = 1", f"ac lin 1 {f} {f}", f"let cvss = abs(i(vt))/(2*pi*{f})",
+              'echo "cvss = $&cvss"']
+    text = f"""* capacitances of the extracted DAC array ({corner})
+{corner_section(corner)}
+.include dac_array_pex.spice
+XA top {' '.join(f'b{k}' for k in range(UNITS))} vssn dac_array_pex
+vt top 0 dc 0
+{srcs}
+vss vssn 0 dc 0 ac 0
+.control
+{chr(10).join(steps)}
+.endc
+.end
+"""
+    res = run_one(Deck(name=f"pexcaps_{corner}", text=text, group="views/dac15_va",
+                       files={"dac_array_pex.spice": pex_subckt(pex)}))
+    c = [res[f"c{k}"] for k in range(UNITS)]
+    extra_b = sum(res[f"cb{k}"] for k in range(UNITS)) / UNITS
+    return c, res["cvss"], extra_b
+
+
 def _deck(kind: str, corner: str, tclk: float, params: dict | None, weights, osdi: Path | None,
-          skew: list[float] | None = None, tag: str = ""):
+          skew: list[float] | None = None, tag: str = "", pex: Path | None = None):
     from slab.spice import Deck, corner_section, get_corner
     from slab.spice.runner import spiceinit_text
     c = get_corner(corner)
@@ -266,7 +316,14 @@ def _deck(kind: str, corner: str, tclk: float, params: dict | None, weights, osd
     stim, half, end = _stimulus(c.vdd, tclk, t0)
     tstop = t0 + len(CODES) * tclk
     ports = "top " + " ".join(f"db{k}" for k in range(UNITS)) + " vref 0"
-    if kind == "spice" and skew:
+    if kind == "spice" and pex:
+        sz = _sizes()
+        sw = "\n".join(f"XMN{k} b{k} db{k} 0 0 sg13_hv_nmos w={sz['nw']}u l={sz['nl']}u ng=1 m=1\n"
+                       f"XMP{k} b{k} db{k} vref vref sg13_hv_pmos w={sz['pw']}u l={sz['pl']}u ng=1 m=1"
+                       for k in range(UNITS))
+        dut = f".include dac_array_pex.spice\nXA top {' '.join(f'b{k}' for k in range(UNITS))} 0 dac_array_pex\n{sw}"
+        files = {"dac_array_pex.spice": pex_subckt(pex)}
+    elif kind == "spice" and skew:
         units = "\n".join(_unit_line(f"XU{k}", "top", f"b{k}", f"db{k}", sc) for k, sc in enumerate(skew))
         dut = f".include {CELLS / 'dac' / 'dac_unit.spice'}\n{units}"
         files = {}
@@ -276,6 +333,7 @@ def _deck(kind: str, corner: str, tclk: float, params: dict | None, weights, osd
     else:
         w = " ".join(f"w{k}={weights[k]:.9g}" for k in range(UNITS))
         p = " ".join(f"{k}={params[k]:.9g}" for k in ("cu", "cbp", "ron_n", "ron_p", "isat_n", "isat_p", "vth_frac"))
+        p += f" ctp={params.get('ctp', 0.0):.9g}"
         dut = f"ND {ports} dac15va\n.model dac15va dac15 {p}\n+ {w}"
         files = {".spiceinit": spiceinit_text(extra=[f"osdi '{osdi}'"])}
     meas = "\n".join([f"meas tran vh{i} find v(top) at={t:.6g}" for i, t in enumerate(half)]
@@ -326,13 +384,21 @@ def _errors(rs: dict, rv: dict, lsb: float, tclk: float, t0: float = 10e-9) -> d
 
 
 def compare(corner: str = "tt_27_3v3", skew: bool = False, tclk: float | None = None,
-            out: Path | None = None) -> dict:
+            out: Path | None = None, extracted: bool = False, pex: Path | None = None) -> dict:
     """Run the model and the transistor-level DAC on one stimulus; write and return the result.
 
     skew=False: the cell dac15.spice against the model with unit weights 1.
     skew=True: an array whose unit caps are drawn -3..+3 % apart (skew_pattern) against the model
     with weights measured per unit (w_k = C_k / cu), and against the unity-weight model as a foil.
+    extracted=True: the extracted array (Magic, build/dac_array/pex/dac_array.spice) with the cell's
+    switches against the model with the extracted weights (w_k = C_k / cu, C_k measured on the
+    extracted netlist at the corner) and the top-plate parasitic ctp; the unity model as a foil.
     """
+    if skew and extracted:
+        raise SlabError("compare: choose skew or extracted, not both")
+    pex = Path(pex or PEX_NETLIST)
+    if extracted and not pex.exists():
+        raise SlabError(f"extracted netlist {pex} not found (run the sign-off extraction, make pex)")
     from slab.hand import estimates
     from slab.spice import get_corner, run_decks
     if not (CELLS / "dac" / "dac15.spice").exists():
@@ -351,16 +417,23 @@ def compare(corner: str = "tt_27_3v3", skew: bool = False, tclk: float | None = 
     if skew:
         caps = unit_caps(corner, sk)
         weights = [ck / params["cu"] for ck in caps]
-    tag = "_skew" if skew else ""
-    decks = [_deck("spice", corner, tclk, None, None, None, sk, tag),
+    if extracted:
+        caps, cvss, cbot = array_caps(corner, pex)
+        weights = [ck / params["cu"] for ck in caps]
+        # the array's bottom-plate wiring load adds to the switch junctions (cbp: one value for all units)
+        params = dict(params, ctp=cvss, cbp=params["cbp"] + cbot, cbp_array=cbot)
+    tag = "_skew" if skew else "_pex" if extracted else ""
+    decks = [_deck("spice", corner, tclk, None, None, None, sk, tag, pex if extracted else None),
              _deck("va", corner, tclk, params, weights, osdi, tag=tag)]
-    if skew:
+    if skew or extracted:
         decks.append(_deck("va", corner, tclk, params, [1.0] * UNITS, osdi, tag="_unity"))
     runs = run_decks(decks, desc=f"dac15 VA vs spice {corner}")
     lsb = c.vdd / 16  # 4-bit quantizer LSB, as in slab.hand (vref/16)
     extra = {"lsb_v": lsb, "tclk_s": tclk, "after_edge_s": AFTER_EDGE_S, "codes": CODES, "skew": sk, "weights": weights,
              "params": params, **_errors(runs[0], runs[1], lsb, tclk)}
-    if skew:
+    if extracted:
+        extra["pex"] = str(pex)
+    if skew or extracted:
         extra["unity_model"] = _errors(runs[0], runs[2], lsb, tclk)
     n = len(CODES)
     extra.update({

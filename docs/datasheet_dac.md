@@ -54,16 +54,17 @@ DAC capacitor array (LEF SIZE): 33.270 um by 48.810 um, 1623.9 um2.
 
 ## Behavioural model (Verilog-A) against the transistor level
 
-`cells/dac/views/dac15.va` (OpenVAF), parameters characterised on `dac_unit` at each corner, driven with the transistor-level `dac15` by one stimulus (reset to mid-supply, then a rotating code sequence, one code per SAR clock). Top-plate difference in LSB (a sixteenth of vref); `dac15_va_skew`: unit caps drawn apart in width, model given the measured weights; the last column is the unity-weight model on that array.
+`cells/dac/views/dac15.va` (OpenVAF), parameters characterised on `dac_unit` at each corner, driven with the transistor-level `dac15` by one stimulus (reset to mid-supply, then a rotating code sequence, one code per SAR clock). Top-plate difference in LSB (a sixteenth of vref); `dac15_va_skew`: unit caps drawn apart in width, model given the measured weights; `dac15_va_pex`: the extracted capacitor array (Magic) with the cell's switches, model given the extracted weights, top-plate parasitic and bottom-plate load (coupling between bottom plates is not modelled, so it differs more just after an edge). The unity-weight column is the model with all weights one on the same array.
 
 After edge: the largest difference 3 ns after each control edge.
 
 | bench | corner | settled | half clock | after edge | unity-weight model | cu (fF) | ron_n (ohm) | ron_p (ohm) | run (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| dac15_va | `tt_27_3v3` | 1.45e-05 | 1.94e-05 | 8.03e-05 | - | 19.8 | 2320 | 8797 | 5.51 |
-| dac15_va | `ss_125_3v0` | 1.07e-05 | 1.60e-05 | 3.08e-04 | - | 21.73 | 3604 | 1.52e+04 | 4.86 |
-| dac15_va | `ff_m40_3v6` | 8.89e-06 | 1.78e-05 | 8.01e-05 | - | 17.87 | 1646 | 5475 | 5.81 |
-| dac15_va_skew | `tt_27_3v3` | 9.70e-06 | 2.42e-05 | 6.76e-05 | 9.46e-02 | 19.8 | 2320 | 8797 | 8.12 |
+| dac15_va | `tt_27_3v3` | 1.45e-05 | 1.94e-05 | 8.03e-05 | - | 19.8 | 2320 | 8797 | 16.9 |
+| dac15_va | `ss_125_3v0` | 1.07e-05 | 1.60e-05 | 3.08e-04 | - | 21.73 | 3604 | 1.52e+04 | 13.9 |
+| dac15_va | `ff_m40_3v6` | 8.89e-06 | 1.78e-05 | 8.01e-05 | - | 17.87 | 1646 | 5475 | 12.8 |
+| dac15_va_pex | `tt_27_3v3` | 2.42e-05 | 2.42e-05 | 2.57e-01 | 4.02e-02 | 19.8 | 2320 | 8797 | 14.8 |
+| dac15_va_skew | `tt_27_3v3` | 9.70e-06 | 2.42e-05 | 6.76e-05 | 9.46e-02 | 19.8 | 2320 | 8797 | 14.5 |
 
 ![Verilog-A against transistor level](datasheet_dac_va.png)
 
@@ -95,5 +96,6 @@ In `cells/dac/views`: `dac15.sch`, `dac15.sym`, `dac15.va`, `dac_array.lef`, `da
 - `build/views/dac15_va/ff_m40_3v6.json`
 - `build/views/dac15_va/ss_125_3v0.json`
 - `build/views/dac15_va/tt_27_3v3.json`
+- `build/views/dac15_va/tt_27_3v3_pex.json`
 - `build/views/dac15_va/tt_27_3v3_skew.json`
 - `spec/spec.yaml`
