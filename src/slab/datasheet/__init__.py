@@ -3,7 +3,7 @@
     generate(which=("dac", "sar4"), roots=None, docs=None) -> list[Path]
 
 Reads bench result JSON files ({"bench","cell","corner","figures","extra"}) found under the result
-roots (default: build/*/results, build/views, build/datasheet, build/dac_array), the spec table
+roots (default: build/*/results, build/lab*/ref and ref_long, build/views, build/datasheet, build/dac_array), the spec table
 (slab.spec.load_spec: brief figure and limit in force) and writes docs/datasheet_<which>.md with
 PNG plots beside it. Every number in the Markdown is written through `Sheet.num`, which records
 where it came from (a results file and a key path, a spec row field, or a margin computed from two
@@ -95,7 +95,9 @@ def rel(p: Path) -> str:
 
 
 def default_roots() -> list[Path]:
-    return sorted(BUILD.glob("*/results")) + [BUILD / "views", BUILD / "datasheet", BUILD / "dac_array"]
+    """Where benches leave results: build/<cell>/results, the labs' reference runs, our own benches."""
+    return (sorted(BUILD.glob("*/results")) + sorted(BUILD.glob("lab*/ref")) + sorted(BUILD.glob("lab*/ref_long"))
+            + [BUILD / "views", BUILD / "datasheet", BUILD / "dac_array"])
 
 
 def find_results(roots) -> list[tuple[Path, dict]]:
