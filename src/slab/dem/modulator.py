@@ -67,7 +67,7 @@ def codes(n_samples: int = 2 ** 16, osr: int = 32, seed: int = 1, *, units: int 
     if fin_bin % 2 == 0 or not 0 < fin_bin < n_samples // (2 * osr):
         raise SlabError(f"tone bin must be odd and in band (1..{n_samples // (2 * osr) - 1}), got {fin_bin}")
     nlev = units + 1
-    key = f"n{n_samples}_osr{osr}_u{units}_o{order}_h{h_inf}_a{amp_dbfs}_f{fin_bin}_d{dither}_s{seed if dither > 0 else 0}"
+    key = f"v2_n{n_samples}_osr{osr}_u{units}_o{order}_h{h_inf}_a{amp_dbfs}_f{fin_bin}_d{dither}_s{seed if dither > 0 else 0}"
     info = dict(fin_bin=int(fin_bin), amp_dbfs=amp_dbfs, order=order, h_inf=h_inf,
                 units=units, levels=nlev, osr=osr, n_samples=n_samples)
     cache = None
@@ -102,7 +102,7 @@ def codes(n_samples: int = 2 ** 16, osr: int = 32, seed: int = 1, *, units: int 
         try:
             cache.parent.mkdir(parents=True, exist_ok=True)
             tmp = cache.with_suffix(".tmp.npz")
-            np.savez(tmp, codes=c.astype(np.int8), engine=engine)
+            np.savez(tmp, codes=c.astype(np.int32), engine=engine)
             tmp.replace(cache)
         except OSError:
             pass

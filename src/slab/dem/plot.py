@@ -49,3 +49,38 @@ def plot_errors(res: dict, path, title: str = "") -> Path:
     fig.savefig(path, dpi=110)
     plt.close(fig)
     return path
+
+
+def plot_panels(panels, path, n_samples: int, osr: int) -> Path:
+    """One panel per lab-2 part: panels = [(title, {name: metrics with err_psd/fit})]."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    k = len(panels)
+    cols = 2 if k > 1 else 1
+    rows = (k + cols - 1) // cols
+    fig, axs = plt.subplots(rows, cols, figsize=(7 * cols, 4.5 * rows), squeeze=False)
+    band = n_samples // (2 * osr)
+    for ax, (title, spectra) in zip(axs.flat, panels):
+        for i, (name, m) in enumerate(spectra.items()):
+            col = f"C{i % 10}"
+            f, d = smooth(m["err_psd"])
+            ax.semilogx(f / n_samples, d, color=col, lw=1, label=f"{name}: {m['slope_db_dec']:.1f} dB/dec")
+            kk, b0, cs, _ = m["fit"]
+            xs = np.array([cs[0], cs[-1]])
+            ax.semilogx(xs / n_samples, b0 + kk * np.log10(xs), color=col, ls="--", lw=2)
+        ax.axvline(band / n_samples, color="k", ls=":", lw=1)
+        ax.set_title(title, fontsize=9)
+        ax.set_xlabel("f / fs")
+        ax.set_ylabel("error power per bin (dBFS)")
+        ax.grid(True, which="both", alpha=0.3)
+        ax.legend(fontsize=7)
+    for ax in list(axs.flat)[k:]:
+        ax.set_visible(False)
+    fig.tight_layout()
+    fig.savefig(path, dpi=100)
+    plt.close(fig)
+    return path

@@ -106,7 +106,7 @@ def segmented_select(codes, J=4, stages=3, order=2, levels=None, sl_weights=None
     return np.concatenate(parts, axis=1), np.array(nom, dtype=float), off
 
 
-def coarse_fine(codes, nf=4, req=False):
+def coarse_fine(codes, nf=4, req=False, bits=8):
     """Coarse/fine split of reference 003: returns (sel_coarse, sel_fine, fine_offset, n_coarse, n_fine).
 
     Plain: coarse = code >> nf (2^NC - 1 units of weight 2^nf), fine = code & (2^nf - 1).
@@ -118,8 +118,7 @@ def coarse_fine(codes, nf=4, req=False):
     step = 2 ** nf
     if not req:
         cc, ff, off = c >> nf, c & (step - 1), 0
-        nc, nfu = int(c.max() >> nf) if c.max() >> nf else 1, step - 1
-        nc = max(nc, int(cc.max()), 1)
+        nc, nfu = 2 ** (bits - nf) - 1, step - 1
     else:
         cc = np.empty_like(c)
         e = 0                               # requantizer error, in fine LSBs, 0..step-1
@@ -131,5 +130,5 @@ def coarse_fine(codes, nf=4, req=False):
         ff = c - step * cc
         off = step - 1
         ff = ff + off
-        nc, nfu = max(int(cc.max()), 1), 2 * (step - 1)
+        nc, nfu = 2 ** (bits - nf), 2 * (step - 1)   # ReQ coarse can reach one level more
     return dwa(cc, nc), dwa(ff, nfu), off, nc, nfu
