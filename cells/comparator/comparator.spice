@@ -7,9 +7,9 @@
 .subckt comparator inp inn clk outp outn vdd vss
 * tail switch
 XMT   tail clk vss vss sg13_hv_nmos w=4u l=0.45u ng=2 m=1
-* input pair: sized for offset (W*L = 8 um2 each, see README.md)
-XMIP  xp inp tail vss sg13_hv_nmos w=8u l=1u ng=2 m=1
-XMIN  xn inn tail vss sg13_hv_nmos w=8u l=1u ng=2 m=1
+* input pair: sized for offset (W*L = 20 um2 each, see README.md)
+XMIP  xp inp tail vss sg13_hv_nmos w=10u l=2u ng=2 m=1
+XMIN  xn inn tail vss sg13_hv_nmos w=10u l=2u ng=2 m=1
 * cross-coupled latch: ln falls first when inp > inn
 XMLNP ln lp xp vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 XMLNN lp ln xn vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1

@@ -161,7 +161,7 @@ def write_results(outdir: Path, corner_res: dict, mc_res: dict | None, cell: str
                                  "figures": figs, "extra": extra}, indent=2))
         paths.append(p)
     if mc_res is not None:
-        p = outdir / f"comparator_mc_{MC_CORNER}.json"
+        p = outdir / f"comparator_{MC_CORNER}.json"
         p.write_text(json.dumps({"bench": "comparator_mc", "cell": cell, "corner": MC_CORNER,
                                  "figures": {"offset_sigma": round(mc_res["offset_sigma"], 4)},
                                  "extra": {k: v for k, v in mc_res.items() if k != "offset_sigma"}},
