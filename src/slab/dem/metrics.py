@@ -80,7 +80,9 @@ def selection_metrics(sel, weights, osr, *, fin_bin=None, low_band=None, full=Fa
          then scaled so that sum(weights) = sum(nominal), and the ideal output is sel @ nominal.
     Returns dict with slope_db_dec, sndr_db, snr_db, sfdr_db, inband_err_dbfs, fin_bin,
     low_band, band_bins, max_harmonic_dbc (largest in-band harmonic peak bin, 2..10, over the
-    tone) and harmonic_over_floor_db (that bin over the median in-band noise bin of the output).
+    tone), harmonic_over_floor_db (that bin over the median in-band noise bin of the output) and
+    harmonic_excess_db (largest harmonic peak bin over the median of its +/-32-bin neighbourhood;
+    noise alone reads about 5-8 dB).
     """
     sel = np.asarray(sel)
     w = np.asarray(weights, dtype=float).ravel()
@@ -146,6 +148,18 @@ def output_metrics(y, ideal, full_scale, osr, *, fin_bin=None, low_band=None, fu
     pn = py[inb & ~sig & ~harm].sum()
     spur = py[inb & ~sig].max()
     floor = np.median(py[inb & ~sig & ~harm])
+    # each in-band harmonic's peak bin over the median of its own neighbourhood (+/-32 bins):
+    # a shaped (rising) noise floor then does not read as a harmonic
+    excess = -np.inf
+    for h in range(2, 11):
+        k = h * fin_bin
+        if k + 2 > band:
+            break
+        nb = np.zeros_like(inb)
+        nb[max(k - 32, 3):min(k + 33, band + 1)] = True
+        nb &= ~sig & ~harm
+        if nb.sum() >= 8:
+            excess = max(excess, 10 * np.log10(py[k - 2:k + 3].max() / np.median(py[nb])))
     hpk = py[harm & inb].max() if np.any(harm & inb) else floor
     lo, hi = low_band if low_band is not None else (8, band)
     lo, hi = int(lo), int(hi)
@@ -160,6 +174,7 @@ def output_metrics(y, ideal, full_scale, osr, *, fin_bin=None, low_band=None, fu
         "inband_err_dbfs": float(10 * np.log10(max(pe[3:band + 1].sum(), 1e-30) / fs_power)),
         "max_harmonic_dbc": float(10 * np.log10(hpk / ps)),
         "harmonic_over_floor_db": float(10 * np.log10(hpk / floor)),
+        "harmonic_excess_db": float(excess),
         "signal_dbfs": float(10 * np.log10(ps / fs_power)),
         "fin_bin": fin_bin,
         "low_band": [lo, hi],

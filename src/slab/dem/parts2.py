@@ -261,7 +261,7 @@ def part_isi(cfg, impl) -> PartResult:
     pr = PartResult("isi", f"ISI: static {cfg['mismatch']} %, up-transition {up} %, down {dn} %, ISI mismatch "
                     f"{imm} % (ref 001 s II-IV, ref 002 s2)",
                     ["selector", "slope dB/dec", "SNDR dB", "SFDR dB", "SNDR+ISI dB", "SFDR+ISI dB",
-                     "ISI harm rise dB", "T mean", "eta2(T|dv)", "eta2(T|v)"])
+                     "harm dB", "harm+ISI dB", "T mean", "eta2(T|dv)", "eta2(T|v)"])
     c, info = mod_codes(cfg["samples"], osr, cfg["seed"], units=units, amp_dbfs=amp)
     e, du, dd = I.isi_model(units, cfg["mismatch"], up, dn, imm, cfg["seed"])
     sels = {"thermometer": S.thermometer, "random": S.random, "dwa": S.dwa,
@@ -281,27 +281,29 @@ def part_isi(cfg, impl) -> PartResult:
         T = (u_ + d_).sum(1)
         ct = corr_ratio(T, dvs)
         cv = corr_ratio(T, c)
-        rise[name] = b["max_harmonic_dbc"] - a["max_harmonic_dbc"]
+        rise[name] = b["harmonic_excess_db"] - a["harmonic_excess_db"]   # ISI-induced part
         pr.rows.append([name, a["slope_db_dec"], a["sndr_db"], a["sfdr_db"], b["sndr_db"], b["sfdr_db"],
-                        rise[name], T.mean(), ct, cv])
+                        a["harmonic_excess_db"], rise[name], T.mean(), ct, cv])
         pr.json[f"isi_{name}"] = j4(b)
         pr.spectra[f"{name}+ISI"] = b
         if name.startswith("isi"):
             pr.checks.append(CheckOut(f"{name} transitions independent of signal",
                                       ct < 0.02 and cv < 0.02, f"eta2 {ct:.3f}/{cv:.3f}", "eta2 < 0.02"))
             pr.checks.append(CheckOut(f"{name} no ISI harmonics", rise[name] < 6,
-                                      f"{rise[name]:+.1f} dB", "< +6 dB"))
+                                      f"{rise[name]:+.1f} dB rise", "< +6 dB"))
             tgt = 20 * int(name[-1])
             pr.checks.append(CheckOut(f"{name} mismatch slope", abs(a["slope_db_dec"] - tgt) <= 0.2 * tgt + 2,
                                       f"{a['slope_db_dec']:.1f} dB/dec", f"{tgt}+/-{0.2 * tgt + 2:.0f} dB/dec"))
     if "dwa" in rise:
-        pr.checks.append(CheckOut("dwa shows ISI harmonics", rise["dwa"] >= 20, f"{rise['dwa']:+.1f} dB", ">= +20 dB"))
+        pr.checks.append(CheckOut("dwa shows ISI harmonics", rise["dwa"] >= 20,
+                                  f"{rise['dwa']:+.1f} dB rise", ">= +20 dB"))
     from .run import published
     pub = published().get("selectors", {})
     pt = "; ".join(f"{k} " + "/".join(f"{kk.replace('_db', '').upper()} {vv:g}" for kk, vv in v.items() if kk != "note")
                    for k, v in pub.items())
     pr.notes.append(f"published, ref 001 Table I (32 elements, OSR 64, 5th order; comparison only): {pt}")
-    pr.notes.append("ISI harm rise = largest in-band harmonic (dBc) with ISI minus without; T = transitions "
+    pr.notes.append("harm = largest in-band harmonic (2..10) over the median of its +/-32-bin neighbourhood "
+                    "(noise alone: 5-8 dB), without / with ISI; the checks use the rise with ISI; T = transitions "
                     "per cycle; eta2(T|x) = share of var(T) explained by x (correlation ratio; 0 = T carries "
                     "no information on x), dv = v[n] - v[n-1]")
     return pr
