@@ -152,6 +152,14 @@ def part_segmented(cfg, impl) -> PartResult:
     c, info = mod_codes(cfg["samples"], osr, cfg["seed"], units=levels - 1, amp_dbfs=amp)
     split = impl.get("sl_split") or G.sl_split
     sig = cfg["mismatch"] / 100
+    # baseline: the same segments with a plain modulo split (no SL), second-order ESL inside
+    rng = np.random.default_rng([cfg["seed"], 11, 0])
+    sel, nom, off = G.segmented_select(c, J, stages, 0, levels, esl_order=2)
+    w = nom * (1 + sig / np.sqrt(nom) * rng.standard_normal(nom.size))
+    m = output_metrics(sel @ w, sel @ nom, levels - 1, osr, fin_bin=info["fin_bin"], full=True, fit_gain=True)
+    plain_err = m["inband_err_dbfs"]
+    pr.rows.append(["seg_noSL", sel.shape[1], m["slope_db_dec"], m["sndr_db"], m["sfdr_db"], plain_err])
+    pr.json["seg_noSL"], pr.spectra["seg_noSL"] = j4(m), m
     for order in (1, 2, 3):
         rng = np.random.default_rng([cfg["seed"], 11, order])
         # segmented: element of weight W made of W unit caps, so its relative sigma is sigma/sqrt(W)
@@ -170,12 +178,8 @@ def part_segmented(cfg, impl) -> PartResult:
         tgt = 20 * order
         pr.checks.append(CheckOut(f"{name} slope", abs(m["slope_db_dec"] - tgt) <= 0.15 * tgt + 3,
                                   f"{m['slope_db_dec']:.1f} dB/dec", f"{tgt}+/-{0.15 * tgt + 3:.0f} dB/dec"))
-        # a unit of weight W = J^2 made of W caps has sqrt(W) times the absolute error of one
-        # cap: up to 10 log10(J^2) = 12 dB more in-band error is the price of 22 units for 63
-        lim = 10 * np.log10(J ** (stages - 1))
-        pr.checks.append(CheckOut(f"{name} err vs non-segmented", m["inband_err_dbfs"] <= m2["inband_err_dbfs"] + lim,
-                                  f"{m['inband_err_dbfs'] - m2['inband_err_dbfs']:+.1f} dB",
-                                  f"<= +{lim:.0f} dB"))
+        pr.checks.append(CheckOut(f"{name} err vs no SL", m["inband_err_dbfs"] <= plain_err - 10,
+                                  f"{m['inband_err_dbfs'] - plain_err:+.1f} dB", "<= -10 dB"))
     # a non-power-of-two weight set: J = 3 (weights 1, 3, 9, 27)
     rng = np.random.default_rng([cfg["seed"], 13])
     sel, nom, off = segmented_with(split, c, 3, 4, 2, levels)

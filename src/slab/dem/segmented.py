@@ -34,8 +34,15 @@ SL_WEIGHTS = {1: (1,), 2: (1, 2), 3: (1, 8, 32)}
 
 
 def sl_split(r, J, order, next_max, weights=None):
-    """One SL stage: returns (v_k, r_next) for the input sequence r (ints >= 0)."""
+    """One SL stage: returns (v_k, r_next) for the input sequence r (ints >= 0).
+
+    order 0 is the plain split v_k = r mod J (no mismatch shaping across segments), kept as the
+    baseline the SL is measured against.
+    """
     r = np.asarray(r, dtype=np.int64)
+    if order == 0:                # no SL: plain modulo split, inter-segment error left unshaped
+        a = r % J
+        return a, (r - a) // J
     coef = np.asarray(weights if weights is not None else SL_WEIGHTS[order], dtype=float)[::-1]
     st = np.zeros(order)          # st[0] = x, st[1] = y, st[2] = s
     mean = J - 0.5
