@@ -62,7 +62,7 @@ def run_checks(checks: list[Check], out: Path | None, title: str = "") -> dict:
                 f"measured {r.measured}" if r.measured else "",
                 f"limit {r.limit}" if r.limit else "",
                 r.output) if x),
-            "extra_data": {"measured": r.measured, "limit": r.limit, "seconds": round(time.time() - t, 2)},
+            "extra_data": {"measured": r.measured, "limit": r.limit, "note": r.output, "seconds": round(time.time() - t, 2)},
         })
     res = {
         "score": sum(t["score"] for t in tests),
@@ -86,9 +86,7 @@ def print_table(res: dict, title: str = "") -> None:
     click.echo(f"{'check':<{w}}  {'result':6}  {'measured':>18}  {'limit':>16}  note")
     for t in res["tests"]:
         ed = t["extra_data"]
-        note = t["output"]
-        for k in ("measured ", "limit "):
-            pass
+        note = ed.get("note", t["output"])
         click.echo(f"{t['name']:<{w}}  {'PASS' if t['status'] == 'passed' else 'FAIL':6}  "
                    f"{ed['measured']:>18}  {ed['limit']:>16}  {note[:160]}")
     click.echo(f"score {res['score']:g}/{res['max_score']:g} in {res['execution_time']} s")
