@@ -111,14 +111,21 @@ def output_metrics(y, ideal, full_scale, osr, *, fin_bin=None, low_band=None, fu
 
     full_scale: the output range (0 dBFS = sine of amplitude full_scale / 2). Used directly by
     lab 2 for outputs that are not a plain weighted sum (ISI, segmented two-path DACs).
-    fit_gain: take the error against the least-squares fit g * ideal + b instead of ideal, so
-    a gain or offset error (harmless, linear) does not show up as a tone in the error.
+    fit_gain: take the error against g * ideal + b instead of ideal, with g the ratio of the
+    output to the ideal at the test tone and b the mean difference, so a gain or offset error
+    (harmless, linear) does not show up as a tone in the error.
     """
     y = np.asarray(y, dtype=float).ravel()
     ideal = np.asarray(ideal, dtype=float).ravel()
     if fit_gain:
-        g, b = np.linalg.lstsq(np.column_stack([ideal, np.ones_like(ideal)]), y, rcond=None)[0]
-        ideal = g * ideal + b
+        # gain taken at the test tone only: a segmented DAC has different gains for the signal
+        # (coarse segments) and for the shaped noise (fine segment), so a broadband fit would
+        # leave part of the tone in the error
+        n0 = y.size
+        hw = np.hanning(n0)
+        k0 = fin_bin if fin_bin is not None else find_tone(psd(ideal - ideal.mean()), n0 // (2 * osr))
+        g = float(np.real(np.fft.rfft(y * hw)[k0] / np.fft.rfft(ideal * hw)[k0]))
+        ideal = g * ideal + np.mean(y - g * ideal)
     e = y - ideal
     n = y.size
     if osr < 2:

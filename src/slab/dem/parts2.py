@@ -265,7 +265,7 @@ def part_isi(cfg, impl) -> PartResult:
     pr = PartResult("isi", f"ISI: static {cfg['mismatch']} %, up-transition {up} %, down {dn} %, ISI mismatch "
                     f"{imm} % (ref 001 s II-IV, ref 002 s2)",
                     ["selector", "slope dB/dec", "SNDR dB", "SFDR dB", "SNDR+ISI dB", "SFDR+ISI dB",
-                     "harm dB", "harm+ISI dB", "T mean", "eta2(T|dv)", "eta2(T|v)"])
+                     "harm dB", "ISI rise dB", "T mean", "eta2(T|dv)", "eta2(T|v)"])
     c, info = mod_codes(cfg["samples"], osr, cfg["seed"], units=units, amp_dbfs=amp)
     e, du, dd = I.isi_model(units, cfg["mismatch"], up, dn, imm, cfg["seed"])
     sels = {"thermometer": S.thermometer, "random": S.random, "dwa": S.dwa,
@@ -307,7 +307,7 @@ def part_isi(cfg, impl) -> PartResult:
                    for k, v in pub.items())
     pr.notes.append(f"published, ref 001 Table I (32 elements, OSR 64, 5th order; comparison only): {pt}")
     pr.notes.append("harm = largest in-band harmonic (2..10) over the median of its +/-32-bin neighbourhood "
-                    "(noise alone: 5-8 dB), without / with ISI; the checks use the rise with ISI; T = transitions "
+                    "(noise alone: 5-8 dB) without ISI, and its rise when ISI is added; T = transitions "
                     "per cycle; eta2(T|x) = share of var(T) explained by x (correlation ratio; 0 = T carries "
                     "no information on x), dv = v[n] - v[n-1]")
     return pr
