@@ -106,3 +106,16 @@ def test_init_starter_then_grade(tmp_path):
                         str(tmp_path / "r.json")], capture_output=True, text=True)
     res = json.loads((tmp_path / "r.json").read_text())
     assert p.returncode == 1 and "no devices" in {t["name"]: t for t in res["tests"]}["kit devices only"]["output"]
+
+
+def test_include_inside_folder_is_simulated():
+    """A cell split over two files of the folder passes the pre-checks and simulates like the reference."""
+    from slab.grade.lab3 import read_cell_files, static_checks
+    from slab.labs import lab3
+    folder = CASES / "lab3_split"
+    static_checks(folder)
+    text = (folder / "comparator.spice").read_text()
+    extra = read_cell_files(folder)[1]
+    assert list(extra) == ["sub/latch.spice"]
+    r = lab3.run_corners(text, ["tt_27_3v3"], "lab3/test_split", extra=extra)["tt_27_3v3"]
+    assert 0.3 < r["decision_time"] < 1.0 and abs(r["offset_mv"]) < 0.1, r

@@ -72,13 +72,19 @@ def _scan(path: Path, folder: Path, seen: set) -> tuple[list, list]:
 
 
 def read_cell(folder: Path) -> list:
+    return read_cell_files(folder)[0]
+
+
+def read_cell_files(folder: Path) -> tuple[list, dict]:
+    """Logical lines of the cell and {relative name: text} of the files it includes."""
     path = folder / lab3.NETLIST
     if not folder.is_dir():
         raise SlabError(f"folder {folder} not found")
     if not path.is_file():
         raise SlabError(f"{path} not found (the grader reads {lab3.NETLIST} in the lab folder)")
-    lines, _ = _scan(path, folder, {path.resolve()})
-    return lines
+    lines, includes = _scan(path, folder, {path.resolve()})
+    root = folder.resolve()
+    return lines, {str(p.relative_to(root)): p.read_text(errors="replace") for p in includes}
 
 
 def check_safety(lines: list) -> str:
@@ -164,16 +170,19 @@ class _Sims:
     def text(self) -> str:
         return (self.folder / lab3.NETLIST).read_text()
 
+    def extra(self) -> dict:
+        return read_cell_files(self.folder)[1]
+
     def corners(self) -> dict:
         if self._corners is None:
             self._corners = lab3.run_corners(self.text(), [c.name for c in ci_corners()], self.group,
-                                             timeout=self.timeout, check=False)
+                                             timeout=self.timeout, check=False, extra=self.extra())
         return self._corners
 
     def mc(self) -> dict:
         if self._mc is None:
             self._mc = lab3.run_mc_offset(self.text(), self.group, n=self.mc_n, seed=self.seed,
-                                          timeout=self.timeout * lab3.MC_BATCH)
+                                          timeout=self.timeout * lab3.MC_BATCH, extra=self.extra())
         return self._mc
 
 

@@ -81,8 +81,8 @@ def _deck_text(bench: str, ctl: str, corner: str, **kw) -> tuple[str, str]:
             render_file(BENCHES / ctl, **ctx))
 
 
-def corner_decks(netlist_text: str, corner: str, group: str) -> list[Deck]:
-    files = {NETLIST: netlist_text}
+def corner_decks(netlist_text: str, corner: str, group: str, extra: dict | None = None) -> list[Deck]:
+    files = {**(extra or {}), NETLIST: netlist_text}
     out = []
     for bench, ctl, step in (("decision", "decision.ctl.j2", "20p"),
                              ("offset", "offset.ctl.j2", "50p"),
@@ -113,9 +113,10 @@ def summarize_corner(corner: str, dec: dict, off: dict, cur: dict) -> dict:
 
 
 def run_corners(netlist_text: str, corners: list[str], group: str, jobs: int | None = None,
-                timeout: float = 120.0, check: bool = True) -> dict[str, dict]:
-    """Decision time, offset and current at each corner; failed decks give {"error": msg}."""
-    decks = [d for c in corners for d in corner_decks(netlist_text, c, group)]
+                timeout: float = 120.0, check: bool = True, extra: dict | None = None) -> dict[str, dict]:
+    """Decision time, offset and current at each corner; failed decks give {"error": msg}.
+    extra: files the netlist includes ({relative name: text}), written beside it."""
+    decks = [d for c in corners for d in corner_decks(netlist_text, c, group, extra)]
     res = run_decks(decks, jobs=jobs, timeout=timeout, check=check, desc="comparator benches")
     out = {}
     for i, c in enumerate(corners):
@@ -128,12 +129,12 @@ def run_corners(netlist_text: str, corners: list[str], group: str, jobs: int | N
 
 
 def run_mc_offset(netlist_text: str, group: str, n: int = MC_N, seed: int = MC_SEED,
-                  jobs: int | None = None, timeout: float = 300.0) -> dict:
+                  jobs: int | None = None, timeout: float = 300.0, extra: dict | None = None) -> dict:
     """Offset of n mismatch samples (one ngspice per batch of 15); sigma in mV."""
     circ, body = _deck_text("offset_mc", "offset.ctl.j2", MC_CORNER, step="50p")
     t0 = time.time()
     samples = run_mc("offset", circ, body, n=n, seed=seed, batch=MC_BATCH, group=group,
-                     files={NETLIST: netlist_text}, jobs=jobs, timeout=timeout)
+                     files={**(extra or {}), NETLIST: netlist_text}, jobs=jobs, timeout=timeout)
     off = np.array([s.get("offset", math.nan) for s in samples]) * 1e3
     if not np.all(np.isfinite(off)):
         raise SlabError(f"Monte Carlo offset: {int((~np.isfinite(off)).sum())} samples gave no value")
@@ -171,12 +172,13 @@ def write_results(outdir: Path, corner_res: dict, mc_res: dict | None, cell: str
 
 
 def run_all(netlist_text: str, outdir: Path, group: str, long: bool = False, mc_n: int | None = None,
-            seed: int = MC_SEED) -> tuple[dict, dict, list[Path]]:
+            seed: int = MC_SEED, extra: dict | None = None) -> tuple[dict, dict, list[Path]]:
     corners = [c.name for c in ci_corners()]
     if long:
         corners += [c.name for c in long_corners() if c.name not in corners]
-    corner_res = run_corners(netlist_text, corners, group)
-    mc = run_mc_offset(netlist_text, group, n=mc_n or (MC_N_LONG if long else MC_N), seed=seed)
+    corner_res = run_corners(netlist_text, corners, group, extra=extra)
+    mc = run_mc_offset(netlist_text, group, n=mc_n or (MC_N_LONG if long else MC_N), seed=seed,
+                       extra=extra)
     return corner_res, mc, write_results(outdir, corner_res, mc)
 
 
@@ -231,17 +233,20 @@ def cli(folder, ref, init, long, mc_n, seed, out):
         return 0
     if ref == bool(folder):
         raise SlabError("give either --ref or a folder holding comparator.spice (or --init DIR)")
+    extra = {}
     if ref:
         src, group = REF_NETLIST, "lab3/ref"
     else:
-        src, group = folder / NETLIST, f"lab3/{folder.name}"
-        from slab.grade.lab3 import static_checks
+        src, group = folder / NETLIST, f"lab3/{folder.resolve().name}"
+        from slab.grade.lab3 import read_cell_files, static_checks
         static_checks(folder)   # same pre-checks as the grader: nothing unsafe reaches ngspice
+        extra = read_cell_files(folder)[1]
     if not src.is_file():
         raise SlabError(f"{src} not found")
     outdir = out or (BUILD / group)
     t0 = time.time()
-    corner_res, mc, paths = run_all(src.read_text(), outdir, group, long=long, mc_n=mc_n, seed=seed)
+    corner_res, mc, paths = run_all(src.read_text(), outdir, group, long=long, mc_n=mc_n, seed=seed,
+                                       extra=extra)
     print_summary(corner_res, mc)
     click.echo(f"results ({time.time() - t0:.1f} s): " + " ".join(str(p) for p in paths))
     lim = limits()

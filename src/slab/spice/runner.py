@@ -101,6 +101,7 @@ def write_deck(deck: Deck) -> Path:
         old.unlink()
     (folder / ".spiceinit").write_text(spiceinit_text())
     for name, text in deck.files.items():
+        (folder / name).parent.mkdir(parents=True, exist_ok=True)
         (folder / name).write_text(text)
     deck.path.write_text(deck.text)
     return deck.path

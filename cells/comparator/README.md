@@ -56,3 +56,7 @@ at 3.3 V plus the CI corners, 200-run MC.
 
 Run times on this machine (2 ngspice at once): `slab lab 3 --ref` 28 s (MC 20 s);
 `slab grade 3` on the reference 40-50 s.
+
+Long form (`make lab3-long`, 241 s): decision time over 5 process corners x (-40, 27, 125 C) at
+3.3 V spans 0.408 ns (ff, -40 C) to 0.757 ns (ss, 125 C); supply current 4.40-5.24 uA; nominal
+offset within the 62.5 uV resolution everywhere; 200-run MC sigma 3.79 mV (bit-identical on rerun).
