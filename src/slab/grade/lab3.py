@@ -92,7 +92,8 @@ def check_safety(lines: list) -> str:
     for f, n, ln in lines:
         low = ln.lower()
         word = low.split()[0]
-        if re.search(r"(^|\s|\.)(shell|exec|system)\b", low) or low.startswith("!"):
+        # first word only: node names like 'exec' are fine; outside .control nothing else runs
+        if word.lstrip(".") in ("shell", "exec", "system", "sh") or low.startswith("!"):
             raise SlabError(f"{f.name}:{n}: shell command not allowed in the cell netlist: '{ln[:60]}'")
         if word in (".control", ".endc"):
             raise SlabError(f"{f.name}:{n}: .control block not allowed in the cell netlist")
