@@ -133,3 +133,23 @@ def test_lab2_full_reference():
     rc, out, err = slab("lab", "2", "--ref", "--quiet")
     assert rc == 0, out + err
     assert "FAIL" not in out
+
+
+def test_bandpass_restriction_and_dynamic_errors():
+    from slab.dem.bandpass import bandpass_metrics, bp_vq
+    c, info = codes(2 ** 14, 32, 1, units=8, f0=0.25)
+    assert abs(info["fin_bin"] - 2 ** 12) < 2 ** 14 // 128
+    r = np.random.default_rng(3)
+    e, d = 0.001 * r.standard_normal(16), 0.001 + 0.0001 * r.standard_normal(16)
+    pen = {}
+    for restrict in (True, False):
+        sel = bp_vq(c, 16, 2, restrict=restrict)
+        assert np.array_equal(sel.sum(1), c)
+        if restrict:
+            assert not np.any(sel[1:] & sel[:-1])
+        a = bandpass_metrics(sel @ (1 + e), c, 8, 32, info["fin_bin"])
+        b = bandpass_metrics(I.isi_output(sel, e, d, d), c, 8, 32, info["fin_bin"])
+        pen[restrict] = b["inband_err_dbfs"] - a["inband_err_dbfs"]
+        assert a["slope_db_dec"] > 12
+    # ref 002 s3: with no consecutive use the dynamic error is linear in the data
+    assert pen[True] < 3 and pen[False] > pen[True] + 10

@@ -46,7 +46,7 @@ def _error_feedback(u: np.ndarray, nlev: int) -> np.ndarray:
 
 def codes(n_samples: int = 2 ** 16, osr: int = 32, seed: int = 1, *, units: int = 15,
           order: int = 4, h_inf: float = 1.5, amp_dbfs: float = -3.0, fin_bin: int | None = None,
-          dither: float = 0.0, use_cache: bool = True):
+          dither: float = 0.0, use_cache: bool = True, f0: float = 0.0):
     """Modulator output codes for the reference run.
 
     Returns (codes, info): codes is an int array of n_samples values in 0..units (the number of
@@ -62,12 +62,17 @@ def codes(n_samples: int = 2 ** 16, osr: int = 32, seed: int = 1, *, units: int 
         raise SlabError(f"OSR must be >= 2 (got {osr})")
     if units < 2:
         raise SlabError(f"units must be >= 2 (got {units})")
+    c0 = int(round(f0 * n_samples))          # band centre bin (0: lowpass; N/4: bandpass at fs/4)
+    if f0 not in (0.0, 0.25):
+        raise SlabError("f0 must be 0 (lowpass) or 0.25 (bandpass at fs/4)")
     if fin_bin is None:
-        fin_bin = default_fin_bin(n_samples, osr)
-    if fin_bin % 2 == 0 or not 0 < fin_bin < n_samples // (2 * osr):
-        raise SlabError(f"tone bin must be odd and in band (1..{n_samples // (2 * osr) - 1}), got {fin_bin}")
+        # bandpass: the band is +/- N/(4 OSR) around c0, so the offset is picked as for OSR 2*osr
+        fin_bin = c0 + default_fin_bin(n_samples, osr if c0 == 0 else 2 * osr)
+    half = n_samples // (2 * osr) if c0 == 0 else n_samples // (4 * osr)
+    if fin_bin % 2 == 0 or not 0 < abs(fin_bin - c0) < half:
+        raise SlabError(f"tone bin must be odd and in band ({c0} +/- {half}), got {fin_bin}")
     nlev = units + 1
-    key = f"v2_n{n_samples}_osr{osr}_u{units}_o{order}_h{h_inf}_a{amp_dbfs}_f{fin_bin}_d{dither}_s{seed if dither > 0 else 0}"
+    key = f"v2_n{n_samples}_osr{osr}_u{units}_o{order}_h{h_inf}_a{amp_dbfs}_f{fin_bin}_d{dither}_s{seed if dither > 0 else 0}_c{c0}"
     info = dict(fin_bin=int(fin_bin), amp_dbfs=amp_dbfs, order=order, h_inf=h_inf,
                 units=units, levels=nlev, osr=osr, n_samples=n_samples)
     cache = None
@@ -88,10 +93,12 @@ def codes(n_samples: int = 2 ** 16, osr: int = 32, seed: int = 1, *, units: int 
         u = u + dither * np.random.default_rng(seed).uniform(-1, 1, n_samples)
     try:
         from pydsm.delsig import simulateDSM, synthesizeNTF
-        ntf = synthesizeNTF(order, osr, 1, h_inf, 0)
+        ntf = synthesizeNTF(order, osr, 1, h_inf, f0)
         v = simulateDSM(u, ntf, nlev)[0]
-        engine = f"pydsm synthesizeNTF(order={order}, osr={osr}, opt=1, H_inf={h_inf}) + simulateDSM"
+        engine = f"pydsm synthesizeNTF(order={order}, osr={osr}, opt=1, H_inf={h_inf}, f0={f0}) + simulateDSM"
     except ImportError:
+        if c0:
+            raise SlabError("the bandpass modulator needs pydsm")
         v = _error_feedback(u, nlev)
         engine = "stand-in 2nd-order error feedback, NTF=(1-z^-1)^2 (pydsm not importable)"
     c = np.rint((np.asarray(v).ravel() + units) / 2).astype(np.int64)

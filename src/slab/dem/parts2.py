@@ -20,7 +20,7 @@ from .metrics import output_metrics, selection_metrics
 from .modulator import codes as mod_codes
 from .run import CheckOut, check_selection, weights_for
 
-PARTS = ("highorder", "segmented", "segdwa", "isi")
+PARTS = ("highorder", "segmented", "segdwa", "isi", "bandpass")
 
 
 @dataclass
@@ -313,4 +313,46 @@ def part_isi(cfg, impl) -> PartResult:
     return pr
 
 
-RUNNERS = {"highorder": part_highorder, "segmented": part_segmented, "segdwa": part_segdwa, "isi": part_isi}
+# --- part 5: bandpass mismatch shaping with the no-consecutive-use restriction (ref 002) ---
+def part_bandpass(cfg, impl) -> PartResult:
+    from .bandpass import bandpass_metrics, bp_vq
+    osr, amp, dmax = cfg["osr"], cfg.get("bp_amp", -3.0), 8
+    m_units = 2 * dmax
+    # the paper's error sizes (ref 002 s4.1): static 0.1 %, dynamic mean 0.1 %, dynamic mismatch 0.01 %
+    st, dyn, dmm = 0.1, 0.1, 0.01
+    pr = PartResult("bandpass", f"Bandpass (fs/4) VQ, {m_units} elements for codes 0..{dmax}, {amp} dBFS, static "
+                    f"{st} %, dynamic {dyn} % +/- {dmm} % (ref 002 s3-4.2)",
+                    ["selector", "consecutive uses", "slope dB/dec", "err dBFS", "err+dyn dBFS", "dyn penalty dB",
+                     "SNDR+dyn dB"])
+    c, info = mod_codes(cfg["samples"], osr, cfg["seed"], units=dmax, amp_dbfs=amp, f0=0.25)
+    r = np.random.default_rng([cfg["seed"], 23])
+    e = st / 100 * r.standard_normal(m_units)
+    d = dyn / 100 + dmm / 100 * r.standard_normal(m_units)
+    pen = {}
+    for name, restrict in (("bp2_restricted", True), ("bp2_free", False)):
+        sel = bp_vq(c, m_units, 2, restrict=restrict)
+        check_selection(sel, c, m_units)
+        a = bandpass_metrics(sel @ (1 + e), c, dmax, osr, info["fin_bin"], full=True)
+        b = bandpass_metrics(I.isi_output(sel, e, d, d), c, dmax, osr, info["fin_bin"], full=True)
+        pen[name] = b["inband_err_dbfs"] - a["inband_err_dbfs"]
+        consec = int((sel[1:] & sel[:-1]).sum())
+        pr.rows.append([name, consec, a["slope_db_dec"], a["inband_err_dbfs"], b["inband_err_dbfs"], pen[name],
+                        b["sndr_db"]])
+        pr.json[name] = j4(b)
+        pr.spectra[name] = a
+        pr.spectra[name + "+dyn"] = b
+        if restrict:
+            pr.checks.append(CheckOut("bp2 no consecutive use", consec == 0, f"{consec} uses", "0"))
+            pr.checks.append(CheckOut("bp2 slope vs offset from fs/4", abs(a["slope_db_dec"] - 20) <= 5,
+                                      f"{a['slope_db_dec']:.1f} dB/dec", "20+/-5 dB/dec"))
+    pr.checks.append(CheckOut("restriction removes dynamic-error penalty",
+                              pen["bp2_restricted"] <= 3 and pen["bp2_free"] >= pen["bp2_restricted"] + 10,
+                              f"{pen['bp2_restricted']:+.1f} vs {pen['bp2_free']:+.1f} dB", "<= +3 dB and 10 dB better"))
+    pr.notes.append("slope is against the offset |f - fs/4| (a zero pair at +/-fs/4 = first order per side); "
+                    "SNDR is limited by the 9-level modulator (4th-order bandpass NTF); fourth-order bandpass "
+                    "VQ with the restriction ran away in our form and is not part of the lab")
+    return pr
+
+
+RUNNERS = {"highorder": part_highorder, "segmented": part_segmented, "segdwa": part_segdwa, "isi": part_isi,
+           "bandpass": part_bandpass}

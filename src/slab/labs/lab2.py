@@ -5,6 +5,7 @@ Parts (select with --part, repeatable; default all):
   segmented  segmented DAC with SL (modular quantizer, J = 4)  ref 000 s2.3, Fig. 2.12-2.14, 3.7
   segdwa     coarse/fine DWA with noise-shaped requantization  ref 003 s III-V
   isi        ISI-aware selection and switching-error model     ref 001 s II-IV, ref 002 s2-3
+  bandpass   fs/4 VQ with no-consecutive-use restriction       ref 002 s3-4.2
 Students' selectors are graded with `slab grade 2 work/ana` (slab.grade.lab2).
 Exit status 0 when every check passes, 1 when one fails, 2 on bad input.
 """
@@ -61,7 +62,7 @@ def run_parts(parts, cfg, impl=None, quiet=False):
 
 @click.command()
 @click.option("--ref", is_flag=True, help="Run the staff reference (required; students use `slab grade 2`).")
-@click.option("--part", "parts", multiple=True, help="highorder, segmented, segdwa, isi (repeatable; default all).")
+@click.option("--part", "parts", multiple=True, help="highorder, segmented, segdwa, isi, bandpass (repeatable; default all).")
 @click.option("--json", "json_out", type=click.Path(path_type=Path), help="Write results as JSON to FILE.")
 @click.option("--plot", "plot_out", type=click.Path(path_type=Path), help="Error spectra, one panel per part, FILE.png.")
 @click.option("--osr", type=int, default=32, show_default=True)

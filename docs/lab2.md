@@ -15,6 +15,7 @@ Options `--osr --seed --mismatch --samples --no-sweep --quiet`. Exit 0 / 1 (a ch
 | highorder | VQ ESL order 3 (R = sz + 16 sy + 64 sx) and 4 (R = sw + 16 sz + 64 sy + 512 sx); amplitude sweep of weighted vs plain R | ref 000 s2.2, Fig. 2.6-2.9, 3.1-3.2 (`slab.dem.selectors.esl`) |
 | segmented | 64-level DAC, J = 4, 3 segments (units 8, 8, 6 of weights 1, 4, 16), SL with modular quantizer, orders 1-3; J = 3 (weights 1, 3, 9, 27) | ref 000 s2.3, Fig. 2.12-2.14, 3.7 (`slab.dem.segmented`) |
 | segdwa | 8-bit coarse/fine DWA (4 + 4 bits), plain and with first-order requantization (ReQ) | ref 003 s III-V, Eq. 1-7 |
+| bandpass | fs/4 VQ, H(z) = (-a z^-1 + z^-2)/(1 + z^-2), a = 0.05, no element on two cycles running, 16 elements for codes 0..8 | ref 002 s3-4.2 (`slab.dem.bandpass`) |
 | isi | ISI-aware rule (transitions T independent of the signal, order 1 and 2) and the switching-error model | ref 001 s II-IV, ref 002 s2-3 (`slab.dem.isi`) |
 
 Choices of ours (documented in the code): ESL states kept times M as integers; segment inputs get a
@@ -62,4 +63,9 @@ identity v_k + J r_next = r, transition-count independence (eta^2 < 0.02), no IS
 states to 3.6e11) and `tests/cases/lab2_isi_follows_signal` (minimal switching: eta^2 0.99) fail;
 `tests/cases/lab2_ref` passes 17/17.
 
-Not done: bandpass mismatch shaping (ref 002, no-consecutive-use VQ with twice the elements).
+Bandpass (fs/4, 4th-order bandpass modulator with 9 levels, 16 elements, the paper's error sizes:
+static 0.1 %, dynamic 0.1 % with 0.01 % mismatch): with the restriction 0 consecutive uses, error
+slope 21.3 dB/dec against the offset from fs/4, in-band error -97.3 dBFS, -97.9 with dynamic
+errors (penalty -0.6 dB); without it 26630 consecutive uses, -101.3 -> -79.7 dBFS (+21.5 dB).
+SNDR 70 dB is the 9-level modulator's limit. Not done: the fourth-order bandpass VQ with the
+restriction ran away in our form (kept in the code, not used), the two-path and tree forms of 002.
