@@ -6,14 +6,16 @@
 //              (clk low) cmp_clk is high and the comparator decides; the decision is taken
 //              at the next rising edge (cmp = 1: top plate above VCM, keep the trial bit).
 // At the edge that ends c = 5: dout <= code, DWA pointer ptr <= (ptr + code) mod 15,
-// b <= 8 for the next sample.
+// b <= 8 for the next sample. Reset enters the second sample cycle (c = 1), so the first
+// conversion after reset ends 5 edges later (short transistor-level benches start from the DC
+// operating point, where the top plate already sits at VIN).
 // Unit selection (DWA): sel[i] = 1 (bottom plate of unit i to VSS) for the b units
 // ptr, ptr+1, ..., ptr+b-1 (mod 15). Every SAR trial and the sample state are the rotated
 // thermometer of the trial code, so the units left at VSS after bit 0 are exactly the DWA
 // selection of the output code.
 module sar4 (
     input  wire        clk,
-    input  wire        rst_n,     // asynchronous, active low: sample state, pointer 0
+    input  wire        rst_n,     // asynchronous, active low: second sample cycle, pointer 0
     input  wire        cmp,       // comparator decision (1 = keep bit)
     output reg         samp,      // 1: sampling switch closed
     output wire        cmp_clk,   // 1: comparator evaluates
@@ -36,7 +38,7 @@ module sar4 (
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            c <= 3'd0; b <= 4'b1000; ptr <= 4'd0; samp <= 1'b1; en <= 1'b0;
+            c <= 3'd1; b <= 4'b1000; ptr <= 4'd0; samp <= 1'b1; en <= 1'b0;
             dout <= 4'd0; valid <= 1'b0;
         end else begin
             valid <= 1'b0;
