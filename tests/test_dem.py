@@ -60,7 +60,7 @@ def test_metrics_reference_figures(ref):
     assert m["dwa"]["inband_err_dbfs"] < m["random"]["inband_err_dbfs"] - 25
     assert m["vq2"]["inband_err_dbfs"] < m["dwa"]["inband_err_dbfs"] - 3
     # thermometer: mismatch is a static nonlinearity, so harmonics stand out and SFDR is poor
-    assert m["thermometer"]["harmonic_over_floor_db"] > 30
+    assert m["thermometer"]["harmonic_excess_db"] > 30
     assert m["thermometer"]["sfdr_db"] < m["dwa"]["sfdr_db"] - 20
     # the modulator's tone at -3 dBFS is measured as such
     assert abs(m["dwa"]["signal_dbfs"] + 3) < 0.2

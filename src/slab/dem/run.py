@@ -142,9 +142,14 @@ class CheckOut:
     limit: str
 
 
-def lab1_checks(results: dict) -> list[CheckOut]:
-    """Lab 1 checks on whatever selectors ran (missing ones fail)."""
+def lab1_checks(results: dict, mismatch: float = 1.0) -> list[CheckOut]:
+    """Lab 1 checks on whatever selectors ran (missing ones fail).
+
+    With zero mismatch there is no error to shape: only validity is checked."""
     out = []
+    if mismatch == 0:
+        return [CheckOut(f"{n} valid", False, m["error"], "sum(sel)=code, 0/1")
+                for n, m in results.items() if "error" in m]
 
     def slope(name, target, tol):
         m = results.get(name)
@@ -160,10 +165,13 @@ def lab1_checks(results: dict) -> list[CheckOut]:
     slope("vq2", 40, 6)
     m = results.get("thermometer")
     if m is None or "error" in m:
-        out.append(CheckOut("thermometer harmonics", False, "missing" if m is None else m["error"], ">= 20 dB over floor"))
+        out.append(CheckOut("thermometer harmonics", False, "missing" if m is None else m["error"],
+                            ">= 20 dB over local floor"))
     else:
-        h = m["harmonic_over_floor_db"]
-        out.append(CheckOut("thermometer harmonics", h >= 20, f"{h:.1f} dB over floor", ">= 20 dB over floor"))
+        # largest in-band harmonic over the median of its own neighbourhood (noise alone: 5-8 dB)
+        h = m["harmonic_excess_db"]
+        out.append(CheckOut("thermometer harmonics", h >= 20, f"{h:.1f} dB over local floor",
+                            ">= 20 dB over local floor"))
     for n, m in results.items():
         if "error" in m:
             out.append(CheckOut(f"{n} valid", False, m["error"], "sum(sel)=code, 0/1"))

@@ -109,7 +109,9 @@ def cli(folder, ref, init_dir, json_out, plot_out, osr, seed, mismatch, units, s
     pub = R.published()
     click.echo(("reference" if ref else f"student {folder}") + ": " + R.condition_line(res))
     click.echo(R.table(res, pub))
-    checks = R.lab1_checks(res["results"])
+    checks = R.lab1_checks(res["results"], mismatch)
+    if mismatch == 0:
+        click.echo("note: --mismatch 0 leaves no error to shape; only validity is checked")
     if only:  # only judge what was asked for
         checks = [c for c in checks if c.name.split()[0] in only]
     click.echo("")

@@ -51,8 +51,11 @@ mismatch. The published column (spec/published.yaml, reference 001 Section V / T
 comparison only: 32 elements, 5th-order modulator, OSR 64 and ISI errors, so its DWA/VQ SFDR is
 ISI-limited and not comparable.
 
-Checks: DWA slope 20 +/- 4 dB/dec, vq1 20 +/- 4, vq2 40 +/- 6, thermometer largest in-band harmonic
->= 20 dB over the output's median noise bin (measured 55.5 dB), every selector valid. Over seeds 2..6
+Checks: DWA slope 20 +/- 4 dB/dec, vq1 20 +/- 4, vq2 40 +/- 6, thermometer: its largest in-band
+harmonic (2..10) stands >= 20 dB over the median of its own +/-32-bin neighbourhood (measured
+56.7 dB; noise alone reads 5-8 dB), every selector valid. The limits are set for the default run
+(65536 samples, OSR 32); much shorter runs (e.g. 4096 samples at OSR 8) leave too few in-band bins
+for the harmonic check. With `--mismatch 0` only validity is checked (there is no error to shape). Over seeds 2..6
 the slopes were DWA 18.3..20.6, vq2 38.1..39.7.
 
 Planted error: `tests/cases/lab1_stuck_dwa` (DWA pointer never advances) fails the DWA slope check.
