@@ -100,13 +100,18 @@ def run(funcs: dict, *, osr=32, seed=1, mismatch=1.0, units=15, samples=2 ** 16,
         it = tqdm(items, desc="selectors", disable=not progress, leave=False, file=sys.stderr)
     except ImportError:
         it = items
+    sels = _select_all(funcs, c, units, seed)
     for name, fn in it:
         t0 = time.time()
-        rng = np.random.default_rng([seed, 1])
+        kind, val, dt = sels[name]
         try:
-            sel = check_selection(fn(c.copy(), units, rng), c, units)
+            if kind == "notimpl":
+                raise NotImplementedError
+            if kind == "err":
+                raise SlabError(val)
+            sel = check_selection(val, c, units)
             m = selection_metrics(sel, w, osr, fin_bin=info["fin_bin"], full=True)
-            m["seconds"] = time.time() - t0
+            m["seconds"] = dt + time.time() - t0
             results[name] = m
         except NotImplementedError:
             results[name] = {"error": "not implemented"}
@@ -116,6 +121,49 @@ def run(funcs: dict, *, osr=32, seed=1, mismatch=1.0, units=15, samples=2 ** 16,
             results[name] = {"error": f"{type(e).__name__}: {e}"}
     return {"info": info, "weights": w, "codes": c, "results": results,
             "osr": osr, "seed": seed, "mismatch": mismatch, "units": units, "samples": samples}
+
+
+_WORK: list = []      # filled before forking: workers inherit it, so nothing is pickled but an index
+
+
+def _select_idx(i):
+    return _select_one(_WORK[i])
+
+
+def _select_one(args):
+    """Run one selector; never raises (the outcome is a tagged tuple, so it can cross processes)."""
+    name, fn, c, units, seed = args
+    t0 = time.time()
+    try:
+        sel = fn(c.copy(), units, np.random.default_rng([seed, 1]))
+        return name, ("ok", np.asarray(sel), time.time() - t0)
+    except NotImplementedError:
+        return name, ("notimpl", None, time.time() - t0)
+    except Exception as e:
+        return name, ("err", f"{type(e).__name__}: {e}", time.time() - t0)
+
+
+def _select_all(funcs, c, units, seed) -> dict:
+    """Selections of all selectors, two at a time in forked workers (SLAB_JOBS, default 2):
+    the VQ loops are sequential in time, so the only speed-up left is to run them side by side."""
+    import os
+    jobs = int(os.environ.get("SLAB_JOBS", "2"))
+    work = [(n, f, c, units, seed) for n, f in funcs.items()]
+    if jobs > 1 and len(work) > 1 and c.size >= 2 ** 14:
+        try:
+            import multiprocessing as mp
+            ctx = mp.get_context("fork")
+            # slowest first (the ESLs), so the two workers finish together
+            work.sort(key=lambda a: a[0] not in ("vq1", "vq2"))
+            _WORK[:] = work
+            try:
+                with ctx.Pool(min(jobs, len(work))) as pool:
+                    return dict(pool.map(_select_idx, range(len(work)), chunksize=1))
+            finally:
+                _WORK.clear()
+        except (ValueError, OSError, ImportError):
+            pass                     # no fork here: run in this process
+    return dict(_select_one(a) for a in work)
 
 
 JSON_KEYS = ("slope_db_dec", "sndr_db", "sfdr_db", "inband_err_dbfs")

@@ -60,6 +60,8 @@ the slopes were DWA 18.3..20.6, vq2 38.1..39.7.
 
 Planted error: `tests/cases/lab1_stuck_dwa` (DWA pointer never advances) fails the DWA slope check.
 
-Run time of `slab lab 1 --ref --json --plot` on 2 cores (`taskset -c 0,1`): about 2.2-4.6 s of CPU
-(user); wall time 7-13 s was measured while the shared 4-core machine had a load average of 8.
-The VQ selectors take about 0.5 s each (a Python loop over time with a numpy partial sort per sample).
+Run time of `slab lab 1 --ref --json --plot` pinned to 2 cores (`taskset -c 0,1`) on the shared
+4-core machine (load average about 4.5): wall 4.2-4.9 s with the modulator codes cached, 5.5 s with
+an empty cache (pydsm import and simulation), CPU (user) about 3 s. The selectors run two at a time
+in forked workers (`SLAB_JOBS`, default 2); each VQ takes about 0.5-1 s (a Python loop over time
+with a numpy partial sort per sample), the plot about 1.5 s (matplotlib import included).
