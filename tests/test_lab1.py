@@ -94,3 +94,26 @@ def test_subset_and_options():
     assert rc == 0, out + err
     assert "7 units, 8 levels, OSR 16, 16384 samples, seed 3" in out
     assert "PASS  dwa slope" in out and "vq2" not in out
+
+
+def test_student_module_errors(tmp_path):
+    d = tmp_path / "broken"
+    d.mkdir()
+    (d / "dem.py").write_text("import nonexistent_module_xyz\n")
+    rc, out, err, _ = slab("lab", "1", str(d), "--quiet")
+    assert rc == 2 and "does not import" in err and "Traceback" not in err
+    # a selector that returns the wrong row sums is reported, the others still run
+    (d / "dem.py").write_text(
+        "import numpy as np\n"
+        "from slab.dem.selectors import thermometer, random, vq1, vq2\n"
+        "def dwa(codes, units, rng=None):\n"
+        "    return np.ones((len(codes), units), dtype=np.int8)\n")
+    rc, out, err, _ = slab("lab", "1", str(d), "--quiet")
+    assert rc == 1
+    assert "FAIL  dwa valid" in out and "row sums differ" in out
+    assert "PASS  vq2 slope" in out
+
+
+def test_zero_mismatch_checks_only_validity():
+    rc, out, err, _ = slab("lab", "1", "--ref", "--quiet", "--mismatch", "0", "--selector", "dwa")
+    assert rc == 0 and "only validity" in out
