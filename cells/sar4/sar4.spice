@@ -6,51 +6,12 @@
 *   D0..D3     output code (1.2 V logic, valid from the VALID pulse to the next one)
 *   VALID      one-cycle pulse after each conversion
 *   VDDH       3.3 V analog supply, VDDL 1.2 V logic supply, VREF DAC reference, VSS ground
-* Needs: .include of cells/dac/dac15.spice, cells/dac/dac_unit.spice, cells/comparator/comparator.spice,
-* ls_up.spice, ls_down.spice, samp_switch.spice and the gate netlist sar4_logic (built from
+* Needs: .include of sar4_analog.spice (and what it needs) and the gate netlist sar4_logic (built from
 * rtl/sar4.v by `slab lab 6`, subckt pins: clk rst_n cmp samp cmp_clk sel_0..14 dout_0..3 valid VDD VSS),
 * plus sg13g2_stdcell.spice and the hv, lv and cap corner libraries.
 .subckt sar4 VIN VCM CLK RST_N D0 D1 D2 D3 VALID VDDH VDDL VREF VSS
 * SAR logic (sg13g2_stdcell, 1.2 V)
 XLOG CLK RST_N CMP SAMP CMPCLK SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 D0 D1 D2 D3 VALID VDDL VSS sar4_logic
-* up-shifters: one per unit, one for the comparator clock, one for the sampling switch
-XLS0 SEL0 DB0 DBN0 VDDL VDDH VSS ls_up
-XLS1 SEL1 DB1 DBN1 VDDL VDDH VSS ls_up
-XLS2 SEL2 DB2 DBN2 VDDL VDDH VSS ls_up
-XLS3 SEL3 DB3 DBN3 VDDL VDDH VSS ls_up
-XLS4 SEL4 DB4 DBN4 VDDL VDDH VSS ls_up
-XLS5 SEL5 DB5 DBN5 VDDL VDDH VSS ls_up
-XLS6 SEL6 DB6 DBN6 VDDL VDDH VSS ls_up
-XLS7 SEL7 DB7 DBN7 VDDL VDDH VSS ls_up
-XLS8 SEL8 DB8 DBN8 VDDL VDDH VSS ls_up
-XLS9 SEL9 DB9 DBN9 VDDL VDDH VSS ls_up
-XLS10 SEL10 DB10 DBN10 VDDL VDDH VSS ls_up
-XLS11 SEL11 DB11 DBN11 VDDL VDDH VSS ls_up
-XLS12 SEL12 DB12 DBN12 VDDL VDDH VSS ls_up
-XLS13 SEL13 DB13 DBN13 VDDL VDDH VSS ls_up
-XLS14 SEL14 DB14 DBN14 VDDL VDDH VSS ls_up
-XLSC CMPCLK CLKH CLKHB VDDL VDDH VSS ls_up
-XLSS SAMP SH SHB VDDL VDDH VSS ls_up
-* sampling switch: VIN onto the top plate while SAMP is high
-XSW VIN TOP SH SHB VDDH VSS samp_switch
-* 15-unit DAC (DBk high: unit k bottom plate to VSS); with the switch, comparator and wiring
-* parasitics the top plate holds about 16 units, so one unit step is close to VREF/16
-XDAC TOP DB0 DB1 DB2 DB3 DB4 DB5 DB6 DB7 DB8 DB9 DB10 DB11 DB12 DB13 DB14 VREF VSS dac15
-* reference side: VCM is sampled onto REFN, a replica of the top plate (15 units of cap in one
-* plate, its bottom held at VSS through a switch 15 times the unit's nmos, so the same RC as the
-* DAC). The comparator kicks both inputs by about 0.1-0.2 V when it fires; with matched node
-* capacitance and bottom-plate RC the kick (and the sampling switch's charge injection) is
-* common mode. With an ideal VCM on the comparator, the kick moved only the top plate and
-* turned a 20 mV decision around.
-XSWR VCM REFN SH SHB VDDH VSS samp_switch
-XCR REFN BR cap_cmim w=13.94u l=13.94u
-XMR BR VDDH VSS VSS sg13_hv_nmos w=9u l=0.45u ng=1 m=1
-* comparator: OUTP high when TOP > REFN (keep the trial bit)
-XCMP TOP REFN CLKH OUTP OUTN VDDH VSS comparator
-* down-shift to 1.2 V (inverting) and hold the decision in a NAND SR latch: the comparator
-* outputs return low while it resets, the latch keeps the decision until the next strobe
-XDP OUTP OUTPB VDDL VSS ls_down
-XDN OUTN OUTNB VDDL VSS ls_down
-XNA CMP OUTPB CMPB VDDL VSS sg13g2_nand2_1
-XNB CMPB OUTNB CMP VDDL VSS sg13g2_nand2_1
+* analog part
+XANA VIN VCM CMP SAMP CMPCLK SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 VDDH VDDL VREF VSS sar4_analog
 .ends sar4

@@ -122,3 +122,55 @@ def main():  # pragma: no cover - convenience print
 
 if __name__ == "__main__":
     main()
+
+
+# ==============================================================================================
+# SAR timing budget (lab 6, owned by the sar4 quantizer; see cells/sar4/README.md)
+# ==============================================================================================
+
+SAR_T_CLK_S = 83.2e-9          # 12.02 MHz: 6 cycles = 499.2 ns, 2.003 MS/s (rtl/sar4.v)
+SAR_SAMPLE_CYCLES = 2          # sample phase (the DWA pointer update happens at its start)
+SAR_LS_DELAY_S = 1.6e-9        # 1.2 V -> 3.3 V level shifter, worst (ss, 125 C) of the ls_up bench
+SAR_LOGIC_DELAY_S = 1.0e-9     # clock to sel through the DWA rotation, slow corner estimate
+SAR_LATCH_DELAY_S = 0.5e-9     # comparator output -> ls_down -> NAND latch
+SAR_SETUP_S = 0.2e-9           # stdcell flip-flop setup
+
+
+def sar_timing_budget(t_clk: float = SAR_T_CLK_S, c_unit: float | None = None,
+                      ron_unit_ohm: float = 5e3, ron_sample_ohm: float = 5e3,
+                      c_parasitic: float = 30e-15) -> dict:
+    """Where each nanosecond of a conversion goes, and the margins left.
+
+    Sample: 2 clocks, top plate (15 units + parasitics) through the sampling switch.
+    Bit cycle: first half for the DAC to settle (after the logic and the level shifter), second
+    half for the comparator to decide (the NAND latch holds the decision across the capture edge,
+    so no hold race with the comparator's reset).
+    """
+    if c_unit is None:
+        c_unit = cmim_cap_f(3.6)
+    half = t_clk / 2
+    n_tau = settling_tau_count()
+    c_top = N_UNITS * c_unit + c_parasitic
+    t_sample = SAR_SAMPLE_CYCLES * t_clk - SAR_LS_DELAY_S
+    tau_sample = ron_sample_ohm * c_top
+    t_settle_avail = half - SAR_LOGIC_DELAY_S - SAR_LS_DELAY_S
+    tau_dac = ron_unit_ohm * c_unit          # one bottom plate through its switch
+    t_decide_avail = half - SAR_LS_DELAY_S - SAR_LATCH_DELAY_S - SAR_SETUP_S
+    return {
+        "t_clk_s": t_clk,
+        "conversion_s": (SAR_SAMPLE_CYCLES + N_BITS) * t_clk,
+        "conv_rate_msps": 1e-6 / ((SAR_SAMPLE_CYCLES + N_BITS) * t_clk),
+        "sample_window_s": t_sample,
+        "sample_tau_s": tau_sample,
+        "sample_tau_count": t_sample / tau_sample,
+        "settle_window_s": t_settle_avail,
+        "dac_tau_s": tau_dac,
+        "dac_tau_count": t_settle_avail / tau_dac,
+        "settle_tau_needed": n_tau,
+        "dac_ron_max_ohm": t_settle_avail / (n_tau * c_unit),
+        "decide_window_s": t_decide_avail,
+        "decision_margin_s": t_decide_avail - 20e-9,   # spec decision_time max 20 ns
+        "lsb_v": lsb_v(),
+        "top_plate_cap_f": c_top,
+        "gain_error_pct": 100 * (2 ** N_BITS * c_unit / c_top - 1),   # LSB step vs VREF/16
+    }

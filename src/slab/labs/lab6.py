@@ -32,6 +32,24 @@ T_START = 5e-9                  # first rising clock edge; reset released 3 ns b
 CELL = CELLS / "sar4"
 STDCELL = KIT / "libs.ref" / "sg13g2_stdcell"
 DEFAULT_TOL_LSB = 0.25          # transition points: code must be right at +-tol around each one
+OWN_CELLS = ("ls_up.spice", "ls_down.spice", "samp_switch.spice", "sar4_analog.spice", "sar4.spice")
+
+# where the lab's own design files come from: the reference, or a student folder (use_folder)
+SRC = {"cells": CELL, "rtl": RTL / "sar4.v"}
+
+
+def use_folder(folder: Path | None) -> None:
+    """Take sar4.v and the sar4 cell netlists from `folder` (a student's work); None = reference."""
+    if folder is None:
+        SRC.update(cells=CELL, rtl=RTL / "sar4.v")
+        return
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise SlabError(f"no such folder: {folder}")
+    missing = [f for f in ("sar4.v",) + OWN_CELLS if not (folder / f).exists()]
+    if missing:
+        raise SlabError(f"{folder}: missing {', '.join(missing)}")
+    SRC.update(cells=folder.resolve(), rtl=(folder / "sar4.v").resolve())
 
 
 def conv_rate_hz() -> float:
@@ -57,7 +75,7 @@ def build_logic(check: bool = True) -> Logic:
     from slab.logic.netlist import to_spice
     from slab.logic.yosys import synthesise
     out = build_dir("sar4", "logic")
-    syn = synthesise(RTL / "sar4.v", "sar4", out)
+    syn = synthesise(SRC["rtl"], "sar4", out)
     if syn.latches or syn.loops:
         raise SlabError(f"sar4 synthesis: latches {syn.latches} loops {syn.loops}")
     spice = out / "sar4_logic.spice"
@@ -65,7 +83,7 @@ def build_logic(check: bool = True) -> Logic:
     ntr = _count_transistors(syn.cells)
     rtl_log = gate_log = ""
     if check:
-        rtl_log = _icarus([RTL / "sar4_tb.v", RTL / "sar4.v"], out / "rtl")
+        rtl_log = _icarus([RTL / "sar4_tb.v", SRC["rtl"]], out / "rtl")
         gate_log = _icarus([RTL / "sar4_tb.v", syn.netlist_v], out / "gates", gate_level=True)
     return Logic(spice, syn.n_cells, syn.area_um2, ntr, rtl_log, gate_log)
 
@@ -102,9 +120,8 @@ def _count_transistors(cells: dict[str, int]) -> int:
 def includes(corner, logic_spice: Path | None) -> str:
     """Corner section (hv, lv, cap) and every subcircuit the quantizer needs."""
     # dac15.spice includes dac_unit.spice itself
-    files = [CELLS / "dac" / "dac15.spice",
-             CELLS / "comparator" / "comparator.spice", CELL / "ls_up.spice",
-             CELL / "ls_down.spice", CELL / "samp_switch.spice", CELL / "sar4.spice"]
+    files = [CELLS / "dac" / "dac15.spice", CELLS / "comparator" / "comparator.spice"]
+    files += [SRC["cells"] / f for f in OWN_CELLS]
     for f in files:
         if not f.exists():
             raise SlabError(f"missing cell netlist {f}")
@@ -296,3 +313,280 @@ def write_result(out_dir: Path, bench: str, corner: str, figures: dict, extra: d
     p.write_text(json.dumps({"bench": bench, "cell": "sar4", "corner": corner,
                              "figures": figures, "extra": extra}, indent=2, default=float))
     return p
+
+
+# ----------------------------------------------------------------------------------------------
+# FFT bench: analog part at transistor level, SAR logic (the RTL) co-simulated in Icarus
+
+
+def build_cosim() -> Path:
+    """Compile rtl/sar4_cosim.v + rtl/sar4.v for ngspice's d_cosim (ivlng)."""
+    from slab.logic import icarus
+    out = build_dir("sar4", "cosim")
+    return icarus.compile([RTL / "sar4_cosim.v", SRC["rtl"]], "sar4_cosim", out)
+
+
+def fft_input(corner, n: int, cycles: int, amp_dbfs: float = -0.5):
+    c = get_corner(corner)
+    fs = conv_rate_hz()
+    fin = cycles * fs / n
+    amp = c.vdd / 2 * 10 ** (amp_dbfs / 20)
+    return fin, amp
+
+
+def sample_times(n: int) -> np.ndarray:
+    """Sampling instants: the edge that opens the switch, 6 clocks apart from reset."""
+    return np.array([edge(PHASES * m) for m in range(n)])
+
+
+def fft_deck(name: str, corner, vvp: Path, n: int, cycles: int, amp_dbfs: float = -0.5,
+             step: float = 1e-9, group: str = "sar4/fft") -> Deck:
+    c = get_corner(corner)
+    vref, vl = c.vdd, c.vdd_logic
+    fin, amp = fft_input(c, n, cycles, amp_dbfs)
+    # phase so that the sine's zero crossing is not on a sampling instant of the first period
+    t0 = sample_times(1)[0]
+    sel = " ".join(f"sel{i}" for i in range(15))
+    dsel = " ".join(f"dsel{i}" for i in range(15))
+    meas = []
+    for m in range(n):
+        t = read_time(m)
+        for b in range(N_BITS):
+            meas.append(f"meas tran c{m}b{b} find v(d{b}) at={t:.6e}")
+    t0m, t1m = edge(PHASES) - 1e-9, edge(PHASES * n) - 1e-9
+    for src in ("vh", "vl", "vr"):
+        meas.append(f"meas tran i_{src} avg i({src}) from={t0m:.6e} to={t1m:.6e}")
+    t_stop = read_time(n - 1) + 1e-9
+    text = f"""* {name}: sar4 analog part (transistor level) + SAR RTL in Icarus (d_cosim), {n} conversions, {cycles} cycles, {c.name}
+{includes(c, None)}
+.option klu
+VH vddh 0 {vref}
+VR vref 0 {vref}
+VL vddl 0 {vl}
+VC vcm 0 {vref / 2}
+VCLK clk 0 pulse(0 {vl} {T_START - 0.1e-9:.6e} 0.2n 0.2n {T_CLK / 2 - 0.2e-9:.6e} {T_CLK:.6e})
+VRST rst_n 0 pwl(0 0 {T_START - 3e-9:.6e} 0 {T_START - 2.8e-9:.6e} {vl})
+VI vin 0 sin({vref / 2} {amp:.6f} {fin:.6e} {-t0:.6e} 0 0)
+XA vin vcm cmp samp cmpclk {sel} vddh vddl vref 0 sar4_analog
+.model a2d adc_bridge in_low={0.35 * vl} in_high={0.65 * vl}
+.model d2a dac_bridge out_low=0 out_high={vl} t_rise=0.2n t_fall=0.2n
+.model sarlog d_cosim simulation="ivlng" sim_args=["{vvp}"]
+ABI [clk rst_n cmp] [dclk drst dcmp] a2d
+ALOG [dclk drst dcmp] [dsamp dcmpclk {dsel} dd0 dd1 dd2 dd3 dvalid] sarlog
+ABO [dsamp dcmpclk {dsel} dd0 dd1 dd2 dd3] [samp cmpclk {sel} d0 d1 d2 d3] d2a
+.control
+save v(d0) v(d1) v(d2) v(d3) i(vh) i(vl) i(vr) v(vin)
+tran {step:.3e} {t_stop:.6e}
+{chr(10).join(meas)}
+.endc
+.end
+"""
+    return Deck(name, text, group=group)
+
+
+def spectrum_metrics(codes: np.ndarray, cycles: int) -> dict:
+    """SNDR, SFDR, ENOB from one coherent record (no window): bin `cycles` is the signal."""
+    n = len(codes)
+    x = np.asarray(codes, float) - np.mean(codes)
+    p = np.abs(np.fft.rfft(x)) ** 2
+    p[0] = 0.0
+    sig = p[cycles]
+    rest = np.delete(p, [0, cycles])
+    sndr = 10 * np.log10(sig / rest.sum())
+    sfdr = 10 * np.log10(sig / rest.max())
+    return {"sndr_db": float(sndr), "sfdr_db": float(sfdr), "enob": float((sndr - 1.76) / 6.02),
+            "n": n, "cycles": cycles}
+
+
+def ideal_codes(corner, n: int, cycles: int, amp_dbfs: float = -0.5) -> np.ndarray:
+    c = get_corner(corner)
+    fin, amp = fft_input(c, n, cycles, amp_dbfs)
+    ts = sample_times(n)
+    v = c.vdd / 2 + amp * np.sin(2 * np.pi * fin * (ts - ts[0]))
+    return np.clip(np.floor(v / (c.vdd / 16)), 0, 15).astype(int)
+
+
+def run_fft(corner, n: int = 64, cycles: int = 7, amp_dbfs: float = -0.5,
+            out_dir: Path | None = None, timeout: float = 3600) -> dict:
+    if n < 16 or cycles >= n // 2 or math.gcd(n, cycles) != 1:
+        raise SlabError(f"FFT record: need n >= 16 and cycles < n/2 coprime with n (got {n}, {cycles})")
+    c = get_corner(corner)
+    vvp = build_cosim()
+    d = fft_deck(f"{c.name}_n{n}_m{cycles}", c, vvp, n, cycles, amp_dbfs)
+    d.timeout = timeout
+    t0 = time.time()
+    r = run_all([d], desc=f"FFT bench {c.name}")[0]
+    codes = np.array(codes_from(r, n, c.vdd_logic))
+    ideal = ideal_codes(c, n, cycles, amp_dbfs)
+    met = spectrum_metrics(codes, cycles)
+    ref = spectrum_metrics(ideal, cycles)
+    i_ua = -(r["i_vh"] + r["i_vl"] + r["i_vr"]) * 1e6
+    out = dict(met, corner=c.name, ideal_sndr_db=ref["sndr_db"], ideal_enob=ref["enob"],
+               codes=codes.tolist(), ideal=ideal.tolist(),
+               code_errors=int(np.sum(codes != ideal)), max_code_error=int(np.max(np.abs(codes - ideal))),
+               supply_current_ua=i_ua, i_vddh_ua=-r["i_vh"] * 1e6, i_vddl_ua=-r["i_vl"] * 1e6,
+               i_vref_ua=-r["i_vr"] * 1e6, wall_s=round(time.time() - t0, 1),
+               note="analog part transistor level; SAR logic is the RTL in Icarus (d_cosim); "
+                    "supply current excludes the SAR logic's own VDDL current")
+    if out_dir is not None:
+        write_result(out_dir, "sar4_fft", c.name, {"conversion_rate": conv_rate_hz() / 1e6}, out)
+    return out
+
+
+# ----------------------------------------------------------------------------------------------
+# cell benches: level shifters and sampling switch
+
+
+def ls_deck(corner) -> Deck:
+    c = get_corner(corner)
+    vh, vl = c.vdd, c.vdd_logic
+    text = f"""* ls_up / ls_down bench at {c.name}: 12 MHz input, 10 fF loads (a unit's two switch gates)
+{corner_section(c, "hv,lv", cap=False)}
+.include {SRC["cells"] / "ls_up.spice"}
+.include {SRC["cells"] / "ls_down.spice"}
+VH vddh 0 {vh}
+VL vddl 0 {vl}
+VIN in 0 pulse(0 {vl} 10n 0.2n 0.2n {T_CLK / 2 - 0.2e-9:.6e} {T_CLK:.6e})
+X1 in out outb vddl vddh 0 ls_up
+CL1 out 0 10f
+CL2 outb 0 10f
+X2 out back vddl 0 ls_down
+CL3 back 0 5f
+.control
+tran 20p 180n
+meas tran t_up_rise trig v(in) val={vl / 2} rise=1 targ v(out) val={vh / 2} rise=1
+meas tran t_up_fall trig v(in) val={vl / 2} fall=1 targ v(out) val={vh / 2} fall=1
+meas tran t_upb_fall trig v(in) val={vl / 2} rise=1 targ v(outb) val={vh / 2} fall=1
+meas tran t_upb_rise trig v(in) val={vl / 2} fall=1 targ v(outb) val={vh / 2} rise=1
+meas tran t_down trig v(out) val={vh / 2} rise=1 targ v(back) val={vl / 2} fall=1
+meas tran v_out_hi find v(out) at=40n
+meas tran v_out_lo find v(out) at=80n
+meas tran v_back_lo find v(back) at=40n
+meas tran i_static_hi avg i(vh) from=30n to=50n
+meas tran i_static_lo avg i(vh) from=70n to=90n
+.endc
+.end
+"""
+    return Deck(f"ls_{c.name}", text, group="sar4/cells")
+
+
+def switch_deck(corner) -> Deck:
+    """On-resistance of samp_switch across the input range (DC, 10 uA forced through it)."""
+    c = get_corner(corner)
+    vh = c.vdd
+    text = f"""* samp_switch on-resistance at {c.name}
+{corner_section(c, "hv", cap=False)}
+.include {SRC["cells"] / "samp_switch.spice"}
+VH vddh 0 {vh}
+VA a 0 0
+IB 0 b 10u
+X1 a b vddh 0 vddh 0 samp_switch
+.control
+let vmax = {vh}
+dc VA 0 {vh} {vh / 33}
+let ron = (v(b) - v(a)) / 10u
+meas dc ron_max max ron
+meas dc ron_min min ron
+.endc
+.end
+"""
+    return Deck(f"sw_{c.name}", text, group="sar4/cells")
+
+
+def run_cells(corners=None, out_dir: Path | None = None) -> dict:
+    cs = [get_corner(x) for x in (corners or [c.name for c in ci_corners()])]
+    decks = [ls_deck(c) for c in cs] + [switch_deck(c) for c in cs]
+    res = run_all(decks, desc="sar4 cell benches")
+    out = {}
+    for i, c in enumerate(cs):
+        ls, sw = res[i], res[len(cs) + i]
+        d = {k: ls.get(k, math.nan) for k in ("t_up_rise", "t_up_fall", "t_upb_fall", "t_upb_rise",
+                                                "t_down", "v_out_hi", "v_out_lo", "v_back_lo",
+                                                "i_static_hi", "i_static_lo")}
+        d["ls_delay_max_s"] = max(d["t_up_rise"], d["t_up_fall"], d["t_upb_fall"], d["t_upb_rise"])
+        d["ron_max_ohm"] = sw.get("ron_max", math.nan)
+        d["ron_min_ohm"] = sw.get("ron_min", math.nan)
+        out[c.name] = d
+        if out_dir is not None:
+            write_result(out_dir, "sar4_cells", c.name, {}, d)
+    return out
+
+
+# ----------------------------------------------------------------------------------------------
+# command line
+
+
+BENCHES = ("logic", "cells", "codes", "fft")
+
+
+def run_lab(benches, corners, which="all", tol=DEFAULT_TOL_LSB, fft_n=64, fft_cycles=7,
+            out_dir: Path | None = None) -> dict:
+    out: dict = {}
+    logic = None
+    if "logic" in benches or "codes" in benches:
+        logic = build_logic(check="logic" in benches)
+        out["logic"] = {"cells": logic.n_cells, "area_um2": logic.area_um2,
+                        "transistors": logic.n_transistors,
+                        "icarus": [ln for ln in (logic.icarus_rtl + logic.icarus_gates).splitlines()
+                                   if ln.startswith("sar4_tb")]}
+        click.echo(f"logic: {logic.n_cells} cells, {logic.area_um2:.0f} um2, "
+                   f"{logic.n_transistors} transistors; Icarus: {out['logic']['icarus']}")
+    if "cells" in benches:
+        out["cells"] = run_cells(corners, out_dir)
+        for cn, d in out["cells"].items():
+            click.echo(f"cells {cn}: ls_up delay max {d['ls_delay_max_s'] * 1e9:.2f} ns, ls_down "
+                       f"{d['t_down'] * 1e9:.2f} ns, switch Ron {d['ron_min_ohm']:.0f}-{d['ron_max_ohm']:.0f} ohm")
+    if "codes" in benches:
+        out["codes"] = {}
+        for cn in corners:
+            r = run_codes(cn, logic, tol, which, out_dir)
+            out["codes"][cn] = r
+            click.echo(f"codes {cn}: {r['n_points'] - r['n_fail']}/{r['n_points']} right "
+                       f"(tolerance +-{tol} LSB), supply {r['supply_current_ua_mean']:.1f} uA, "
+                       f"{r['wall_s']} s")
+            for f in r["fails"]:
+                click.echo(f"  {f}")
+    if "fft" in benches:
+        out["fft"] = {}
+        for cn in corners:
+            r = run_fft(cn, fft_n, fft_cycles, out_dir=out_dir)
+            out["fft"][cn] = r
+            click.echo(f"fft {cn}: SNDR {r['sndr_db']:.2f} dB (ideal 4-bit on the same samples "
+                       f"{r['ideal_sndr_db']:.2f}), SFDR {r['sfdr_db']:.2f} dB, ENOB {r['enob']:.2f}, "
+                       f"{r['code_errors']} codes off the ideal, {r['wall_s']} s")
+    return out
+
+
+@click.command(context_settings=dict(help_option_names=["-h", "--help"]))
+@click.argument("folder", required=False, type=click.Path(path_type=Path))
+@click.option("--ref", is_flag=True, help="Run on the reference design (default when no FOLDER).")
+@click.option("--bench", "benches", default="logic,cells,codes",
+              help=f"Comma list of {', '.join(BENCHES)} (fft is long: minutes).")
+@click.option("--corner", "corners", multiple=True,
+              help="Corner name from spec/corners.yaml (repeatable); default tt_27_3v3.")
+@click.option("--which", type=click.Choice(["all", "centres", "transitions"]), default="all",
+              help="Which points of the 16-code bench.")
+@click.option("--tol", type=float, default=DEFAULT_TOL_LSB, show_default=True,
+              help="Transition tolerance in LSB.")
+@click.option("--fft-n", type=int, default=64, show_default=True)
+@click.option("--fft-cycles", type=int, default=7, show_default=True)
+@click.option("--json", "json_dir", type=click.Path(path_type=Path), default=None,
+              help="Folder for the bench JSON files (default build/sar4/results).")
+def cli(folder, ref, benches, corners, which, tol, fft_n, fft_cycles, json_dir):
+    """Lab 6: the 4-bit SAR quantizer (reference, or the design files in FOLDER)."""
+    if folder is not None and ref:
+        raise SlabError("give either FOLDER or --ref, not both")
+    bl = [b.strip() for b in benches.split(",") if b.strip()]
+    bad = [b for b in bl if b not in BENCHES]
+    if bad:
+        raise SlabError(f"unknown bench {', '.join(bad)} (choose from {', '.join(BENCHES)})")
+    if not 0 < tol < 0.5:
+        raise SlabError("--tol must be between 0 and 0.5 LSB")
+    cs = list(corners) or ["tt_27_3v3"]
+    for cn in cs:
+        get_corner(cn)
+    use_folder(folder)
+    out_dir = json_dir or build_dir("sar4", "results")
+    res = run_lab(bl, cs, which, tol, fft_n, fft_cycles, out_dir)
+    (Path(out_dir) / "lab6_summary.json").write_text(json.dumps(res, indent=2, default=float))
+    click.echo(f"results: {out_dir}")

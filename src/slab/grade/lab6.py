@@ -1,0 +1,122 @@
+"""Grader for lab 6, the 4-bit SAR quantizer.
+
+`slab grade 6` grades the reference; `slab grade 6 FOLDER` grades a student folder holding
+sar4.v, ls_up.spice, ls_down.spice, samp_switch.spice, sar4_analog.spice and sar4.spice (the DAC
+and comparator are the lab's reference cells). Options: --corners, --points, --fft, --out.
+"""
+from __future__ import annotations
+
+import math
+import sys
+from pathlib import Path
+
+import click
+
+from slab.errors import SlabError
+from slab.grade.common import Check, Result, exit_code, run_checks
+from slab.paths import BUILD
+from slab.spice import ci_corners, get_corner
+
+SUPPLY_MAX_UA = 100.0        # spec row supply_current
+RATE_MIN_MSPS = 2.0          # spec row conversion_rate
+LS_DELAY_MAX_NS = 5.0        # level shifter: well inside the ~39 ns half-clock budget
+RON_MAX_OHM = 20e3           # sampling switch: 2-clock sample window holds >= 20 tau at 0.33 pF
+
+
+def build_checks(corners: list[str], points: str, tol: float, fft: bool, st: dict) -> list[Check]:
+    from slab.labs import lab6
+
+    def c_logic():
+        lg = lab6.build_logic(check=True)
+        st["logic"] = lg
+        return Result(True, f"{lg.n_cells} cells", "no latches/loops, Icarus PASS",
+                      f"{lg.area_um2:.0f} um2, {lg.n_transistors} transistors")
+
+    def c_rate():
+        r = lab6.conv_rate_hz() / 1e6
+        return Result(r >= RATE_MIN_MSPS, f"{r:.3f} MS/s", f">= {RATE_MIN_MSPS} MS/s",
+                      f"{lab6.PHASES} clocks of {lab6.T_CLK * 1e9:.1f} ns")
+
+    def c_cells():
+        res = lab6.run_cells(corners)
+        st["cells"] = res
+        worst = max(d["ls_delay_max_s"] for d in res.values()) * 1e9
+        ron = max(d["ron_max_ohm"] for d in res.values())
+        ok = worst < LS_DELAY_MAX_NS and ron < RON_MAX_OHM and all(
+            math.isfinite(d["ls_delay_max_s"]) for d in res.values())
+        return Result(ok, f"{worst:.2f} ns, {ron / 1e3:.1f} kohm",
+                      f"< {LS_DELAY_MAX_NS} ns, < {RON_MAX_OHM / 1e3:.0f} kohm",
+                      "level shifter delay / sampling switch Ron, worst over " + ", ".join(corners))
+
+    def c_codes(corner, kind):
+        def fn():
+            key = (corner, "codes")
+            if key not in st:
+                st[key] = lab6.run_codes(corner, st["logic"], tol, points)
+            r = st[key]
+            rows = [p for p in r["points"] if p["kind"] == kind]
+            bad = [p for p in rows if p["got"] != p["expect"]]
+            lim = "every code centre" if kind == "centre" else f"+-{tol} LSB of each transition"
+            return Result(not bad and len(rows) > 0, f"{len(rows) - len(bad)}/{len(rows)} right", lim,
+                          "; ".join(f"{p['label']} {p['vin']:.3f} V -> {p['got']} (want {p['expect']})"
+                                    for p in bad[:4]))
+        return fn
+
+    def c_supply(corner):
+        def fn():
+            r = st[(corner, "codes")]
+            i = r["supply_current_ua_mean"]
+            return Result(math.isfinite(i) and i <= SUPPLY_MAX_UA, f"{i:.1f} uA",
+                          f"<= {SUPPLY_MAX_UA:.0f} uA", "VDDH+VDDL+VREF over the bit cycles (upper bound)")
+        return fn
+
+    def c_fft(corner):
+        def fn():
+            r = lab6.run_fft(corner)
+            ok = r["enob"] >= r["ideal_enob"] - 0.5
+            return Result(ok, f"ENOB {r['enob']:.2f}", f">= ideal {r['ideal_enob']:.2f} - 0.5",
+                          f"SNDR {r['sndr_db']:.1f} dB, SFDR {r['sfdr_db']:.1f} dB")
+        return fn
+
+    checks = [Check("logic: synthesis + Icarus", c_logic, 2.0),
+              Check("conversion rate", c_rate, 1.0),
+              Check("level shifters and sampling switch", c_cells, 1.0)]
+    for c in corners:
+        pre = ["logic: synthesis + Icarus"]
+        if points in ("all", "centres"):
+            checks.append(Check(f"16 code centres {c}", c_codes(c, "centre"), 3.0, needs=pre))
+        if points in ("all", "transitions"):
+            checks.append(Check(f"15 transitions {c}", c_codes(c, "transition"), 3.0, needs=pre))
+        first = f"16 code centres {c}" if points in ("all", "centres") else f"15 transitions {c}"
+        checks.append(Check(f"supply current {c}", c_supply(c), 1.0, needs=[first]))
+        if fft:
+            checks.append(Check(f"FFT ENOB {c}", c_fft(c), 2.0, needs=pre))
+    return checks
+
+
+@click.command(context_settings=dict(help_option_names=["-h", "--help"]))
+@click.argument("folder", required=False, type=click.Path(path_type=Path))
+@click.option("--out", type=click.Path(path_type=Path), default=None,
+              help="results.json path (default FOLDER/results.json, or build/sar4/grade/results.json)")
+@click.option("--corners", type=click.Choice(["tt", "ci"]), default="tt", show_default=True,
+              help="tt, or ci (tt and the two extremes: three times longer)")
+@click.option("--points", type=click.Choice(["all", "centres", "transitions"]), default="all",
+              show_default=True, help="which DC points of the 16-code bench")
+@click.option("--tol", type=float, default=0.25, show_default=True, help="transition tolerance, LSB")
+@click.option("--fft", is_flag=True, help="also the FFT bench (co-simulated logic; minutes per corner)")
+def cli(folder, out, corners, points, tol, fft):
+    """Grade lab 6 (the SAR quantizer) on the reference, or on the design files in FOLDER."""
+    from slab.labs import lab6
+    if not 0 < tol < 0.5:
+        raise SlabError("--tol must be between 0 and 0.5 LSB")
+    lab6.use_folder(folder)
+    cs = ["tt_27_3v3"] if corners == "tt" else [c.name for c in ci_corners()]
+    for c in cs:
+        get_corner(c)
+    if out is None:
+        out = (folder / "results.json") if folder is not None else BUILD / "sar4" / "grade" / "results.json"
+    st: dict = {}
+    title = f"lab 6 SAR quantizer: {folder or 'reference'}"
+    res = run_checks(build_checks(cs, points, tol, fft, st), out, title=title)
+    lab6.use_folder(None)
+    sys.exit(exit_code(res))

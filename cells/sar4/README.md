@@ -1,0 +1,91 @@
+# sar4: the 4-bit SAR quantizer (lab 6 reference)
+
+Files (one cell per file):
+
+| file | cell | what |
+|---|---|---|
+| `sar4.spice` | `sar4` | whole quantizer: SAR logic (`sar4_logic`, stdcells at 1.2 V) + `sar4_analog` |
+| `sar4_analog.spice` | `sar4_analog` | level shifters, sampling switches, 15-unit DAC, replica reference, comparator, decision latch |
+| `ls_up.spice` | `ls_up` | 1.2 V -> 3.3 V level shifter (hv cross-coupled pair, both output polarities) |
+| `ls_down.spice` | `ls_down` | 3.3 V -> 1.2 V (hv inverter on the 1.2 V supply, inverting) |
+| `samp_switch.spice` | `samp_switch` | hv transmission gate, rail to rail |
+| `../../rtl/sar4.v` | `sar4` | SAR logic RTL (Yosys onto sg13g2_stdcell; `sar4_logic` is generated into build/) |
+| `../../rtl/sar4_tb.v` | | Icarus bench (RTL and gate level) |
+| `../../rtl/sar4_cosim.v` | | scalar-port wrapper for ngspice `d_cosim` (FFT bench) |
+
+Uses `cells/dac/dac15.spice` (+ `dac_unit.spice`) and `cells/comparator/comparator.spice` as they are.
+
+## Architecture
+
+Top-plate sampling onto the 15-unit DAC, single ended, LSB = VREF/16, input range 0 .. VREF.
+
+* **Sample** (2 clocks): the sampling switch puts VIN on the common top plate TOP while the DAC
+  holds the *sample state*: 8 units on VSS, 7 on VREF (the MSB trial). A second switch samples VCM
+  (= VREF/2) onto REFN, a replica of the top plate (see below).
+* **Bit cycles** (4 clocks, MSB first): trial code `b` puts `b` units on VSS and `15-b` on VREF.
+  Charge conservation on TOP gives `V(TOP) = VIN + (8 - b) * VREF * Cu / Ctot`, so with
+  `Ctot ~ 16 Cu` the comparator (`TOP > REFN`) answers `VIN > b * LSB`: keep the bit if yes.
+  The MSB trial needs no DAC move at all (trial 8 = sample state): the first decision compares the
+  held input with VCM directly.
+* **Transfer**: code k for `k*LSB <= VIN < (k+1)*LSB`; transitions at `t * VREF/16`, t = 1..15;
+  code centres at `(k + 0.5) * VREF/16`.
+
+### Unit groups through the DWA selection
+
+Each trial code `b`, and the sample state, drives the *rotated thermometer* of `b` from the DWA
+pointer `p`: units `p, p+1, ..., p+b-1 (mod 15)` go to VSS. So:
+
+* sample state and MSB trial: units `p .. p+7`;
+* bit 2: trial 12 adds units `p+8 .. p+11` (bit 3 kept) or trial 4 keeps only `p .. p+3`
+  (bit 3 dropped, units `p+4 .. p+7` return to VREF);
+* bits 1 and 0 likewise add or release 2 and then 1 unit at the end of the run from `p`;
+* after bit 0 exactly units `p .. p+D-1` are on VSS: the DAC holds the DWA selection of the
+  output code D, and the pointer advances `p <- (p + D) mod 15` (at the start of the next sample).
+
+Every unit therefore serves each SAR step in turn as the pointer walks, and the final selection is
+the data-weighted-averaging selection of the lab 4 DWA (`rtl/dwa.v`, same rotation rule; the SAR
+version is combinational from the trial register because it changes four times per conversion).
+`rtl/sar4_tb.v` checks the rotation on every trial, the sample state, and every code.
+
+### Reference side (kickback)
+
+The StrongARM's input pair (10u/2u) draws its channel charge from the inputs when it fires:
+0.1-0.2 V on a 0.33 pF node. With VCM on the comparator directly (ideal source), only TOP moved,
+and the DAC's bottom-plate switch RC made TOP move first: a 20 mV decision (code 3 centre) came out
+wrong. REFN is therefore a replica of TOP: one cmim plate of 15 unit areas (13.94 um side) whose
+bottom is held at VSS through an nmos 15x the unit switch, sampled to VCM by a second
+`samp_switch`. Kick and sampling charge injection are then common mode.
+
+### Logic interface
+
+`sar4_logic` outputs `sel[14:0]` (1 = unit to VSS), `samp`, `cmp_clk` (= `~clk` during bit
+cycles); each goes through an `ls_up` to 3.3 V (`DBk` drives both gates of unit k, dac15's
+`DB` pins). The comparator outputs (rest low) go through `ls_down` into a NAND SR latch
+(two `sg13g2_nand2_1`), which holds the decision from the strobe to the capture edge.
+
+## Timing budget (12.02 MHz clock, 6 cycles, 2.003 MS/s)
+
+From `slab.hand.sar_timing_budget()` (section "SAR timing budget" of `src/slab/hand.py`):
+
+| phase | window | needs |
+|---|---|---|
+| sample | 2 T - LS delay = 164.8 ns | top plate 0.33 pF through ~5 kohm: tau 1.7 ns, ~100 tau |
+| DAC settle (first half of a bit cycle) | T/2 - logic - LS = 39 ns | 5.1 tau to 0.1 LSB; unit tau ~0.1 ns |
+| decide (second half) | T/2 - LS - latch - setup = 39.3 ns | spec decision time 20 ns: 19 ns margin |
+| pointer update, code out | edge ending bit 0 | inside the next sample phase |
+
+Clock period 83.2 ns rather than 83.33 ns: ngspice hit "timestep too small" on the 83.33 ns
+pulse's breakpoints, and 6 x 83.2 ns still gives 2.003 MS/s.
+
+## Benches (`slab lab 6`, src/slab/labs/lab6.py)
+
+* `logic`: Yosys + Icarus (RTL and gates): 194 cells, 2613 um2, 1660 transistors.
+* `cells`: `ls_up` / `ls_down` delays and static current at the CI corners.
+* `codes`: the whole quantizer at transistor level (stdcell logic included), one conversion per
+  deck from reset (the DC operating point has TOP = VIN), 16 code centres and both sides of the 15
+  transitions at +-0.25 LSB: 46 decks, about 20-40 s each.
+* `fft`: coherent record (64 conversions, 7 cycles, -0.5 dBFS) with the analog part at transistor
+  level and the SAR RTL co-simulated in Icarus (`d_cosim`, `ivlng`).
+* supply current: average VDDH + VDDL + VREF over the conversion decks.
+
+Figures: see the lab 6 results under `build/sar4/results/` and the closing note of issue 6.
