@@ -7,6 +7,7 @@ Algorithms and their sources are in slab.dem.selectors (ref 000 s2.2, s3.1), sla
 """
 from __future__ import annotations
 
+import time
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -356,3 +357,46 @@ def part_bandpass(cfg, impl) -> PartResult:
 
 RUNNERS = {"highorder": part_highorder, "segmented": part_segmented, "segdwa": part_segdwa, "isi": part_isi,
            "bandpass": part_bandpass}
+
+
+_JOBS: list = []     # (part, cfg, impl) set before forking; workers get it by inheritance
+
+
+def _run_idx(i):
+    p, cfg, impl = _JOBS[i]
+    t0 = time.time()
+    try:
+        pr = RUNNERS[p](cfg, impl)
+    except NotImplementedError as e:
+        return p, None, str(e) or "not implemented"
+    except Exception as e:       # a student's function broke the part
+        return p, None, f"{type(e).__name__}: {e}"
+    pr.extra["seconds"] = round(time.time() - t0, 2)
+    return p, pr, None
+
+
+def run_parts(parts, cfg, impl, jobs=None):
+    """Run parts, two at a time in forked workers (SLAB_JOBS, default 2).
+
+    Returns [(part, PartResult or None, error or None)] in the order asked."""
+    import os
+    jobs = int(os.environ.get("SLAB_JOBS", "2")) if jobs is None else jobs
+    _JOBS[:] = [(p, cfg, impl) for p in parts]
+    try:
+        if jobs > 1 and len(parts) > 1:
+            try:
+                import multiprocessing as mp
+                ctx = mp.get_context("fork")
+                # longest first so the two workers end together
+                order = sorted(range(len(parts)), key=lambda i: -COST.get(parts[i], 1))
+                with ctx.Pool(min(jobs, len(parts))) as pool:
+                    got = dict((i, r) for i, r in zip(order, pool.map(_run_idx, order, chunksize=1)))
+                return [got[i] for i in range(len(parts))]
+            except (ValueError, OSError, ImportError):
+                pass
+        return [_run_idx(i) for i in range(len(parts))]
+    finally:
+        _JOBS.clear()
+
+
+COST = {"highorder": 22, "segmented": 19, "bandpass": 7, "isi": 6, "segdwa": 1}   # seconds, 2^16 samples

@@ -38,17 +38,11 @@ def grade(folder: Path, samples: int = 2 ** 15, seed: int = 1):
     impl = {n: got.get(n) or _missing(n) for n in NAMES}
     cfg = dict(osr=32, seed=seed, mismatch=1.0, samples=samples, sweep=False)
     checks = []
-    for part, own in OWN.items():
-        try:
-            pr = P.RUNNERS[part](cfg, impl)
-            err = None
-        except NotImplementedError as e:
-            pr, err = None, str(e) or "not implemented"
-        except Exception as e:   # the student's code broke the part: one failed check says why
-            pr, err = None, f"{type(e).__name__}: {e}"
+    for part, pr, err in P.run_parts(list(OWN), cfg, impl):
         if pr is None:
             checks.append(Check(f"{part} runs", lambda err=err: Result(False, output=err), 1.0))
             continue
+        own = OWN[part]
         for c in pr.checks:
             if not c.name.startswith(own):
                 continue      # checks on reference selectors are not the student's

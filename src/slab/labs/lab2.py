@@ -44,18 +44,15 @@ def print_part(pr):
 
 
 def run_parts(parts, cfg, impl=None, quiet=False):
+    """Run the parts (two at a time, see slab.dem.parts2.run_parts); a part that breaks is a user error."""
     from slab.dem import parts2 as P
     impl = impl if impl is not None else P.reference_impl()
+    if not quiet:
+        click.echo(f"running {', '.join(parts)} ...", err=True)
     out = []
-    try:
-        from tqdm import tqdm
-        it = tqdm(parts, desc="lab 2 parts", disable=quiet, leave=False, file=sys.stderr)
-    except ImportError:
-        it = parts
-    for p in it:
-        t0 = time.time()
-        pr = P.RUNNERS[p](cfg, impl)
-        pr.extra["seconds"] = round(time.time() - t0, 2)
+    for p, pr, err in P.run_parts(parts, cfg, impl):
+        if pr is None:
+            raise SlabError(f"part {p} failed: {err}")
         out.append(pr)
     return out
 
