@@ -153,3 +153,18 @@ def test_bandpass_restriction_and_dynamic_errors():
         assert a["slope_db_dec"] > 12
     # ref 002 s3: with no consecutive use the dynamic error is linear in the data
     assert pen[True] < 3 and pen[False] > pen[True] + 10
+
+
+@pytest.mark.parametrize("order", [3, 4])
+def test_high_order_esl_bounded_plain_not(order):
+    """At the stated -6 dBFS the weighted R keeps the states small; the plain R (last state only)
+    runs away (past 2^50 x M, where the loop stops) within the run."""
+    c = codes(2 ** 14, 32, 1, amp_dbfs=-6)[0]
+    sel, st = S.esl(c, 15, order, return_states=True)
+    assert np.array_equal(sel.sum(1), c)
+    assert st["diverged_at"] is None and st["peak"][-1] < 1e3, st["peak"]
+    q = st["quarter_peaks"][:, -1]
+    assert q[3] < 2 * q[0] + 10
+    _, pl = S.esl(c, 15, order, weights=(1,) + (0,) * (order - 1), return_states=True)
+    print(f"order {order}: weighted peak {st['peak'][-1]:.3g}; plain diverged at sample {pl['diverged_at']}")
+    assert pl["diverged_at"] is not None or pl["peak"][-1] > 1e6
