@@ -30,6 +30,9 @@ Higher order, 15 units, -6 dBFS: slopes vq2 41.1, vq3 58.7, vq4 78.4 dB/dec; in-
 -114.6 / -117.3 / -118.5 dBFS; peak states (largest, in elements) 2.5 / 13.5 / 199, no growth.
 Sweep (-30 ... -1.5 dBFS, 16384 samples): weighted R bounded up to -1.5 dBFS (orders 2, 3) and
 -4.5 dBFS (order 4); the plain R (last state only) ran away at every amplitude tested, -30 dBFS included.
+At -6 dBFS over 16384 samples (tests/test_lab2.py): plain third order reached |sz| = 4.5e10
+elements, still growing (quarter peaks 7.7e8, 5.5e9, 2.2e10, 4.5e10); plain fourth order passed
+2^50 x M at sample 11264, where the loop stops; the weighted forms peaked at 13 and 125.
 
 Segmented, 64 levels, -6 dBFS (in-band error dBFS / slope dB/dec):
 
