@@ -262,7 +262,7 @@ def dem_section(sh: Sheet, results) -> None:
     sh.add("## DEM spectra (the selectors of the first lab, slab.dem)", "")
     dem = [(f, d) for f, d in results if d["bench"] == "dem_extracted"]
     if not dem:
-        sh.add("No extracted unit weights yet (Magic extraction of the DAC array, lab 5).", "")
+        sh.add("No extracted unit weights yet (Magic extraction of the DAC array: run `make pex`).", "")
         return
     f, d = dem[0]
     e = d["extra"]
