@@ -338,9 +338,11 @@ def planted_grader(lab: int, case: str, must_fail: set[str], extra: tuple = ()) 
             shutil.rmtree(d)
         if lab == 5:
             from slab.labs import lab5
-            spec = lab5.plant(case, d)
-            f.made = f"tests/cases/{case}/mutation.yaml on the clean cells/dac_array: " + \
-                (spec.get("edits", [{}])[0].get("replace", "").strip().splitlines() or [""])[0][:90]
+            lab5.plant(case, d)
+            note = [ln.lstrip("# ").strip() for ln in (CASES / case / "mutation.yaml").read_text().splitlines()
+                    if ln.startswith("#")]
+            f.made = f"tests/cases/{case}/mutation.yaml applied to the clean cells/dac_array" + \
+                (f": {note[0]}" if note else "")
         else:
             shutil.copytree(CASES / case, d)
             f.made = f"tests/cases/{case} (planted student file)"
@@ -492,10 +494,11 @@ def cli(only, jobs, quiet):
     t = time.time()
     fl = run_all(list(only) or None, jobs, progress=not quiet)
     text = table(fl)
-    (OUT / "table.md").write_text(text)
+    path = OUT / ("table_partial.md" if only else "table.md")   # a partial run keeps the full table
+    path.write_text(text)
     click.echo(text)
     esc = [f.name for f in fl if not ok(f)]
-    click.echo(f"{len(fl) - len(esc)}/{len(fl)} as expected in {time.time() - t:.0f} s; table: {OUT / 'table.md'}")
+    click.echo(f"{len(fl) - len(esc)}/{len(fl)} as expected in {time.time() - t:.0f} s; table: {path}")
     if esc:
         click.echo("NOT as expected: " + ", ".join(esc))
         sys.exit(1)
