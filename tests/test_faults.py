@@ -24,7 +24,8 @@ def test_no_fault_escapes(run):
     for name in ("comparator_pair_missized", "unit_cap_missized", "bottom_plate_short", "bottom_plate_open",
                  "metal3_spacing", "planted_lab1_stuck_dwa", "planted_lab3_shrunk_pair", "planted_lab4_stuck",
                  "planted_lab4_wrap16", "planted_lab5_big_unit", "planted_lab5_no_ring",
-                 "planted_lab5_no_dummy_row", "planted_lab5_swapped_units"):
+                 "planted_lab5_no_dummy_row", "planted_lab5_swapped_units", "open_pin_side",
+                 "pin_labels_top_swapped"):
         assert name in run and not run[name].gap and not run[name].control
 
 
@@ -51,11 +52,20 @@ def test_checks_name_the_fault(run):
     assert "RING.a" in w["planted_lab5_no_ring"] and "DUMMY.a" in w["planted_lab5_no_dummy_row"]
     assert "CC.a" in w["planted_lab5_swapped_units"]
     assert "size differs" in w["planted_lab5_big_unit"] and "B7" in w["planted_lab5_big_unit"]
+    # the pin-name check after the kit compare: the kit alone says "netlists match" on both
+    cut = re.search(r"across the (B\d+) route", run["open_pin_side"].made).group(1)
+    assert re.match(rf"pin {cut}: schematic net {cut} is paired with layout net \$\d+ \(no pin on it\)",
+                    w["open_pin_side"]), w["open_pin_side"]
+    assert run["open_pin_side"].extra["lvs_problems"] == [w["open_pin_side"].split(" [")[0]]
+    b = re.search(r"TOP \(TopMetal1\) and (B\d+)", run["pin_labels_top_swapped"].made).group(1)
+    assert sorted(run["pin_labels_top_swapped"].extra["lvs_problems"]) == sorted([
+        f"pin TOP: schematic net TOP is paired with layout net {b} (its pins: {b})",
+        f"pin {b}: schematic net {b} is paired with layout net TOP (its pins: TOP)"])
 
 
-def test_known_gaps_are_reported(run):
-    """Faults the kit LVS is known not to see run and are shown in the table (see docs/faults.md)."""
-    for n in ("gap_open_pin_side", "gap_pin_labels_swapped"):
-        assert not run[n].error, run[n].error
-    assert "known gap" in (F.OUT / "table.md").read_text() or all(F.caught(run[n]) for n in
-                                                                   ("gap_open_pin_side", "gap_pin_labels_swapped"))
+def test_known_gap_is_reported(run):
+    """B0/B1 labels swapped: identical units, the same circuit; no netlist check sees it (docs/faults.md)."""
+    f = run["gap_pin_labels_swapped"]
+    assert not f.error, f.error
+    row = next(ln for ln in (F.OUT / "table.md").read_text().splitlines() if ln.startswith("| gap_pin_labels_swapped"))
+    assert ("known gap" in row) != F.caught(f), row

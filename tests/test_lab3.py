@@ -38,6 +38,7 @@ def test_reference_passes_everything():
     print(f"reference graded in {res['_wall']:.1f} s")
 
 
+@pytest.mark.slow   # the faults test (planted_lab3_shrunk_pair) covers it in CI
 def test_shrunk_pair_fails_mc_only():
     res = grade("lab3_shrunk_pair")
     assert res["_rc"] == 1

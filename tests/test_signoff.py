@@ -131,3 +131,28 @@ def test_reference_kit_drc_clean(ref_gds):
     from slab.signoff import drc
     r = drc.run_drc(ref_gds[0], OUT / "ref" / "drc")
     assert r.total == 0, r.errors
+
+
+def test_lvs_holds_pin_names(ref_gds):
+    """The kit pairs nets by topology: a pin cut off its route must still fail, naming pin and nets."""
+    import re
+
+    from slab import faults
+    gds, sizes = ref_gds
+    d = OUT / "pin_cut"
+    d.mkdir(parents=True, exist_ok=True)
+    made = faults.make_open_pin_side(gds, d / "dac_array.gds")
+    cut = re.search(r"across the (B\d+) route", made).group(1)
+    r = lvs.run_lvs(d / "dac_array.gds", lab5.REF_DIR / lab5.NETLIST, d / "lvs", lab5.sizes_params(sizes))
+    assert not r.clean
+    pins = [p for p in r.problems if p.startswith("pin ")]
+    assert len(pins) == 1, r.problems
+    assert re.fullmatch(rf"pin {cut}: schematic net {cut} is paired with layout net \$\d+ \(no pin on it\)", pins[0])
+    # a schematic pin without devices (VSS of the dummies) must at least be labelled in the layout
+    ref_db = OUT / "ref" / "lvs" / "dac_array.lvsdb"
+    if not ref_db.is_file():
+        lvs.run_lvs(gds, lab5.REF_DIR / lab5.NETLIST, OUT / "ref" / "lvs", lab5.sizes_params(sizes))
+    pins = lvs.subckt_pins(lab5.REF_DIR / lab5.NETLIST, "dac_array")
+    assert "VSS" in pins and lvs.check_pins(ref_db, "dac_array", pins, lvs.gds_labels(gds)) == []
+    assert lvs.check_pins(ref_db, "dac_array", pins, lvs.gds_labels(gds) - {"VSS"}) == \
+        ["pin VSS: schematic pin (no devices on it) has no label in the layout"]

@@ -189,6 +189,21 @@ def make_label_swap(src: Path, dst: Path) -> str:
     return f"Metal3 pin labels {up} and {lo} exchanged"
 
 
+def make_top_label_swap(src: Path, dst: Path) -> str:
+    """The TOP label (TopMetal1) and the first B<k> label (Metal3) exchanged: each names the other's net."""
+    import klayout.db as db
+    ly, top = _load(src)
+    name = sorted(routes(ly, top), key=lambda n: int(n[1:]))[0]
+    texts = [s for li in ly.layer_indexes() for s in top.shapes(li).each(db.Shapes.STexts)
+             if s.text_string in ("TOP", name)]
+    if sorted(t.text_string for t in texts) != sorted(["TOP", name]):
+        raise SlabError(f"labels TOP and {name}: found {[t.text_string for t in texts]} (one of each expected)")
+    for t in texts:
+        t.text_string = name if t.text_string == "TOP" else "TOP"
+    ly.write(str(dst))
+    return f"pin labels TOP (TopMetal1) and {name} (Metal3) exchanged"
+
+
 def make_spacing(src: Path, dst: Path) -> str:
     """The lower of two neighbouring routes (Metal3, its pin and Via3s) moved up to Mn.b - 0.06 um."""
     import klayout.db as db
@@ -389,11 +404,11 @@ def faults() -> list[Fault]:
         Fault("unit_cap_missized", "", "kit LVS: device size", layout_lvs_fault(make_big_cap, "size differs")),
         Fault("bottom_plate_short", "", "kit LVS: nets", layout_lvs_fault(make_short, r"B\d+,B\d+")),
         Fault("bottom_plate_open", "", "kit LVS: nets", layout_lvs_fault(make_open, r"unmatched: schematic \S+")),
-        Fault("gap_open_pin_side", "", "kit LVS: pins", layout_lvs_fault(make_open_pin_side),
-              gap="the kit LVS compares netlists by topology, not by pin name: a pin cut off its devices "
-                  "is dropped and its devices' net is paired with the schematic pin"),
-        Fault("gap_pin_labels_swapped", "", "kit LVS: pins", layout_lvs_fault(make_label_swap),
-              gap="pin names are not compared: B<k> labels swapped still match"),
+        Fault("open_pin_side", "", "kit LVS + pin names", layout_lvs_fault(make_open_pin_side, r"^pin ")),
+        Fault("pin_labels_top_swapped", "", "kit LVS + pin names", layout_lvs_fault(make_top_label_swap, r"^pin ")),
+        Fault("gap_pin_labels_swapped", "", "kit LVS + pin names", layout_lvs_fault(make_label_swap),
+              gap="not visible to any netlist check: B<k> units are identical, so the swapped layout is the "
+                  "same circuit with another placement plan and each label still names the net it sits on"),
         Fault("metal3_spacing", "", "kit DRC: M3.b", layout_drc_fault(make_spacing, "M3.b")),
         Fault("planted_lab1_stuck_dwa", "", "slab lab 1: dwa slope", lab1_stuck, heavy="light"),
         Fault("planted_lab3_shrunk_pair", "", "grade 3: MC offset sigma (30 runs)",
