@@ -33,8 +33,12 @@ XLSS SAMP SH SHB VDDL VDDH VSS ls_up
 * sampling switch: VIN onto the top plate while SAMP is high
 XSW VIN TOP SH SHB VDDH VSS samp_switch
 * 15-unit DAC (DBk high: unit k bottom plate to VSS); with the switch, comparator and wiring
-* parasitics the top plate holds about 16 units, so one unit step is close to VREF/16
-XDAC TOP DB0 DB1 DB2 DB3 DB4 DB5 DB6 DB7 DB8 DB9 DB10 DB11 DB12 DB13 DB14 VREF VSS dac15
+* parasitics the top plate holds about 16 units, so one unit step is close to VREF/16 (-1.8 %).
+* pw=3.2u (dac15 default 1.2u): the pmos switch to VREF then has about the nmos's on-resistance,
+* so the bottom plates present the same RC to the comparator's kick whatever the code (the
+* replica below assumes it); with 1.2u the VREF-side plates bounced 0.1 V and a 30 mV decision
+* at code 1 came out wrong.
+XDAC TOP DB0 DB1 DB2 DB3 DB4 DB5 DB6 DB7 DB8 DB9 DB10 DB11 DB12 DB13 DB14 VREF VSS dac15 pw=3.2u
 * reference side: VCM is sampled onto REFN, a replica of the top plate (15 units of cap in one
 * plate, its bottom held at VSS through a switch 15 times the unit's nmos, so the same RC as the
 * DAC). The comparator kicks both inputs by about 0.1-0.2 V when it fires; with matched node

@@ -172,15 +172,20 @@ def quantizer_deck(name: str, corner, logic_spice: Path, vins: list[float], *,
         t = read_time(m)
         for b in range(N_BITS):
             meas.append(f"meas tran c{m}b{b} find v(d{b}) at={t:.6e}")
+    # top plate (and replica) in the first two bit cycles, 3 ns before the comparator fires:
+    # trial 8 (= the sample state), then trial 12 or 4: the step is 4 effective LSB
+    for k in (0, 1):
+        t = edge(k) + T_CLK / 2 - 3e-9
+        meas.append(f"meas tran v_top{k} find v(xq.xana.top) at={t:.6e}")
+        meas.append(f"meas tran v_ref{k} find v(xq.xana.refn) at={t:.6e}")
     if meas_supply:
-        # one whole conversion after the first: steady state at 2 MS/s
         # over the whole run from the first edge: bit cycles weigh more than in steady state,
         # so this overstates the 2 MS/s average for single-conversion decks (conservative)
         t0, t1 = edge(0) - 1e-9, read_time(len(vins) - 1)
         for src in ("vh", "vl", "vr", "vi"):
             meas.append(f"meas tran i_{src} avg i({src}) from={t0:.6e} to={t1:.6e}")
-    save = "" if save_wave else "save v(d0) v(d1) v(d2) v(d3) v(xq.top) i(vh) i(vl) i(vr) i(vi)"
-    wave = f"\nwrite {name}.raw v(xq.top) v(clk) v(d0) v(d1) v(d2) v(d3)" if save_wave else ""
+    save = "" if save_wave else "save v(d0) v(d1) v(d2) v(d3) v(xq.xana.top) v(xq.xana.refn) i(vh) i(vl) i(vr) i(vi)"
+    wave = f"\nwrite {name}.raw v(xq.xana.top) v(xq.xana.refn) v(clk) v(d0) v(d1) v(d2) v(d3)" if save_wave else ""
     text = f"""* {name}: sar4 quantizer, {len(vins)} conversions at {c.name}
 {includes(c, logic_spice)}
 .option klu
@@ -256,28 +261,51 @@ class Point:
     label: str
 
 
-def code_points(corner, tol_lsb: float = DEFAULT_TOL_LSB, which: str = "all") -> list[Point]:
-    """Code centres (k + 0.5) LSB and both sides of each transition t LSB +- tol (LSB = VREF/16)."""
+def code_points(corner, tol_lsb: float = DEFAULT_TOL_LSB, which: str = "all",
+                lsb: float | None = None) -> list[Point]:
+    """Code centres and both sides (+- tol) of each transition, around VCM = VREF/2:
+    transition t at VCM + (t - 8) LSB, centre k at VCM + (k - 7.5) LSB. LSB defaults to VREF/16;
+    run_codes passes the effective step measured on the top plate (VREF Cu / Ctot)."""
     c = get_corner(corner)
-    lsb = c.vdd / 2 ** N_BITS
+    lsb = lsb or c.vdd / 2 ** N_BITS
+    vcm = c.vdd / 2
     pts = []
     if which in ("all", "centres"):
-        pts += [Point("centre", (k + 0.5) * lsb, k, f"c{k:02d}") for k in range(16)]
+        pts += [Point("centre", vcm + (k - 7.5) * lsb, k, f"c{k:02d}") for k in range(16)]
     if which in ("all", "transitions"):
         for t in range(1, 16):
-            pts.append(Point("transition", (t - tol_lsb) * lsb, t - 1, f"t{t:02d}lo"))
-            pts.append(Point("transition", (t + tol_lsb) * lsb, t, f"t{t:02d}hi"))
+            pts.append(Point("transition", vcm + (t - 8 - tol_lsb) * lsb, t - 1, f"t{t:02d}lo"))
+            pts.append(Point("transition", vcm + (t - 8 + tol_lsb) * lsb, t, f"t{t:02d}hi"))
     return pts
+
+
+def calibrate(corner, logic: Logic) -> dict:
+    """(Diagnostic, not used by the checks.) Effective LSB from the DAC's own step: one conversion just above VCM (bit 3 kept, so the
+    bit-2 trial moves the top plate by 4 units); the gain error vs VREF/16 is the parasitic share
+    of the top plate (comparator gate, switches)."""
+    c = get_corner(corner)
+    lsb0 = c.vdd / 2 ** N_BITS
+    d = quantizer_deck(f"{c.name}_cal", c, logic.spice, [c.vdd / 2 + 0.5 * lsb0],
+                       group=f"sar4/codes/{c.name}")
+    r = run_all([d], desc=f"calibration {c.name}")[0]
+    step = r["v_top0"] - r["v_top1"]
+    if not (0.5 * 4 * lsb0 < step < 1.2 * 4 * lsb0):
+        raise SlabError(f"{c.name}: top-plate step for 4 units is {step:.3f} V, expected about "
+                        f"{4 * lsb0:.3f} V (is bit 3 kept for VIN just above VCM?)")
+    lsb = step / 4
+    return {"lsb_v": lsb, "lsb_nominal_v": lsb0, "gain_error_pct": 100 * (lsb / lsb0 - 1),
+            "full_scale_v": 16 * lsb, "v_top_sample": r["v_top0"], "v_refn_sample": r["v_ref0"],
+            "code": codes_from(r, 1, c.vdd_logic)[0], "seconds": r.get("_seconds")}
 
 
 def run_codes(corner, logic: Logic, tol_lsb: float = DEFAULT_TOL_LSB, which: str = "all",
               out_dir: Path | None = None) -> dict:
     """One conversion per deck from reset (pointer 0), all points of code_points()."""
     c = get_corner(corner)
+    t0 = time.time()
     pts = code_points(c, tol_lsb, which)
     decks = [quantizer_deck(f"{c.name}_{p.label}", c, logic.spice, [p.vin],
                             group=f"sar4/codes/{c.name}") for p in pts]
-    t0 = time.time()
     res = run_all(decks, desc=f"16-code bench {c.name}")
     rows, fails = [], []
     for p, r in zip(pts, res):
@@ -286,11 +314,16 @@ def run_codes(corner, logic: Logic, tol_lsb: float = DEFAULT_TOL_LSB, which: str
                      "seconds": r.get("_seconds")})
         if got != p.expect:
             fails.append(f"{p.label}: vin {p.vin:.4f} V gave {got}, expected {p.expect}")
+    # the DAC's own step: the bit-2 trial moves the top plate by 4 units from the sample state
+    steps = [abs(r["v_top0"] - r["v_top1"]) / 4 for r in res
+             if math.isfinite(r.get("v_top0", math.nan)) and math.isfinite(r.get("v_top1", math.nan))]
+    step = float(np.median(steps)) if steps else math.nan
     # supply: average over each single-conversion deck (bit cycles only: an upper bound)
     i_total = [-(r["i_vh"] + r["i_vl"] + r["i_vr"]) for r in res
                if all(math.isfinite(r.get(k, math.nan)) for k in ("i_vh", "i_vl", "i_vr"))]
     out = {
         "corner": c.name, "tol_lsb": tol_lsb, "lsb_v": c.vdd / 16, "points": rows,
+        "dac_step_v": step, "gain_error_pct": 100 * (step / (c.vdd / 16) - 1),
         "n_points": len(rows), "n_fail": len(fails), "fails": fails,
         "centres_ok": all(r["got"] == r["expect"] for r in rows if r["kind"] == "centre"),
         "transitions_ok": all(r["got"] == r["expect"] for r in rows if r["kind"] == "transition"),
