@@ -53,7 +53,8 @@ def test_broken_student_script_is_a_failed_check(tmp_path):
 
 EXPECT = {   # check names that must fail for each planted case; all others must pass
     "lab5_big_unit": {"kit LVS with pins and sizes", "extracted weights in the DWA loop: in-band error"},
-    "lab5_no_ring": {"guard ring closed, contacted, Metal1 covered", "kit DRC, extra rules, no density"},
+    "lab5_no_ring": {"guard ring closed, contacted, Metal1 covered", "kit DRC, extra rules, no density",
+                     "kit LVS with pins and sizes"},  # the VSS pin sat on the ring
     "lab5_no_dummy_row": {"dummy neighbour on every side of every unit"},
     "lab5_swapped_units": {"common centroid of every unit"},
 }
