@@ -36,7 +36,7 @@ def pytest_runtest_protocol(item, nextitem):
     _stage_tests[stage] += 1
 
 
-def pytest_terminal_summary(terminalreporter):
+def _stage_table(terminalreporter):
     if not _stage_seconds:
         return
     tr = terminalreporter
@@ -46,3 +46,22 @@ def pytest_terminal_summary(terminalreporter):
         tr.write_line(f"{s:8.1f} s  {_stage_tests[stage]:4d} tests  {stage}")
         total += s
     tr.write_line(f"{total:8.1f} s  total ({total / 60:.1f} min)")
+
+
+def pytest_terminal_summary(terminalreporter):
+    _signoff_log(terminalreporter)
+    _stage_table(terminalreporter)
+
+
+def _signoff_log(terminalreporter):
+    import sys as _sys
+    mod = _sys.modules.get("test_zz_signoff_matrix") or _sys.modules.get("tests.test_zz_signoff_matrix")
+    if not mod or not getattr(mod, "CI_LOG", None):
+        return
+    tr = terminalreporter
+    tr.section("sign-off matrix (spec check table, stage times)")
+    for stage, s, text in mod.CI_LOG:
+        tr.write_line(f"--- {stage}: {s:.1f} s")
+        if stage == "slab spec check":
+            for line in text.splitlines():
+                tr.write_line(line)

@@ -1,0 +1,65 @@
+"""CI sign-off matrix (issue 7): the short form of every bench into the standard result folders,
+held against the spec table by `slab spec check` (its table goes into the CI log), then the
+datasheets regenerated from this run's results and traced number by number.
+
+Named test_zz_* so it runs after the per-lab tests; stages share one module-scoped record.
+"""
+import json
+import subprocess
+import sys
+import time
+
+import pytest
+
+from slab.paths import BUILD, ROOT
+from slab.spec import check_results, load_spec
+
+CI_LOG = []          # (stage, seconds, text) printed by the terminal summary hook below
+SLAB = [sys.executable, "-m", "slab.cli"]
+
+
+def run(stage, args, timeout=900):
+    t = time.time()
+    p = subprocess.run(args, capture_output=True, text=True, cwd=ROOT, timeout=timeout)
+    CI_LOG.append((stage, time.time() - t, (p.stdout + p.stderr)[-3000:]))
+    return p
+
+
+RESULT_DIRS = {
+    "dac": BUILD / "dac" / "results",
+    "comparator": BUILD / "lab3" / "ref",
+}
+
+
+def test_stage_dac_benches():
+    """DAC settling and switching current at tt and both extremes, 30-run unit-cap Monte Carlo."""
+    p = run("dac benches", SLAB + ["size", "dac", "--bench", "--no-report"])
+    assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
+    corners = {json.loads(f.read_text())["corner"] for f in RESULT_DIRS["dac"].glob("*.json")}
+    assert {"tt_27_3v3", "ss_125_3v0", "ff_m40_3v6", "mc_tt_27_3v3"} <= corners, corners
+
+
+def test_stage_comparator_benches():
+    """Comparator offset, decision time, current at tt and both extremes, 30-run offset MC."""
+    p = run("comparator benches", SLAB + ["lab", "3", "--ref"])
+    assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
+
+
+def test_stage_dac_array_signoff():
+    """Kit DRC, LVS with pins and sizes, own rules, Magic extraction, extracted-weight loop."""
+    p = run("dac array sign-off", SLAB + ["lab", "5", "--ref", "--no-picture"])
+    assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
+
+
+def test_spec_check_on_this_run():
+    dirs = [d for d in RESULT_DIRS.values() if d.exists()]
+    ok, table = check_results(dirs, load_spec(),
+                              require=["unit_cap_sigma", "dac_settling", "offset_sigma",
+                                       "decision_time", "supply_current"])
+    CI_LOG.append(("slab spec check", 0.0, table))
+    assert ok, table
+
+
+def test_datasheets_regenerated_and_traced():
+    p = run("datasheet", [sys.executable, "-m", "slab.datasheet", "--check"])
+    assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-2000:]
