@@ -28,6 +28,27 @@ Yosys, Icarus, OpenVAF, xschem) and the kit are expected on the machine, as on t
 | `slab size dac --goal area --trials 40` | Optuna sizing over batch ngspice |
 | `slab grade N DIR` | grader (pytest-backed checks, Gradescope `results.json`) |
 
+## Make targets
+`make gds drc lvs pex` build and sign off every layout under `build/`; `make faults` plants the CI
+faults and prints which check caught each; `make datasheet` regenerates `docs/datasheet_*.md` from the
+bench results under `build/`; `make views` the hand-over views (xschem, Verilog-A, LEF). Per lab:
+`make labN` (reference), `make labN-test`, `make labN-test-long` (long forms: all corners, 200-run
+Monte Carlo); `make dac-size` runs the 40-trial optimiser. `make test PYTEST_ARGS=--long` runs the
+long forms too. `make clean` removes `build/`.
+
+## Labs
+| lab | what | reference | docs |
+|---|---|---|---|
+| 1 | behavioural DEM: thermometer, random, DWA, VQ ESL | `slab lab 1 --ref` | `docs/lab1.md` |
+| 2 | higher-order, segmented, ISI-aware, bandpass DEM | `slab lab 2 --ref` | `docs/lab2.md` |
+| 3 | clocked comparator (StrongARM, hv devices) | `slab lab 3 --ref` | `cells/comparator/README.md` |
+| 4 | DWA pointer: Verilog to stdcells to transistors | `slab lab 4 --ref` | `cells/dwa/README.md` |
+| 5 | MIM DAC array layout and sign-off | `slab lab 5 --ref` | `cells/dac_array/README.md` |
+| 6 | 4-bit SAR quantizer | `slab lab 6 --ref` | `cells/sar4/README.md` |
+
+DAC sizing: `slab size dac --goal area --trials 40` (`docs/dac_sizing.md`). Faults planted by CI:
+`docs/faults.md`. Shared conventions for contributors: `docs/CONVENTIONS.md`.
+
 ## Layout of the repository
 - `src/slab/`: `cli.py` (dispatcher), `hand.py` (milestone 1), `spec/` (table and check), `dem/`
   (behavioural DEM), `spice/` (templates, corners, batch runner), `size/`, `logic/`, `layout/`,
