@@ -66,6 +66,33 @@ MIM_E = 0.60            # MIM.e  min TopMetal1 space to MIM
 MIM_F = 1.30            # MIM.f  min MIM area per device (um2)
 VMIM_SPACE = 0.84       # Vmim spacing used by the kit's cmim PCell (cmim_code.py cont_dist)
 
+# Transistors (comparator layout): thick-oxide (3.3 V) devices, wells, poly contacts
+GATPOLY = (5, 0)
+THICKGATEOX = (44, 0)
+NWELL = (31, 0)
+ACT_B = 0.21            # Act.b  min Activ space
+GAT_B = 0.18            # Gat.b  min GatPoly space
+GAT_B1 = 0.25           # Gat.b1 min space between unrelated 3.3 V gates over Activ
+GAT_C = 0.18            # Gat.c  min GatPoly end cap over Activ
+GAT_D = 0.07            # Gat.d  min GatPoly space to Activ
+CNT_D = 0.07            # Cnt.d  min GatPoly enclosure of Cont
+CNT_E = 0.14            # Cnt.e  min Cont on GatPoly space to Activ
+CNT_F = 0.11            # Cnt.f  min Cont on Activ space to GatPoly
+M1_B = 0.18             # M1.b   min Metal1 space
+M1_D = 0.09             # M1.d   min Metal1 area (um2)
+V1_C = 0.01             # V1.c   min Metal1 enclosure of Via1
+TGO_A = 0.27            # TGO.a  min ThickGateOx extension over Activ
+TGO_B = 0.27            # TGO.b  min ThickGateOx space to Activ outside it
+TGO_C = 0.34            # TGO.c  min ThickGateOx extension over GatPoly over Activ
+PSD_C = 0.18            # pSD.c  min pSD enclosure of P+Activ in NWell
+PSD_D1 = 0.03           # pSD.d1 min pSD space to N+Activ in NWell
+PSD_I1 = 0.40           # pSD.i1 min pSD enclosure of a PFET gate inside ThickGateOx
+NW_A = 0.62             # NW.a   min NWell width
+NW_C1 = 0.62            # NW.c1  min NWell enclosure of P+Activ inside ThickGateOx
+NW_D1 = 0.62            # NW.d1  min NWell space to N+Activ inside ThickGateOx
+NW_E = 0.24             # NW.e   min NWell enclosure of an NWell tie (N+Activ)
+NW_F = 0.24             # NW.f   min NWell space to a substrate tie outside ThickGateOx
+
 # cap_cmim model constants (sg13g2_tech.json: cmim_caspec 1.5m F/m2, cmim_cpspec 40p F/m)
 CMIM_CA_FF_UM2 = 1.5    # fF/um2
 CMIM_CP_FF_UM = 0.04    # fF/um
@@ -77,6 +104,10 @@ _KIT_KEYS = {
     "V1_C1": "V1_c1", "TV1_A": "TV1_a", "TV1_B": "TV1_b", "TV1_C": "TV1_c", "TV1_D": "TV1_d",
     "TM1_A": "TM1_a", "TM1_B": "TM1_b", "MIM_A": "Mim_a", "MIM_B": "Mim_b", "MIM_C": "Mim_c",
     "MIM_D": "Mim_d", "MIM_E": "Mim_e", "MIM_F": "Mim_f", "GRID": "grid",
+    "ACT_B": "Act_b", "GAT_B": "Gat_b", "GAT_B1": "Gat_b1", "GAT_C": "Gat_c", "GAT_D": "Gat_d",
+    "CNT_D": "Cnt_d", "CNT_E": "Cnt_e", "CNT_F": "Cnt_f", "M1_B": "M1_b", "M1_D": "M1_d", "V1_C": "V1_c",
+    "TGO_A": "TGO_a", "TGO_B": "TGO_b", "TGO_C": "TGO_c", "PSD_C": "pSD_c", "PSD_D1": "pSD_d1",
+    "PSD_I1": "pSD_i1", "NW_A": "NW_a", "NW_C1": "NW_c1", "NW_D1": "NW_d1", "NW_E": "NW_e", "NW_F": "NW_f",
 }
 
 

@@ -1,0 +1,237 @@
+"""Sign-off of any reference cell: layout script -> GDS, kit DRC, kit LVS with pins, Magic extraction.
+
+The DAC array has its own entry points (slab.signoff.__main__); this module is the general one,
+used for the comparator and the sar4_core top: `python -m slab.signoff.cell STEP CELL`
+(STEP: gds drc lvs pex; CELL: comparator or sar4_core). Outputs under build/<cell>/.
+
+The kit's LVS reads plain element lines, so the cell's SPICE netlist (kit devices as subcircuit
+calls, `X... sg13_hv_nmos`) is rewritten with M/C element letters before the compare.
+"""
+from __future__ import annotations
+
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from slab.errors import SlabError
+from slab.paths import CELLS, ROOT, build_dir
+from slab.signoff.tools import MAGICRC, run
+
+MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
+CAP_MODELS = ("cap_cmim",)
+
+
+@dataclass
+class CellInfo:
+    name: str
+    script: Path        # klayout.db script: `python SCRIPT OUT.gds`
+    netlist: Path       # SPICE netlist with .subckt NAME
+    pins: tuple[str, ...]
+
+
+def cell_info(name: str) -> CellInfo:
+    if name == "comparator":
+        return CellInfo(name, CELLS / "comparator" / "comparator_layout.py",
+                        CELLS / "comparator" / "comparator.spice",
+                        ("inp", "inn", "clk", "outp", "outn", "vdd", "vss"))
+    if name == "sar4_core":
+        from slab.sar4_core import PINS
+        return CellInfo(name, CELLS / "sar4_core" / "sar4_core.py", CELLS / "sar4_core" / "sar4_core.spice",
+                        PINS)
+    raise SlabError(f"unknown cell '{name}' (comparator, sar4_core)")
+
+
+def gds_path(name: str) -> Path:
+    return build_dir(name) / f"{name}.gds"
+
+
+def build_gds(name: str, out: Path | None = None) -> tuple[Path, float]:
+    """Run the cell's layout script; returns (gds, seconds)."""
+    info = cell_info(name)
+    out = Path(out) if out else gds_path(name)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    t = time.time()
+    p = subprocess.run([sys.executable, str(info.script), str(out)], cwd=ROOT, capture_output=True, text=True)
+    if p.returncode != 0 or not out.is_file():
+        raise SlabError(f"{info.script.name} failed: {(p.stderr or p.stdout).strip().splitlines()[-1:]}")
+    return out, time.time() - t
+
+
+def bbox_um(gds: Path, topcell: str | None = None) -> tuple[float, float]:
+    """Width and height of the top cell's bounding box in um."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(topcell) if topcell else ly.top_cell()
+    if c is None:
+        raise SlabError(f"{gds}: no cell {topcell}")
+    b = c.dbbox()
+    return b.width(), b.height()
+
+
+def _flatten_subckt(text: str, top: str, included: dict[str, str]) -> list[str]:
+    """Lines of the netlist with continuation lines joined, comments dropped."""
+    out = []
+    for ln in text.splitlines():
+        s = ln.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+") and out:
+            out[-1] += " " + s[1:].strip()
+        else:
+            out.append(s)
+    return out
+
+
+def lvs_netlist(spice: Path, out: Path) -> Path:
+    """Copy of a cell netlist for the kit LVS: `X.. d g s b sg13_hv_nmos ..` -> `M.. ...`,
+    `X.. a b cap_cmim ..` -> `C.. ...`; subcircuit calls of own cells stay X lines."""
+    lines = []
+    for s in _flatten_subckt(Path(spice).read_text(), "", {}):
+        t = s.split()
+        if t[0][0] in "Xx":
+            pos = [w for w in t[1:] if "=" not in w]
+            model = pos[-1].lower() if pos else ""
+            if model in MOS_MODELS:
+                s = "M" + s[1:]
+            elif model in CAP_MODELS:
+                s = "C" + s[1:]
+        lines.append(s)
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+def run_drc(name: str, gds: Path | None = None):
+    from slab.signoff import drc
+    gds = Path(gds) if gds else gds_path(name)
+    return drc.run_drc(gds, build_dir(name) / "drc", topcell=name)
+
+
+def run_lvs(name: str, gds: Path | None = None):
+    from slab.signoff import lvs
+    info = cell_info(name)
+    gds = Path(gds) if gds else gds_path(name)
+    rd = build_dir(name, "lvs")
+    cdl = lvs_netlist(info.netlist, rd / f"{name}.cdl")
+    return lvs.run_lvs(gds, cdl, rd, topcell=name)
+
+
+# ---------------------------------------------------------------- Magic extraction
+
+@dataclass
+class Extracted:
+    netlist: Path       # bench-ready: .subckt NAME with the pins in the schematic's order
+    raw: Path           # Magic's own output
+    devices: int
+    caps: int
+    seconds: float
+
+
+_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
+
+
+def _value(s: str) -> float:
+    m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", s)
+    if not m:
+        raise SlabError(f"cannot read the number '{s}' in the extracted netlist")
+    suf = m.group(2).lower()
+    return float(m.group(1)) * (_SI.get(suf[:1], 1.0) if suf else 1.0)
+
+
+def bench_netlist(raw: Path, name: str, pins: tuple[str, ...], out: Path) -> tuple[int, int]:
+    """Rewrite Magic's netlist as `.subckt NAME pins...` in the schematic's pin order, with the
+    kit device lines kept as subcircuit calls (as the benches expect). Returns (devices, caps)."""
+    lines = _flatten_subckt(Path(raw).read_text(), name, {})
+    body, ports, ndev, ncap = [], None, 0, 0
+    inside = False
+    for s in lines:
+        t = s.split()
+        key = t[0].lower()
+        if key == ".subckt" and t[1] == name:
+            ports = [w for w in t[2:] if "=" not in w]
+            inside = True
+            continue
+        if key == ".ends":
+            inside = False
+            continue
+        if not inside or key.startswith("."):
+            continue
+        if t[0][0] in "Xx" and any(m in t for m in MOS_MODELS):
+            ndev += 1
+        elif t[0][0] in "Cc":
+            ncap += 1
+            if _value(t[3]) <= 0:
+                continue
+        body.append(s)
+    if ports is None:
+        raise SlabError(f"{raw}: no .subckt {name} in Magic's netlist")
+    missing = [p for p in pins if p not in ports]
+    if missing:
+        raise SlabError(f"extracted {name} lacks ports {', '.join(missing)} (labels not on their nets?)")
+    out.write_text(f"* {name}: extracted by Magic from the layout ({Path(raw).name})\n"
+                   f".subckt {name} {' '.join(pins)}\n" + "\n".join(body) + f"\n.ends {name}\n")
+    return ndev, ncap
+
+
+def run_pex(name: str, gds: Path | None = None, timeout: float = 300) -> Extracted:
+    """Magic: devices with their sizes and every coupling and ground capacitance (cthresh 0)."""
+    info = cell_info(name)
+    gds = Path(gds).resolve() if gds else gds_path(name).resolve()
+    if not gds.is_file():
+        raise SlabError(f"no layout {gds}: run `make gds-{name}` first")
+    rd = build_dir(name, "pex")
+    raw = rd / f"{name}_magic.spice"
+    if raw.exists():
+        raw.unlink()
+    script = rd / "extract.tcl"
+    script.write_text(f"gds read {gds}\nload {name}\nselect top cell\nextract all\n"
+                      "ext2spice lvs\next2spice cthresh 0\next2spice format ngspice\n"
+                      f"ext2spice -o {raw}\nquit -noprompt\n")
+    _, secs = run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
+                  rd, rd / "magic.log", timeout)
+    if not raw.is_file():
+        raise SlabError(f"Magic wrote no netlist (log {rd / 'magic.log'})")
+    out = rd / f"{name}_pex.spice"
+    ndev, ncap = bench_netlist(raw, name, info.pins, out)
+    return Extracted(out, raw, ndev, ncap, secs)
+
+
+def main(argv: list[str]) -> int:
+    import click
+    if len(argv) != 2:
+        raise SlabError("usage: python -m slab.signoff.cell gds|drc|lvs|pex CELL")
+    step, name = argv
+    if step == "gds":
+        gds, secs = build_gds(name)
+        w, h = bbox_um(gds, name)
+        click.echo(f"gds: {gds} {w:.2f} x {h:.2f} um = {w * h:.0f} um2 ({secs:.1f} s)")
+        return 0
+    gds = gds_path(name)
+    if not gds.is_file():
+        raise SlabError(f"{gds} missing: run `make gds-{name}` first")
+    if step == "drc":
+        r = run_drc(name)
+        click.echo(f"drc {name}: {r.summary()} ({r.seconds:.1f} s) {r.report}")
+        return 0 if r.total == 0 else 1
+    if step == "lvs":
+        r = run_lvs(name)
+        click.echo(f"lvs {name}: {r.summary()}, {r.devices} devices ({r.seconds:.1f} s) {r.lvsdb}")
+        for p in r.problems:
+            click.echo(f"  {p}")
+        return 0 if r.clean else 1
+    if step == "pex":
+        r = run_pex(name)
+        click.echo(f"pex {name}: {r.devices} devices, {r.caps} capacitors ({r.seconds:.1f} s) {r.netlist}")
+        return 0
+    raise SlabError(f"unknown step '{step}'")
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except SlabError as e:
+        print(f"slab: error: {e}", file=sys.stderr)
+        sys.exit(2)
