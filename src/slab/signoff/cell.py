@@ -2,7 +2,7 @@
 
 The DAC array has its own entry points (slab.signoff.__main__); this module is the general one,
 used for the comparator and the sar4_core top: `python -m slab.signoff.cell STEP CELL`
-(STEP: gds drc lvs pex; CELL: comparator or sar4_core). Outputs under build/<cell>/.
+(STEP: gds drc lvs pex area; CELL: comparator or sar4_core; area is sar4_core only). Outputs under build/<cell>/.
 
 The kit's LVS reads plain element lines, so the cell's SPICE netlist (kit devices as subcircuit
 calls, `X... sg13_hv_nmos`) is rewritten with M/C element letters before the compare.
@@ -38,9 +38,9 @@ def cell_info(name: str) -> CellInfo:
                         CELLS / "comparator" / "comparator.spice",
                         ("inp", "inn", "clk", "outp", "outn", "vdd", "vss"))
     if name == "sar4_core":
-        from slab.sar4_core import PINS
+        pins = ("TOP",) + tuple(f"B{k}" for k in range(15)) + ("inp", "inn", "clk", "outp", "outn", "vdd", "VSS")
         return CellInfo(name, CELLS / "sar4_core" / "sar4_core.py", CELLS / "sar4_core" / "sar4_core.spice",
-                        PINS)
+                        pins)
     raise SlabError(f"unknown cell '{name}' (comparator, sar4_core)")
 
 
@@ -116,6 +116,13 @@ def run_lvs(name: str, gds: Path | None = None):
     gds = Path(gds) if gds else gds_path(name)
     rd = build_dir(name, "lvs")
     cdl = lvs_netlist(info.netlist, rd / f"{name}.cdl")
+    if name == "sar4_core":
+        # the sub-cells' netlists first: the array's at the current sizes, the comparator's
+        from slab.labs import lab5
+        dac = lvs.sized_netlist(lab5.REF_DIR / lab5.NETLIST, rd / "dac_array_sized.cdl",
+                                lab5.sizes_params(lab5.SIZES))
+        comp = lvs_netlist(cell_info("comparator").netlist, rd / "comparator.cdl")
+        cdl.write_text(dac.read_text() + comp.read_text() + cdl.read_text())
     return lvs.run_lvs(gds, cdl, rd, topcell=name)
 
 
@@ -199,10 +206,43 @@ def run_pex(name: str, gds: Path | None = None, timeout: float = 300) -> Extract
     return Extracted(out, raw, ndev, ncap, secs)
 
 
+def write_area(gds: Path | None = None, outdir: Path | None = None) -> tuple[Path, dict]:
+    """The spec row `area` (mm2, corner "layout"): bounding box of the sar4_core top, which holds
+    the DAC array and the comparator. The sub-cells' own boxes go in `extra`."""
+    import json
+    import klayout.db as db
+    gds = Path(gds) if gds else gds_path("sar4_core")
+    if not gds.is_file():
+        raise SlabError(f"no layout {gds}: run `make gds-sar4_core` first")
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell("sar4_core")
+    if top is None:
+        raise SlabError(f"{gds}: no cell sar4_core")
+    subs = {}
+    for name in ("dac_array", "comparator"):
+        c = ly.cell(name)
+        if c is None:
+            raise SlabError(f"{gds}: sar4_core lacks the {name} cell")
+        b = c.dbbox()
+        subs[name] = {"w_um": round(b.width(), 3), "h_um": round(b.height(), 3), "area_um2": round(b.area(), 2)}
+    b = top.dbbox()
+    res = {"bench": "layout_area", "cell": "sar4_core", "corner": "layout",
+           "figures": {"area": round(b.area() * 1e-6, 7)},
+           "extra": {"w_um": round(b.width(), 3), "h_um": round(b.height(), 3), "area_um2": round(b.area(), 2),
+                     "cells": subs, "sum_of_cell_boxes_mm2": round(sum(v["area_um2"] for v in subs.values()) * 1e-6, 7),
+                     "definition": "bounding box of the sar4_core top (DAC array + comparator)",
+                     "gds": str(gds)}}
+    out = (Path(outdir) if outdir else build_dir("sar4_core", "results")) / "layout_area_layout.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(res, indent=2))
+    return out, res
+
+
 def main(argv: list[str]) -> int:
     import click
     if len(argv) != 2:
-        raise SlabError("usage: python -m slab.signoff.cell gds|drc|lvs|pex CELL")
+        raise SlabError("usage: python -m slab.signoff.cell gds|drc|lvs|pex|area CELL")
     step, name = argv
     if step == "gds":
         gds, secs = build_gds(name)
@@ -225,6 +265,13 @@ def main(argv: list[str]) -> int:
     if step == "pex":
         r = run_pex(name)
         click.echo(f"pex {name}: {r.devices} devices, {r.caps} capacitors ({r.seconds:.1f} s) {r.netlist}")
+        return 0
+    if step == "area":
+        if name != "sar4_core":
+            raise SlabError("the area step measures sar4_core (DAC array + comparator)")
+        out, res = write_area()
+        e = res["extra"]
+        click.echo(f"area sar4_core: {e['w_um']:.2f} x {e['h_um']:.2f} um = {res['figures']['area']:.5f} mm2 {out}")
         return 0
     raise SlabError(f"unknown step '{step}'")
 
