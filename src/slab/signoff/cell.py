@@ -104,17 +104,27 @@ def lvs_netlist(spice: Path, out: Path) -> Path:
     return out
 
 
-def run_drc(name: str, gds: Path | None = None):
+def _dir(name: str, out: Path | None, sub: str) -> Path:
+    d = (Path(out) if out else build_dir(name)) / sub
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+def run_drc(name: str, gds: Path | None = None, out: Path | None = None):
+    """Kit DRC (extra rules on, density off) into OUT/drc (default build/<cell>/drc)."""
     from slab.signoff import drc
     gds = Path(gds) if gds else gds_path(name)
-    return drc.run_drc(gds, build_dir(name) / "drc", topcell=name)
+    return drc.run_drc(gds, _dir(name, out, "drc"), topcell=name)
 
 
-def run_lvs(name: str, gds: Path | None = None):
+def run_lvs(name: str, gds: Path | None = None, out: Path | None = None, netlist: Path | None = None):
+    """Kit LVS plus the pin-name check, against the cell's netlist (or `netlist`)."""
     from slab.signoff import lvs
     info = cell_info(name)
+    if netlist:
+        info.netlist = Path(netlist)
     gds = Path(gds) if gds else gds_path(name)
-    rd = build_dir(name, "lvs")
+    rd = _dir(name, out, "lvs")
     cdl = lvs_netlist(info.netlist, rd / f"{name}.cdl")
     if name == "sar4_core":
         # the sub-cells' netlists first: the array's at the current sizes, the comparator's
@@ -183,13 +193,13 @@ def bench_netlist(raw: Path, name: str, pins: tuple[str, ...], out: Path) -> tup
     return ndev, ncap
 
 
-def run_pex(name: str, gds: Path | None = None, timeout: float = 300) -> Extracted:
+def run_pex(name: str, gds: Path | None = None, out: Path | None = None, timeout: float = 300) -> Extracted:
     """Magic: devices with their sizes and every coupling and ground capacitance (cthresh 0)."""
     info = cell_info(name)
     gds = Path(gds).resolve() if gds else gds_path(name).resolve()
     if not gds.is_file():
         raise SlabError(f"no layout {gds}: run `make gds-{name}` first")
-    rd = build_dir(name, "pex")
+    rd = _dir(name, out, "pex")
     raw = rd / f"{name}_magic.spice"
     if raw.exists():
         raw.unlink()

@@ -1,0 +1,61 @@
+"""sar4_core top (DAC array + comparator): kit DRC, LVS of the joined top, the area row held
+against the spec, and the area measured from the drawn cells (not from a stored number)."""
+import json
+
+import klayout.db as db
+import pytest
+
+from slab.paths import build_dir
+from slab.signoff import cell
+from slab.spec import check_results, load_spec
+
+OUT = build_dir("test_sar4_core")
+
+
+@pytest.fixture(scope="module")
+def gds():
+    g, _ = cell.build_gds("sar4_core", OUT / "sar4_core.gds")
+    return g
+
+
+def test_both_cells_placed_apart(gds):
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell("sar4_core")
+    boxes = {i.cell.name: i.dbbox() for i in top.each_inst()}
+    assert set(boxes) == {"dac_array", "comparator"}
+    assert not boxes["dac_array"].overlaps(boxes["comparator"])
+    both = boxes["dac_array"] + boxes["comparator"]
+    assert top.dbbox().contains(both.p1) and top.dbbox().contains(both.p2)
+
+
+def test_kit_drc_clean(gds):
+    r = cell.run_drc("sar4_core", gds, OUT)
+    assert r.total == 0, r.summary()
+
+
+def test_kit_lvs_clean(gds):
+    r = cell.run_lvs("sar4_core", gds, OUT)
+    assert r.clean, r.summary()
+    assert r.devices == 30      # 15 unit caps (halves merged by the kit) + 15 transistors
+
+
+def test_area_row(gds, tmp_path):
+    out, res = cell.write_area(gds, tmp_path)
+    d = json.loads(out.read_text())
+    assert d["bench"] == "layout_area" and d["cell"] == "sar4_core" and d["corner"] == "layout"
+    w, h = cell.bbox_um(gds, "sar4_core")
+    assert d["figures"]["area"] == pytest.approx(w * h * 1e-6, rel=1e-4)
+    cells = d["extra"]["cells"]
+    # the top box holds both cells side by side: at least their sum, at most the sum plus the gap strip
+    assert d["extra"]["sum_of_cell_boxes_mm2"] <= d["figures"]["area"]
+    assert cells["comparator"]["area_um2"] > 100 and cells["dac_array"]["area_um2"] > 500
+    ok, table = check_results([out])
+    assert ok, table
+    assert d["figures"]["area"] <= float(load_spec()["rows"]["area"]["limit"])
+
+
+def test_area_needs_the_layout(tmp_path):
+    from slab.errors import SlabError
+    with pytest.raises(SlabError, match="no layout"):
+        cell.write_area(tmp_path / "none.gds", tmp_path)
