@@ -118,7 +118,7 @@ def test_post_layout_ci_corners(tmp_path):
         r = res[c]
         assert "error" not in r, (c, r)
         assert math.isfinite(r["decision_time"]) and 0.2 < r["decision_time"] <= lim, (c, r)
-        assert abs(r["offset_mv"]) < 8.0, (c, r)    # systematic offset from the wiring (README)
+        assert abs(r["offset_mv"]) < 2.0, (c, r)    # wiring asymmetry: 0.3 mV measured, 6-9 mV before the fixes
     # extraction adds wiring capacitance: slower and more current than the schematic at tt
     pre = lab3.run_corners((CELLS / "comparator" / "comparator.spice").read_text(), ["tt_27_3v3"],
                            "test_comparator_layout/pre")["tt_27_3v3"]
