@@ -30,12 +30,13 @@ lvs-comparator: $(COMPARATOR_GDS)
 	$(PY) -m slab.signoff.cell lvs comparator
 
 # Magic extraction, then decision time / offset / current at tt and the two extremes on the
-# extracted netlist -> build/comparator_pex/results/*.json (benches comparator_pex)
+# extracted netlist, plus a 30-run mismatch Monte Carlo offset (about 50 s in all)
+# -> build/comparator_pex/results/*.json (benches comparator_pex, comparator_mc_pex)
 pex-comparator: $(COMPARATOR_GDS)
 	$(PY) -m slab.signoff.cell pex comparator
 
 post-comparator: $(COMPARATOR_GDS)
-	$(PY) -m slab.signoff.comparator_pex
+	$(PY) -m slab.signoff.comparator_pex --mc 30
 
 drc-sar4_core: $(SAR4_CORE_GDS)
 	$(PY) -m slab.signoff.cell drc sar4_core

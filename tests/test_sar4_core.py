@@ -1,4 +1,5 @@
-"""sar4_core top (DAC array + comparator): kit DRC, LVS of the joined top, the area row held
+"""sar4_core top (DAC array + comparator, inp on the top plate): kit DRC, LVS of the joined top
+(and of a planted open in the TOP route), the area row held
 against the spec, and the area measured from the drawn cells (not from a stored number)."""
 import json
 
@@ -38,6 +39,21 @@ def test_kit_lvs_clean(gds):
     r = cell.run_lvs("sar4_core", gds, OUT)
     assert r.clean, r.summary()
     assert r.devices == 30      # 15 unit caps (halves merged by the kit) + 15 transistors
+
+
+def test_lvs_catches_an_open_top_route(gds, tmp_path):
+    """Without the TopMetal2 crossing, the comparator input is cut off the DAC top plate."""
+    from slab.layout import rules as R
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell("sar4_core")
+    li = ly.find_layer(*R.TOPMETAL2)
+    assert li is not None and not top.shapes(li).is_empty()
+    top.shapes(li).clear()
+    bad = tmp_path / "sar4_core.gds"
+    ly.write(str(bad))
+    r = cell.run_lvs("sar4_core", bad, tmp_path)
+    assert not r.clean
 
 
 def test_area_row(gds, tmp_path):

@@ -7,9 +7,11 @@ cells/dac/sizes.yaml, cells/comparator/comparator_layout.py) and placed as insta
 right of the array, bottoms aligned, so that a Metal1 strap joins the array's guard ring (VSS) to the
 comparator's substrate tie strip (vss): one ground for the block, pin VSS.
 
-Not yet drawn: the comparator input to the DAC top plate. TOP is a TopMetal1 plate enclosed by the
-dummy ring's (VSS) top plates, so the route needs a gap in the dummy ring and a via stack down from
-TopMetal1; until then TOP and inp are separate pins.
+The comparator input inp is the DAC top plate: TOP is a TopMetal1 plate enclosed by the dummy
+ring's (VSS) top plates, so the route climbs to TopMetal2 at the plate's centre (the TOP pin),
+crosses the ring there, comes down a stack (TopVia2, TopVia1, Via4, Via3) in the gap between the
+cells and runs on Metal3 to the left end of the comparator's inp track. inn (the reference side)
+stays a pin.
 """
 import importlib.util
 import sys
@@ -23,7 +25,8 @@ from slab.layout import rules as R  # noqa: E402
 from slab.layout.draw import Drawer, read_sizes  # noqa: E402
 
 CELL = "sar4_core"
-GAP = 2.0      # design choice: array guard ring to the comparator's outermost shape (um)
+GAP = 5.0      # design choice: array guard ring to the comparator's outermost shape (um); holds the TOP stack
+STACK_X = 2.0  # design choice: array edge to the centre of the TOP via stack (um)
 
 
 def _load(path, name):
@@ -64,13 +67,42 @@ def build(sizes):
     if not (ring.bottom <= tb.bottom and tb.top <= ring.top):
         raise SystemExit("sar4_core: the ring's right side does not reach the tie strip's height")
     Drawer(ly, top).box(R.METAL1, ring.right - R.M1_A, tb.bottom, tb.left + R.M1_A, tb.top)
-    # one ground pin for the block: the array's VSS; the comparator's own vss text would give the
-    # joined net two names
+    # one name per joined net: the array's VSS and TOP; the comparator's own vss and inp texts go
     txt = ly.layer(*R.METAL3_TEXT)
+    inp = None
     for sh in list(cc.shapes(txt).each(db.Shapes.STexts)):
-        if sh.text_string == "vss":
+        if sh.text_string == "inp":
+            inp = sh.dtext.transformed(t).position()
+        if sh.text_string in ("vss", "inp"):
             cc.shapes(txt).erase(sh)
+    top_lbl = [sh.dtext.position() for sh in cd.shapes(ly.layer(*R.TOPMETAL1_TEXT)).each(db.Shapes.STexts)
+               if sh.text_string == "TOP"]
+    if inp is None or not top_lbl:
+        raise SystemExit("sar4_core: the comparator's inp pin or the array's TOP pin was not found")
+    route_top(Drawer(ly, top), top_lbl[0], R.snap(bd.right + STACK_X), inp)
     return ly
+
+
+def route_top(d, top_pt, xs, inp_pt):
+    """TopVia2 on the top plate at top_pt, TopMetal2 across to xs, stack down to Metal3, Metal3 to
+    the inp track's left end (inp_pt: the comparator's label, one wire width inside the end)."""
+    tx, ty = top_pt.x, top_pt.y
+    tm2 = max(R.TM2_A, R.TV2_A + 2 * R.TV2_D) / 2
+    tm1 = max(R.TM1_A, R.TV2_A + 2 * R.TV2_C) / 2
+    d.via(R.TOPVIA2, tx, ty, R.TV2_A)
+    d.box(R.TOPMETAL2, tx - tm2, ty - tm2, xs + tm2, ty + tm2)
+    d.via(R.TOPVIA2, xs, ty, R.TV2_A)
+    d.box(R.TOPMETAL1, xs - tm1, ty - tm1, xs + tm1, ty + tm1)
+    d.via(R.TOPVIA1, xs, ty, R.TV1_A)
+    m5 = R.snap(max(R.TV1_A / 2 + R.TV1_C, R.MN_D ** 0.5 / 2))
+    d.box(R.METAL5, xs - m5, ty - m5, xs + m5, ty + m5)
+    p = R.snap(max(R.VN_A / 2 + R.VN_C1, R.MN_D ** 0.5 / 2))
+    for via, metal in ((R.VIA4, R.METAL4), (R.VIA3, R.METAL3)):
+        d.via(via, xs, ty, R.VN_A)
+        d.box(metal, xs - p, ty - p, xs + p, ty + p)
+    w = R.snap(R.VN_A / 2 + R.VN_C1)      # half a track width, as the comparator's
+    d.box(R.METAL3, xs - w, min(ty, inp_pt.y) - w, xs + w, max(ty, inp_pt.y) + w)
+    d.box(R.METAL3, xs - w, inp_pt.y - w, inp_pt.x, inp_pt.y + w)
 
 
 if __name__ == "__main__":

@@ -93,6 +93,14 @@ NW_D1 = 0.62            # NW.d1  min NWell space to N+Activ inside ThickGateOx
 NW_E = 0.24             # NW.e   min NWell enclosure of an NWell tie (N+Activ)
 NW_F = 0.24             # NW.f   min NWell space to a substrate tie outside ThickGateOx
 
+# Top metal 2 (sar4_core: the DAC top plate over its dummy ring to the comparator)
+TOPVIA2 = (133, 0)
+TOPMETAL2 = (134, 0)
+TV2_A = 0.90            # TV2.a  TopVia2 width (min and max)
+TV2_C = 0.50            # TV2.c  min TopMetal1 enclosure of TopVia2
+TV2_D = 0.50            # TV2.d  min TopMetal2 enclosure of TopVia2
+TM2_A = 2.00            # TM2.a  min TopMetal2 width
+
 # cap_cmim model constants (sg13g2_tech.json: cmim_caspec 1.5m F/m2, cmim_cpspec 40p F/m)
 CMIM_CA_FF_UM2 = 1.5    # fF/um2
 CMIM_CP_FF_UM = 0.04    # fF/um
@@ -107,7 +115,7 @@ _KIT_KEYS = {
     "ACT_B": "Act_b", "GAT_B": "Gat_b", "GAT_B1": "Gat_b1", "GAT_C": "Gat_c", "GAT_D": "Gat_d",
     "CNT_D": "Cnt_d", "CNT_E": "Cnt_e", "CNT_F": "Cnt_f", "M1_B": "M1_b", "M1_D": "M1_d", "V1_C": "V1_c",
     "TGO_A": "TGO_a", "TGO_B": "TGO_b", "TGO_C": "TGO_c", "PSD_C": "pSD_c", "PSD_D1": "pSD_d1",
-    "PSD_I1": "pSD_i1", "NW_A": "NW_a", "NW_C1": "NW_c1", "NW_D1": "NW_d1", "NW_E": "NW_e", "NW_F": "NW_f",
+    "PSD_I1": "pSD_i1", "TV2_A": "TV2_a", "TV2_C": "TV2_c", "TV2_D": "TV2_d", "TM2_A": "TM2_a", "NW_A": "NW_a", "NW_C1": "NW_c1", "NW_D1": "NW_d1", "NW_E": "NW_e", "NW_F": "NW_f",
 }
 
 

@@ -38,7 +38,7 @@ def cell_info(name: str) -> CellInfo:
                         CELLS / "comparator" / "comparator.spice",
                         ("inp", "inn", "clk", "outp", "outn", "vdd", "vss"))
     if name == "sar4_core":
-        pins = ("TOP",) + tuple(f"B{k}" for k in range(15)) + ("inp", "inn", "clk", "outp", "outn", "vdd", "VSS")
+        pins = ("TOP",) + tuple(f"B{k}" for k in range(15)) + ("inn", "clk", "outp", "outn", "vdd", "VSS")
         return CellInfo(name, CELLS / "sar4_core" / "sar4_core.py", CELLS / "sar4_core" / "sar4_core.spice",
                         pins)
     raise SlabError(f"unknown cell '{name}' (comparator, sar4_core)")
