@@ -273,6 +273,8 @@ def main(argv: list[str]) -> int:
             click.echo(f"  {p}")
         return 0 if r.clean else 1
     if step == "pex":
+        if name != "comparator":
+            raise SlabError("the pex step extracts the comparator (the array has `python -m slab.signoff pex`)")
         r = run_pex(name)
         click.echo(f"pex {name}: {r.devices} devices, {r.caps} capacitors ({r.seconds:.1f} s) {r.netlist}")
         return 0
