@@ -359,6 +359,9 @@ def build_cosim() -> Path:
     return icarus.compile([RTL / "sar4_cosim.v", SRC["rtl"]], "sar4_cosim", out)
 
 
+FFT_PHASE = 0.3    # rad at t = 0: keeps samples off the code transitions
+
+
 def fft_input(corner, n: int, cycles: int, amp_dbfs: float = -0.5):
     c = get_corner(corner)
     fs = conv_rate_hz()
@@ -377,8 +380,7 @@ def fft_deck(name: str, corner, vvp: Path, n: int, cycles: int, amp_dbfs: float 
     c = get_corner(corner)
     vref, vl = c.vdd, c.vdd_logic
     fin, amp = fft_input(c, n, cycles, amp_dbfs)
-    # phase so that the sine's zero crossing is not on a sampling instant of the first period
-    t0 = sample_times(1)[0]
+    phase_deg = math.degrees(FFT_PHASE)
     sel = " ".join(f"sel{i}" for i in range(15))
     dsel = " ".join(f"dsel{i}" for i in range(15))
     meas = []
@@ -399,7 +401,7 @@ VL vddl 0 {vl}
 VC vcm 0 {vref / 2}
 VCLK clk 0 pulse(0 {vl} {T_START - 0.1e-9:.6e} 0.2n 0.2n {T_CLK / 2 - 0.2e-9:.6e} {T_CLK:.6e})
 VRST rst_n 0 pwl(0 0 {T_START - 3e-9:.6e} 0 {T_START - 2.8e-9:.6e} {vl})
-VI vin 0 sin({vref / 2} {amp:.6f} {fin:.6e} {-t0:.6e} 0 0)
+VI vin 0 sin({vref / 2} {amp:.6f} {fin:.6e} 0 0 {phase_deg:.6f})
 XA vin vcm cmp samp cmpclk {sel} vddh vddl vref 0 sar4_analog
 .model a2d adc_bridge in_low={0.35 * vl} in_high={0.65 * vl}
 .model d2a dac_bridge out_low=0 out_high={vl} t_rise=0.2n t_fall=0.2n
@@ -435,7 +437,7 @@ def ideal_codes(corner, n: int, cycles: int, amp_dbfs: float = -0.5) -> np.ndarr
     c = get_corner(corner)
     fin, amp = fft_input(c, n, cycles, amp_dbfs)
     ts = sample_times(n)
-    v = c.vdd / 2 + amp * np.sin(2 * np.pi * fin * (ts - ts[0]))
+    v = c.vdd / 2 + amp * np.sin(2 * np.pi * fin * ts + FFT_PHASE)
     return np.clip(np.floor(v / (c.vdd / 16)), 0, 15).astype(int)
 
 

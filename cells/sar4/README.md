@@ -50,11 +50,23 @@ version is combinational from the trial register because it changes four times p
 ### Reference side (kickback)
 
 The StrongARM's input pair (10u/2u) draws its channel charge from the inputs when it fires:
-0.1-0.2 V on a 0.33 pF node. With VCM on the comparator directly (ideal source), only TOP moved,
-and the DAC's bottom-plate switch RC made TOP move first: a 20 mV decision (code 3 centre) came out
-wrong. REFN is therefore a replica of TOP: one cmim plate of 15 unit areas (13.94 um side) whose
-bottom is held at VSS through an nmos 15x the unit switch, sampled to VCM by a second
-`samp_switch`. Kick and sampling charge injection are then common mode.
+0.1-0.2 V on a 0.33 pF node, within the first 0.3 ns, while it decides. Two findings:
+
+1. With VCM on the comparator directly (ideal source), only TOP moved: a 20 mV decision (code 3
+   centre) came out wrong. REFN is therefore a replica of TOP: one cmim plate of 15 unit areas
+   (13.94 um side) whose bottom is held at VSS through an nmos 15x the unit switch, sampled to VCM
+   by a second `samp_switch`. Kick and sampling charge injection are then common mode.
+2. The kick also flows through the caps into the bottom plates: those on VREF (dac15's default
+   1.2u/0.4u pmos) bounced 0.1 V, those on VSS 0.04 V, the replica's 0.02 V, so TOP still fell
+   faster and a 30 mV decision at code 1 came out wrong. The quantizer instantiates dac15 with
+   `pw=3.2u`, which gives the pmos about the nmos's on-resistance: the bottom-plate RC is then the
+   same whatever the code and matches the replica. (Owner of cells/dac: the unit's default pw
+   could be raised for the same reason.)
+
+Isolated-analog check (ideal 1.2 V controls, `sar4_analog` only, tt): transition 1 at 0.2425 V
+(ideal VREF/16 = 0.206 V; 1.05 effective LSB from VCM's side), transition 15 at about 3.066 V;
+DAC step 0.2025 V per unit (VREF/16 = 0.206 V, gain -1.8 % from the comparator gate and switch
+parasitics on TOP).
 
 ### Logic interface
 
