@@ -72,7 +72,7 @@ def bbox_um(gds: Path, topcell: str | None = None) -> tuple[float, float]:
     return b.width(), b.height()
 
 
-def _flatten_subckt(text: str, top: str, included: dict[str, str]) -> list[str]:
+def _joined_lines(text: str) -> list[str]:
     """Lines of the netlist with continuation lines joined, comments dropped."""
     out = []
     for ln in text.splitlines():
@@ -90,7 +90,7 @@ def lvs_netlist(spice: Path, out: Path) -> Path:
     """Copy of a cell netlist for the kit LVS: `X.. d g s b sg13_hv_nmos ..` -> `M.. ...`,
     `X.. a b cap_cmim ..` -> `C.. ...`; subcircuit calls of own cells stay X lines."""
     lines = []
-    for s in _flatten_subckt(Path(spice).read_text(), "", {}):
+    for s in _joined_lines(Path(spice).read_text()):
         t = s.split()
         if t[0][0] in "Xx":
             pos = [w for w in t[1:] if "=" not in w]
@@ -161,7 +161,7 @@ def _value(s: str) -> float:
 def bench_netlist(raw: Path, name: str, pins: tuple[str, ...], out: Path) -> tuple[int, int]:
     """Rewrite Magic's netlist as `.subckt NAME pins...` in the schematic's pin order, with the
     kit device lines kept as subcircuit calls (as the benches expect). Returns (devices, caps)."""
-    lines = _flatten_subckt(Path(raw).read_text(), name, {})
+    lines = _joined_lines(Path(raw).read_text())
     body, ports, ndev, ncap = [], None, 0, 0
     inside = False
     for s in lines:
