@@ -28,7 +28,13 @@ def run(stage, args, timeout=900):
 RESULT_DIRS = {
     "dac": BUILD / "dac" / "results",
     "comparator": BUILD / "lab3" / "ref",
+    "comparator_pex": BUILD / "comparator_pex" / "results",
+    "sar4_core": BUILD / "sar4_core" / "results",
 }
+
+
+def cell(step, name):
+    return [sys.executable, "-m", "slab.signoff.cell", step, name]
 
 
 def test_stage_dac_benches():
@@ -51,11 +57,27 @@ def test_stage_dac_array_signoff():
     assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
 
 
+def test_stage_comparator_post_layout():
+    """Comparator layout: extraction, then decision time/offset/current at 3 corners and 30-run MC."""
+    for step in ("gds", "drc", "lvs"):
+        p = run(f"comparator {step}", cell(step, "comparator"))
+        assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
+    p = run("comparator post-layout benches", [sys.executable, "-m", "slab.signoff.comparator_pex", "--mc", "30"])
+    assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
+
+
+def test_stage_core_area():
+    """DAC array plus comparator drawn together: DRC, LVS, measured area."""
+    for step in ("gds", "drc", "lvs", "area"):
+        p = run(f"sar4_core {step}", cell(step, "sar4_core"))
+        assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
+
+
 def test_spec_check_on_this_run():
     dirs = [d for d in RESULT_DIRS.values() if d.exists()]
     ok, table = check_results(dirs, load_spec(),
                               require=["unit_cap_sigma", "dac_settling", "offset_sigma",
-                                       "decision_time", "supply_current"])
+                                       "decision_time", "supply_current", "area"])
     CI_LOG.append(("slab spec check", 0.0, table))
     assert ok, table
 

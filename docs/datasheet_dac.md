@@ -35,7 +35,7 @@ Brief: the figure the brief states; limit: the limit in force (spec/spec.yaml). 
 | row | unit | brief | limit | corner | bench (cell) | measured | margin | result |
 |---|---|---|---|---|---|---|---|---|
 | Conversion rate | MS/s | >= 2 | >= 2 | - | - | not measured | - | - |
-| Unit-cap sigma (Monte Carlo) | % | <= 0.3 | <= 0.3 | `mc_tt_27_3v3` | dac_unit_cap_mc (`dac`) | 0.2813 | +6% | pass |
+| Unit-cap sigma (Monte Carlo) | % | <= 0.3 | <= 0.3 | `mc_tt_27_3v3` | dac_unit_cap_mc (`dac`) | 0.2797 | +7% | pass |
 | DAC settling error at half a clock | LSB | <= 0.1 | <= 0.1 | `tt_27_3v3` | dac_settling (`dac`) | 1.832e-06 | +100% | pass |
 | DAC settling error at half a clock | LSB | <= 0.1 | <= 0.1 | `ss_125_3v0` | dac_settling (`dac`) | 6.531e-07 | +100% | pass |
 | DAC settling error at half a clock | LSB | <= 0.1 | <= 0.1 | `ff_m40_3v6` | dac_settling (`dac`) | 7.401e-07 | +100% | pass |
@@ -49,6 +49,8 @@ Brief: the figure the brief states; limit: the limit in force (spec/spec.yaml). 
 ## Area and layout
 
 DAC capacitor array (LEF SIZE): 33.270 um by 48.810 um, 1623.9 um2.
+
+Spec area (layout_area, `sar4_core`): 0.003474 mm2.
 
 ![layout](datasheet_dac_layout.png)
 
@@ -93,6 +95,7 @@ In `cells/dac/views`: `dac15.sch`, `dac15.sym`, `dac15.va`, `dac_array.lef`, `da
 - `build/dac/results/dac_unit_cap_mc_mc_tt_27_3v3.json`
 - `build/datasheet/dem_extracted.json`
 - `build/datasheet/lef_dac_array.json`
+- `build/sar4_core/results/layout_area_layout.json`
 - `build/views/dac15_va/ff_m40_3v6.json`
 - `build/views/dac15_va/ss_125_3v0.json`
 - `build/views/dac15_va/tt_27_3v3.json`

@@ -12,54 +12,63 @@ Brief: the figure the brief states; limit: the limit in force (spec/spec.yaml). 
 
 | row | unit | brief | limit | corner | bench (cell) | measured | margin | result |
 |---|---|---|---|---|---|---|---|---|
-| Conversion rate | MS/s | >= 2 | >= 2 | - | - | not measured | - | - |
-| Unit-cap sigma (Monte Carlo) | % | <= 0.3 | <= 0.3 | `mc_tt_27_3v3` | dac_unit_cap_mc (`dac`) | 0.2813 | +6% | pass |
+| Conversion rate | MS/s | >= 2 | >= 2 | `tt_27_3v3` | sar4_codes (`sar4`) | 2.003 | +0% | pass |
+| Conversion rate | MS/s | >= 2 | >= 2 | `ss_125_3v0`, `ff_m40_3v6` | - | missing | - | - |
+| Unit-cap sigma (Monte Carlo) | % | <= 0.3 | <= 0.3 | `mc_tt_27_3v3` | dac_unit_cap_mc (`dac`) | 0.2797 | +7% | pass |
 | DAC settling error at half a clock | LSB | <= 0.1 | <= 0.1 | `tt_27_3v3` | dac_settling (`dac`) | 1.832e-06 | +100% | pass |
 | DAC settling error at half a clock | LSB | <= 0.1 | <= 0.1 | `ss_125_3v0` | dac_settling (`dac`) | 6.531e-07 | +100% | pass |
 | DAC settling error at half a clock | LSB | <= 0.1 | <= 0.1 | `ff_m40_3v6` | dac_settling (`dac`) | 7.401e-07 | +100% | pass |
-| Comparator offset sigma | mV | <= 10 | <= 10 | `mc_tt_27_3v3` | comparator_mc (`comparator`) | 5.458 | +45% | pass |
-| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `tt_27_3v3` | comparator (`comparator`) | 0.4041 | +98% | pass |
-| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `ss_125_3v0` | comparator (`comparator`) | 0.6455 | +97% | pass |
-| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `ff_m40_3v6` | comparator (`comparator`) | 0.2744 | +99% | pass |
-| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `sf_27_3v3` | comparator (`comparator`) | 0.4099 | +98% | pass |
-| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `fs_27_3v3` | comparator (`comparator`) | 0.3993 | +98% | pass |
-| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `ff_125_3v3` | comparator (`comparator`) | 0.4707 | +98% | pass |
-| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `ff_27_3v3` | comparator (`comparator`) | 0.3624 | +98% | pass |
-| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `ff_m40_3v3` | comparator (`comparator`) | 0.2999 | +99% | pass |
-| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `fs_125_3v3` | comparator (`comparator`) | 0.5135 | +97% | pass |
-| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `fs_m40_3v3` | comparator (`comparator`) | 0.3346 | +98% | pass |
-| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `sf_125_3v3` | comparator (`comparator`) | 0.5264 | +97% | pass |
-| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `sf_m40_3v3` | comparator (`comparator`) | 0.3471 | +98% | pass |
-| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `ss_125_3v3` | comparator (`comparator`) | 0.5755 | +97% | pass |
-| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `ss_27_3v3` | comparator (`comparator`) | 0.4529 | +98% | pass |
-| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `ss_m40_3v3` | comparator (`comparator`) | 0.387 | +98% | pass |
-| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `tt_125_3v3` | comparator (`comparator`) | 0.5195 | +97% | pass |
-| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `tt_m40_3v3` | comparator (`comparator`) | 0.3403 | +98% | pass |
-| Supply current | uA | <= 100 | <= 100 | `tt_27_3v3` | comparator (`comparator`) | 3.625 | +96% | pass |
+| Comparator offset sigma | mV | <= 10 | <= 10 | `mc_tt_27_3v3` | comparator_mc (`comparator`) | 3.117 | +69% | pass |
+| Comparator offset sigma | mV | <= 10 | <= 10 | `mc_tt_27_3v3` | comparator_mc_pex (`comparator`) | 3.41 | +66% | pass |
+| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `tt_27_3v3` | comparator (`comparator`) | 0.5402 | +97% | pass |
+| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `tt_27_3v3` | comparator_pex (`comparator`) | 2.036 | +90% | pass |
+| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `ss_125_3v0` | comparator (`comparator`) | 0.8554 | +96% | pass |
+| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `ss_125_3v0` | comparator_pex (`comparator`) | 3.311 | +83% | pass |
+| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `ff_m40_3v6` | comparator (`comparator`) | 0.3685 | +98% | pass |
+| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `ff_m40_3v6` | comparator_pex (`comparator`) | 1.339 | +93% | pass |
+| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `sf_27_3v3` | comparator (`comparator`) | 0.5511 | +97% | pass |
+| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `fs_27_3v3` | comparator (`comparator`) | 0.5307 | +97% | pass |
+| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `ff_125_3v3` | comparator (`comparator`) | 0.6248 | +97% | pass |
+| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `ff_27_3v3` | comparator (`comparator`) | 0.4872 | +98% | pass |
+| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `ff_m40_3v3` | comparator (`comparator`) | 0.4078 | +98% | pass |
+| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `fs_125_3v3` | comparator (`comparator`) | 0.6753 | +97% | pass |
+| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `fs_m40_3v3` | comparator (`comparator`) | 0.4472 | +98% | pass |
+| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `sf_125_3v3` | comparator (`comparator`) | 0.6987 | +97% | pass |
+| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `sf_m40_3v3` | comparator (`comparator`) | 0.4697 | +98% | pass |
+| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `ss_125_3v3` | comparator (`comparator`) | 0.7567 | +96% | pass |
+| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `ss_27_3v3` | comparator (`comparator`) | 0.6022 | +97% | pass |
+| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `ss_m40_3v3` | comparator (`comparator`) | 0.5168 | +97% | pass |
+| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `tt_125_3v3` | comparator (`comparator`) | 0.6864 | +97% | pass |
+| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `tt_m40_3v3` | comparator (`comparator`) | 0.4579 | +98% | pass |
+| Supply current | uA | <= 100 | <= 100 | `tt_27_3v3` | comparator (`comparator`) | 4.727 | +95% | pass |
+| Supply current | uA | <= 100 | <= 100 | `tt_27_3v3` | comparator_pex (`comparator`) | 14.47 | +86% | pass |
 | Supply current | uA | <= 100 | <= 100 | `tt_27_3v3` | dac_settling (`dac`) | 2.88 | +97% | pass |
-| Supply current | uA | <= 100 | <= 100 | `ss_125_3v0` | comparator (`comparator`) | 3.18 | +97% | pass |
+| Supply current | uA | <= 100 | <= 100 | `tt_27_3v3` | sar4_codes (`sar4`) | 22.76 | +77% | pass |
+| Supply current | uA | <= 100 | <= 100 | `ss_125_3v0` | comparator (`comparator`) | 4.093 | +96% | pass |
+| Supply current | uA | <= 100 | <= 100 | `ss_125_3v0` | comparator_pex (`comparator`) | 12.6 | +87% | pass |
 | Supply current | uA | <= 100 | <= 100 | `ss_125_3v0` | dac_settling (`dac`) | 2.632 | +97% | pass |
-| Supply current | uA | <= 100 | <= 100 | `ff_m40_3v6` | comparator (`comparator`) | 4.254 | +96% | pass |
+| Supply current | uA | <= 100 | <= 100 | `ff_m40_3v6` | comparator (`comparator`) | 5.535 | +94% | pass |
+| Supply current | uA | <= 100 | <= 100 | `ff_m40_3v6` | comparator_pex (`comparator`) | 16.79 | +83% | pass |
 | Supply current | uA | <= 100 | <= 100 | `ff_m40_3v6` | dac_settling (`dac`) | 3.304 | +97% | pass |
-| Supply current | uA | <= 100 | <= 100 | `sf_27_3v3` | comparator (`comparator`) | 3.582 | +96% | pass |
-| Supply current | uA | <= 100 | <= 100 | `fs_27_3v3` | comparator (`comparator`) | 3.662 | +96% | pass |
-| Supply current | uA | <= 100 | <= 100 | `ff_125_3v3` | comparator (`comparator`) | 3.996 | +96% | pass |
-| Supply current | uA | <= 100 | <= 100 | `ff_27_3v3` | comparator (`comparator`) | 3.794 | +96% | pass |
-| Supply current | uA | <= 100 | <= 100 | `ff_m40_3v3` | comparator (`comparator`) | 3.735 | +96% | pass |
-| Supply current | uA | <= 100 | <= 100 | `fs_125_3v3` | comparator (`comparator`) | 3.848 | +96% | pass |
-| Supply current | uA | <= 100 | <= 100 | `fs_m40_3v3` | comparator (`comparator`) | 3.582 | +96% | pass |
-| Supply current | uA | <= 100 | <= 100 | `sf_125_3v3` | comparator (`comparator`) | 3.772 | +96% | pass |
-| Supply current | uA | <= 100 | <= 100 | `sf_m40_3v3` | comparator (`comparator`) | 3.513 | +96% | pass |
-| Supply current | uA | <= 100 | <= 100 | `ss_125_3v3` | comparator (`comparator`) | 3.641 | +96% | pass |
-| Supply current | uA | <= 100 | <= 100 | `ss_27_3v3` | comparator (`comparator`) | 3.468 | +97% | pass |
-| Supply current | uA | <= 100 | <= 100 | `ss_m40_3v3` | comparator (`comparator`) | 3.398 | +97% | pass |
-| Supply current | uA | <= 100 | <= 100 | `tt_125_3v3` | comparator (`comparator`) | 3.803 | +96% | pass |
-| Supply current | uA | <= 100 | <= 100 | `tt_m40_3v3` | comparator (`comparator`) | 3.547 | +96% | pass |
-| DAC plus comparator area | mm2 | <= 0.015 | <= 0.015 | - | - | not measured | - | - |
+| Supply current | uA | <= 100 | <= 100 | `sf_27_3v3` | comparator (`comparator`) | 4.651 | +95% | pass |
+| Supply current | uA | <= 100 | <= 100 | `fs_27_3v3` | comparator (`comparator`) | 4.81 | +95% | pass |
+| Supply current | uA | <= 100 | <= 100 | `ff_125_3v3` | comparator (`comparator`) | 5.237 | +95% | pass |
+| Supply current | uA | <= 100 | <= 100 | `ff_27_3v3` | comparator (`comparator`) | 4.992 | +95% | pass |
+| Supply current | uA | <= 100 | <= 100 | `ff_m40_3v3` | comparator (`comparator`) | 4.878 | +95% | pass |
+| Supply current | uA | <= 100 | <= 100 | `fs_125_3v3` | comparator (`comparator`) | 5.036 | +95% | pass |
+| Supply current | uA | <= 100 | <= 100 | `fs_m40_3v3` | comparator (`comparator`) | 4.702 | +95% | pass |
+| Supply current | uA | <= 100 | <= 100 | `sf_125_3v3` | comparator (`comparator`) | 4.872 | +95% | pass |
+| Supply current | uA | <= 100 | <= 100 | `sf_m40_3v3` | comparator (`comparator`) | 4.551 | +95% | pass |
+| Supply current | uA | <= 100 | <= 100 | `ss_125_3v3` | comparator (`comparator`) | 4.698 | +95% | pass |
+| Supply current | uA | <= 100 | <= 100 | `ss_27_3v3` | comparator (`comparator`) | 4.498 | +96% | pass |
+| Supply current | uA | <= 100 | <= 100 | `ss_m40_3v3` | comparator (`comparator`) | 4.402 | +96% | pass |
+| Supply current | uA | <= 100 | <= 100 | `tt_125_3v3` | comparator (`comparator`) | 4.949 | +95% | pass |
+| Supply current | uA | <= 100 | <= 100 | `tt_m40_3v3` | comparator (`comparator`) | 4.622 | +95% | pass |
+| DAC plus comparator area | mm2 | <= 0.015 | <= 0.015 | `layout` | layout_area (`sar4_core`) | 0.003474 | +77% | pass |
 
 ## Area and layout
 
-No layout result yet.
+Spec area (layout_area, `sar4_core`): 0.003474 mm2.
 
 ## Hand-over views
 
@@ -67,26 +76,32 @@ In `cells/sar4/views`: `comparator.sch`, `comparator.sym`, `ls_down.sch`, `ls_do
 
 ## Results files read
 
+- `build/comparator_pex/results/comparator_pex_ff_m40_3v6.json`
+- `build/comparator_pex/results/comparator_pex_mc_tt_27_3v3.json`
+- `build/comparator_pex/results/comparator_pex_ss_125_3v0.json`
+- `build/comparator_pex/results/comparator_pex_tt_27_3v3.json`
 - `build/dac/results/dac_settling_ff_m40_3v6.json`
 - `build/dac/results/dac_settling_ss_125_3v0.json`
 - `build/dac/results/dac_settling_tt_27_3v3.json`
 - `build/dac/results/dac_unit_cap_mc_mc_tt_27_3v3.json`
+- `build/lab3/ref/comparator_ff_m40_3v6.json`
+- `build/lab3/ref/comparator_mc_tt_27_3v3.json`
+- `build/lab3/ref/comparator_ss_125_3v0.json`
+- `build/lab3/ref/comparator_tt_27_3v3.json`
 - `build/lab3/ref_long/comparator_ff_125_3v3.json`
 - `build/lab3/ref_long/comparator_ff_27_3v3.json`
 - `build/lab3/ref_long/comparator_ff_m40_3v3.json`
-- `build/lab3/ref_long/comparator_ff_m40_3v6.json`
 - `build/lab3/ref_long/comparator_fs_125_3v3.json`
 - `build/lab3/ref_long/comparator_fs_27_3v3.json`
 - `build/lab3/ref_long/comparator_fs_m40_3v3.json`
-- `build/lab3/ref_long/comparator_mc_mc_tt_27_3v3.json`
 - `build/lab3/ref_long/comparator_sf_125_3v3.json`
 - `build/lab3/ref_long/comparator_sf_27_3v3.json`
 - `build/lab3/ref_long/comparator_sf_m40_3v3.json`
-- `build/lab3/ref_long/comparator_ss_125_3v0.json`
 - `build/lab3/ref_long/comparator_ss_125_3v3.json`
 - `build/lab3/ref_long/comparator_ss_27_3v3.json`
 - `build/lab3/ref_long/comparator_ss_m40_3v3.json`
 - `build/lab3/ref_long/comparator_tt_125_3v3.json`
-- `build/lab3/ref_long/comparator_tt_27_3v3.json`
 - `build/lab3/ref_long/comparator_tt_m40_3v3.json`
+- `build/sar4/results/sar4_codes_tt_27_3v3.json`
+- `build/sar4_core/results/layout_area_layout.json`
 - `spec/spec.yaml`
