@@ -34,7 +34,10 @@ def main_group():
 @click.argument("number", type=int)
 @click.pass_context
 def lab(ctx, number):
-    """Run lab NUMBER (e.g. `slab lab 1 --ref`, `slab lab 1 work/ana`, `slab lab 1 --init DIR`)."""
+    """Run lab NUMBER: reference, student folder or starter.
+
+    Examples: `slab lab 1 --ref`, `slab lab 1 work/ana`, `slab lab 1 --init DIR`.
+    """
     cmd = _load(f"slab.labs.lab{number}", f"lab {number}")
     cmd.main(args=ctx.args, prog_name=f"slab lab {number}", standalone_mode=False)
 
@@ -43,7 +46,10 @@ def lab(ctx, number):
 @click.argument("number", type=int)
 @click.pass_context
 def grade(ctx, number):
-    """Grade lab NUMBER on a student folder (e.g. `slab grade 3 work/ana`)."""
+    """Grade lab NUMBER on a student folder.
+
+    Example: `slab grade 3 work/ana`; writes results.json.
+    """
     cmd = _load(f"slab.grade.lab{number}", f"grader for lab {number}")
     cmd.main(args=ctx.args, prog_name=f"slab grade {number}", standalone_mode=False)
 
@@ -52,7 +58,10 @@ def grade(ctx, number):
 @click.argument("block")
 @click.pass_context
 def size(ctx, block):
-    """Size BLOCK with the optimiser (e.g. `slab size dac --goal area --trials 40`)."""
+    """Size BLOCK with the optimiser over batch ngspice.
+
+    Example: `slab size dac --goal area --trials 40`.
+    """
     cmd = _load(f"slab.size.{block}", f"sizing of block '{block}'")
     cmd.main(args=ctx.args, prog_name=f"slab size {block}", standalone_mode=False)
 
@@ -60,7 +69,10 @@ def size(ctx, block):
 @main_group.command(context_settings=FORWARD)
 @click.pass_context
 def spec(ctx):
-    """Print the spec table (`slab spec`) or check results (`slab spec check RESULTS...`)."""
+    """Print the spec table, or check bench results against it.
+
+    `slab spec` prints it; `slab spec check RESULTS...` holds figures against it.
+    """
     from slab.spec.cli import cli as spec_cli
     spec_cli.main(args=ctx.args, prog_name="slab spec", standalone_mode=False)
 
