@@ -353,10 +353,28 @@ def write_result(out_dir: Path, bench: str, corner: str, figures: dict, extra: d
 
 
 def build_cosim() -> Path:
-    """Compile rtl/sar4_cosim.v + rtl/sar4.v for ngspice's d_cosim (ivlng)."""
-    from slab.logic import icarus
+    """Compile rtl/sar4_cosim.v + the SAR RTL into a shared library for ngspice's d_cosim, with
+    ngspice's own `vlnggen` script (Verilator). The installed Icarus has no libvvp, so the
+    `ivlng` route does not load here."""
+    import shutil
+    import subprocess
+    from slab.paths import kit_env
     out = build_dir("sar4", "cosim")
-    return icarus.compile([RTL / "sar4_cosim.v", SRC["rtl"]], "sar4_cosim", out)
+    for old in out.glob("*_obj_dir"):
+        shutil.rmtree(old)
+    shutil.copy(RTL / "sar4_cosim.v", out / "sar4_cosim.v")
+    shutil.copy(SRC["rtl"], out / "sar4.v")
+    if not shutil.which("verilator"):
+        raise SlabError("verilator not found on PATH (needed for the co-simulated FFT bench)")
+    # the pointer arithmetic mixes 4- and 5-bit terms on purpose: width warnings are not errors
+    cmd = ["ngspice", "vlnggen", "--", "-Wno-WIDTH", "--top-module", "sar4_cosim",
+           "sar4_cosim.v", "sar4.v"]
+    p = subprocess.run(cmd, cwd=out, env=kit_env(), capture_output=True, text=True, timeout=600)
+    so = out / "sar4_cosim.so"
+    if not so.exists():
+        errs = [ln for ln in (p.stdout + p.stderr).splitlines() if "%Error" in ln]
+        raise SlabError("Verilator build for d_cosim failed: " + (errs[0] if errs else p.stderr[-200:]))
+    return so
 
 
 FFT_PHASE = 0.3    # rad at t = 0: keeps samples off the code transitions
@@ -370,9 +388,9 @@ def fft_input(corner, n: int, cycles: int, amp_dbfs: float = -0.5):
     return fin, amp
 
 
-def sample_times(n: int) -> np.ndarray:
-    """Sampling instants: the edge that opens the switch, 6 clocks apart from reset."""
-    return np.array([edge(PHASES * m) for m in range(n)])
+def sample_times(n: int, first: int = 1) -> np.ndarray:
+    """Sampling instants of conversions first .. first+n-1: the edge that opens the switch."""
+    return np.array([edge(PHASES * m) for m in range(first, first + n)])
 
 
 def fft_deck(name: str, corner, vvp: Path, n: int, cycles: int, amp_dbfs: float = -0.5,
@@ -384,15 +402,16 @@ def fft_deck(name: str, corner, vvp: Path, n: int, cycles: int, amp_dbfs: float 
     sel = " ".join(f"sel{i}" for i in range(15))
     dsel = " ".join(f"dsel{i}" for i in range(15))
     meas = []
-    for m in range(n):
+    # conversion 0 settles the circuit from the uic start and is dropped: record = 1 .. n
+    for m in range(n + 1):
         t = read_time(m)
         for b in range(N_BITS):
             meas.append(f"meas tran c{m}b{b} find v(d{b}) at={t:.6e}")
-    t0m, t1m = edge(PHASES) - 1e-9, edge(PHASES * n) - 1e-9
+    t0m, t1m = edge(PHASES) - 1e-9, edge(PHASES * (n + 1)) - 1e-9
     for src in ("vh", "vl", "vr"):
         meas.append(f"meas tran i_{src} avg i({src}) from={t0m:.6e} to={t1m:.6e}")
-    t_stop = read_time(n - 1) + 1e-9
-    text = f"""* {name}: sar4 analog part (transistor level) + SAR RTL in Icarus (d_cosim), {n} conversions, {cycles} cycles, {c.name}
+    t_stop = read_time(n) + 1e-9
+    text = f"""* {name}: sar4 analog part (transistor level) + SAR RTL via Verilator (d_cosim), {n} conversions, {cycles} cycles, {c.name}
 {includes(c, None)}
 .option klu
 VH vddh 0 {vref}
@@ -400,18 +419,20 @@ VR vref 0 {vref}
 VL vddl 0 {vl}
 VC vcm 0 {vref / 2}
 VCLK clk 0 pulse(0 {vl} {T_START - 0.1e-9:.6e} 0.2n 0.2n {T_CLK / 2 - 0.2e-9:.6e} {T_CLK:.6e})
-VRST rst_n 0 pwl(0 0 {T_START - 3e-9:.6e} 0 {T_START - 2.8e-9:.6e} {vl})
+* reset: a falling edge for the RTL's asynchronous reset, released before the first clock
+VRST rst_n 0 pwl(0 {vl} 0.5n {vl} 0.7n 0 {T_START - 3e-9:.6e} 0 {T_START - 2.8e-9:.6e} {vl})
 VI vin 0 sin({vref / 2} {amp:.6f} {fin:.6e} 0 0 {phase_deg:.6f})
 XA vin vcm cmp samp cmpclk {sel} vddh vddl vref 0 sar4_analog
 .model a2d adc_bridge in_low={0.35 * vl} in_high={0.65 * vl}
 .model d2a dac_bridge out_low=0 out_high={vl} t_rise=0.2n t_fall=0.2n
-.model sarlog d_cosim simulation="ivlng" sim_args=["{vvp}"]
+.model sarlog d_cosim simulation="{vvp}"
 ABI [clk rst_n cmp] [dclk drst dcmp] a2d
 ALOG [dclk drst dcmp] [dsamp dcmpclk {dsel} dd0 dd1 dd2 dd3 dvalid] sarlog
 ABO [dsamp dcmpclk {dsel} dd0 dd1 dd2 dd3] [samp cmpclk {sel} d0 d1 d2 d3] d2a
 .control
 save v(d0) v(d1) v(d2) v(d3) i(vh) i(vl) i(vr) v(vin)
-tran {step:.3e} {t_stop:.6e}
+* no operating point: the d_cosim outputs are undefined before the first event
+tran {step:.3e} {t_stop:.6e} uic
 {chr(10).join(meas)}
 .endc
 .end
@@ -451,7 +472,7 @@ def run_fft(corner, n: int = 64, cycles: int = 7, amp_dbfs: float = -0.5,
     d.timeout = timeout
     t0 = time.time()
     r = run_all([d], desc=f"FFT bench {c.name}")[0]
-    codes = np.array(codes_from(r, n, c.vdd_logic))
+    codes = np.array(codes_from(r, n + 1, c.vdd_logic)[1:])
     ideal = ideal_codes(c, n, cycles, amp_dbfs)
     met = spectrum_metrics(codes, cycles)
     ref = spectrum_metrics(ideal, cycles)
@@ -461,7 +482,7 @@ def run_fft(corner, n: int = 64, cycles: int = 7, amp_dbfs: float = -0.5,
                code_errors=int(np.sum(codes != ideal)), max_code_error=int(np.max(np.abs(codes - ideal))),
                supply_current_ua=i_ua, i_vddh_ua=-r["i_vh"] * 1e6, i_vddl_ua=-r["i_vl"] * 1e6,
                i_vref_ua=-r["i_vr"] * 1e6, wall_s=round(time.time() - t0, 1),
-               note="analog part transistor level; SAR logic is the RTL in Icarus (d_cosim); "
+               note="analog part transistor level; SAR logic is the RTL, Verilator in d_cosim; "
                     "supply current excludes the SAR logic's own VDDL current")
     if out_dir is not None:
         write_result(out_dir, "sar4_fft", c.name, {"conversion_rate": conv_rate_hz() / 1e6}, out)
