@@ -325,8 +325,9 @@ def run_codes(corner, logic: Logic, tol_lsb: float = DEFAULT_TOL_LSB, which: str
         "corner": c.name, "tol_lsb": tol_lsb, "lsb_v": c.vdd / 16, "points": rows,
         "dac_step_v": step, "gain_error_pct": 100 * (step / (c.vdd / 16) - 1),
         "n_points": len(rows), "n_fail": len(fails), "fails": fails,
-        "centres_ok": all(r["got"] == r["expect"] for r in rows if r["kind"] == "centre"),
-        "transitions_ok": all(r["got"] == r["expect"] for r in rows if r["kind"] == "transition"),
+        "centres_ok": _all_or_none([r["got"] == r["expect"] for r in rows if r["kind"] == "centre"]),
+        "transitions_ok": _all_or_none([r["got"] == r["expect"] for r in rows
+                                        if r["kind"] == "transition"]),
         "supply_current_ua_max": max(i_total) * 1e6 if i_total else math.nan,
         "supply_current_ua_mean": float(np.mean(i_total)) * 1e6 if i_total else math.nan,
         "wall_s": round(time.time() - t0, 1),
@@ -337,6 +338,11 @@ def run_codes(corner, logic: Logic, tol_lsb: float = DEFAULT_TOL_LSB, which: str
             "conversion_rate": conv_rate_hz() / 1e6,
             "supply_current": out["supply_current_ua_mean"]}, out)
     return out
+
+
+def _all_or_none(flags: list[bool]):
+    """True/False over the points run; None when that kind of point was not run."""
+    return all(flags) if flags else None
 
 
 def write_result(out_dir: Path, bench: str, corner: str, figures: dict, extra: dict) -> Path:
