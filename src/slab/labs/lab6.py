@@ -236,7 +236,10 @@ def run_all(decks: list[Deck], desc: str) -> list[dict]:
     from slab.spice.runner import find_errors, parse_output
     out = []
     for d, r in zip(decks, run_decks(decks, check=False, desc=desc)):
-        if "_error" in r and "timestep too small" in r["_error"].lower() and ".option klu\n" in d.text:
+        log = d.path.with_suffix(".log")
+        stalled = "_error" in r and log.exists() and \
+            "timestep too small" in log.read_text(errors="replace").lower()
+        if stalled and ".option klu\n" in d.text:
             # trapezoidal integration stalled on a logic edge (seen once at ss, 125 C): run the
             # same deck again with Gear integration, which damps the ringing that stalls it
             d = Deck(d.name, d.text.replace(".option klu\n", ".option klu method=gear\n"),
