@@ -108,7 +108,7 @@ pulse's breakpoints, and 6 x 83.2 ns still gives 2.003 MS/s.
 | 16 code centres + 30 transition sides (+-0.25 LSB), full transistor level | tt_27_3v3 | 46/46 right; DAC step 0.2041 V (VREF/16 = 0.2063 V, -1.05 %) | 1074 s, 2 jobs |
 | 16 code centres | ss_125_3v0 | 16/16 right; step 0.1863 V (-0.6 %) | 719 s, 1 job |
 | 16 code centres | ff_m40_3v6 | 16/16 right; step 0.2213 V (-1.6 %) | 338 s, 2 jobs |
-| transitions 1, 8, 15 (+-0.25 LSB) | ss_125_3v0, ff_m40_3v6 | 6/6 right at each | about 45 s / 20 s per point |
+| 30 transition sides (+-0.25 LSB) | ss_125_3v0, ff_m40_3v6 | 30/30 right at each (ss t06lo needed the Gear retry: trapezoidal stalled on a logic edge) | about 45 s / 20-40 s per point |
 | ls_up delay (worst edge) / ls_down / switch Ron over 0..VDD | tt / ss / ff | 0.89 / 1.58 / 0.57 ns; 0.04 / 0.07 / 0.03 ns; 1.5-3.7 / 2.3-6.0 / 1.1-2.4 kohm | 1-2 s each |
 | supply current (bit-cycle average, upper bound for 2 MS/s) | tt / ss / ff | 22.8 / 20.4 / 26.5 uA (VDDH + VDDL + VREF; spec 100 uA) | from the code decks |
 | FFT, 64 conversions, 7 cycles, -0.5 dBFS, analog at transistor level, logic = RTL via Verilator d_cosim | tt_27_3v3 | SNDR 26.11 dB, SFDR 33.24 dB, ENOB 4.05 (ideal 4-bit on the same samples: 26.06 dB, 4.04); 6 of 64 codes 1 off the ideal (samples near a transition) | 311 s |
