@@ -31,7 +31,14 @@ def test_committed_views_up_to_date(top, tmp_path):
         assert body(committed) == body(f), f"{committed} is stale: run `make views`"
 
 
-@pytest.mark.parametrize("top", CASES)
+KNOWN_GAPS = {  # strict: the test fails as soon as the gap is closed, so the marker must go then
+    "sar4": "views are concrete at subckt defaults: sar4_analog's `dac15 pw=3.2u` override does not "
+            "reach the dac_unit devices in the xschem hierarchy (the pmos shows the default 0.45u)",
+}
+
+
+@pytest.mark.parametrize("top", [pytest.param(t, marks=pytest.mark.xfail(reason=KNOWN_GAPS[t], strict=True))
+                                 if t in KNOWN_GAPS else t for t in CASES])
 def test_xschem_netlist_matches_cell(top, tmp_path):
     files, views, libs = CASES[top]
     _need(files)

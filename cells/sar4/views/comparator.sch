@@ -18,12 +18,12 @@ C {lab_pin.sym} 220.0 -30.0 0 0 {name=l1 lab=tail}
 C {lab_pin.sym} 180.0 0.0 0 0 {name=l2 lab=clk}
 C {lab_pin.sym} 220.0 30.0 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 220.0 0.0 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MIP w=8u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MIP w=10u l=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620.0 -30.0 0 0 {name=l5 lab=xp}
 C {lab_pin.sym} 580.0 0.0 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 620.0 30.0 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 620.0 0.0 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=MIN w=8u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=MIN w=10u l=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020.0 -30.0 0 0 {name=l9 lab=xn}
 C {lab_pin.sym} 980.0 0.0 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 1020.0 30.0 0 0 {name=l11 lab=tail}

@@ -10,7 +10,7 @@ from slab.views import veriloga, xschem
 DAC_VIEWS = CELLS / "dac" / "views"
 SAR_VIEWS = CELLS / "sar4" / "views"
 DAC_FILES = [CELLS / "dac" / "dac15.spice", CELLS / "dac" / "dac_unit.spice"]
-SAR_FILES = [CELLS / "sar4" / f for f in ("sar4.spice", "ls_up.spice", "ls_down.spice", "samp_switch.spice")] \
+SAR_FILES = [CELLS / "sar4" / f for f in ("sar4.spice", "sar4_analog.spice", "ls_up.spice", "ls_down.spice", "samp_switch.spice")] \
     + [CELLS / "comparator" / "comparator.spice"]
 LOGIC_NETLIST = BUILD / "sar4" / "logic" / "sar4_logic.spice"
 # the synthesised logic's pins as documented in cells/sar4/sar4.spice (used when it is not built)

@@ -124,15 +124,20 @@ def sym_pins(path: Path) -> list[tuple[str, str, float, float]]:
     return pins
 
 
-def symbol_text(name: str, pins: list[str], primitive: bool, source: str, dirs=None) -> str:
-    """A box symbol: first half of the pins on the left, the rest on the right, netlist order kept."""
+def symbol_text(name: str, pins: list[str], primitive: bool, source: str, dirs=None, params=None) -> str:
+    """A box symbol: first half of the pins on the left, the rest on the right, netlist order kept.
+    A subckt's parameters become instance attributes (defaults in the template), so an instance
+    that overrides one (e.g. dac15 pw=3.2u) netlists with it."""
     dirs = dirs or {}
+    params = params or {}
     half = (len(pins) + 1) // 2
     h = 20 * max(half, 1) + 20
     if primitive:
         k = f'K {{type=primitive\nformat="@name @pinlist {name}"\ntemplate="name=x1"\n}}\n'
     else:
-        k = f'K {{type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}}\n'
+        fmt = "".join(f" {p}=@{p}" for p in params)
+        tpl = "".join(f" {p}={v}" for p, v in params.items())
+        k = f'K {{type=subcircuit\nformat="@name @pinlist @symname{fmt}"\ntemplate="name=x1{tpl}"\n}}\n'
     out = [HEADER % source, "G {}\n", k, "V {}\nS {}\nE {}\n",
            f"B 4 -80 -20 80 {h - 20} {{}}\n", f"T {{@symname}} -40 {h - 15} 0 0 0.3 0.3 {{}}\n",
            "T {@name} 85 -35 0 0 0.2 0.2 {}\n"]
@@ -229,7 +234,9 @@ def write_views(top: str, files, out_dir: Path, lib_dirs=(), primitive_pins=None
             p = visit(el.model, len(el.nets))
         sub = subs.get(el.model)
         pins = sub.pins if sub else [n for n, *_ in sym_pins(p)]
-        return f"{el.model}.sym", p, pins, {}
+        # parameter overrides on a subckt instance (a symbol from lib_dirs has no source here: keep all)
+        overrides = {k: v for k, v in el.params.items() if sub is None or k in sub.params}
+        return f"{el.model}.sym", p, pins, overrides
 
     def visit(name: str, npins: int | None = None) -> Path:
         sym = out_dir / f"{name}.sym"
@@ -244,7 +251,7 @@ def write_views(top: str, files, out_dir: Path, lib_dirs=(), primitive_pins=None
             written.append(sym)
             return sym
         src = os.path.relpath(sub.source, out_dir)
-        sym.write_text(symbol_text(name, sub.pins, False, src))
+        sym.write_text(symbol_text(name, sub.pins, False, src, params=sub.params))
         written.append(sym)
         sch = out_dir / f"{name}.sch"
         sch.write_text(schematic_text(sub, lookup, src))
