@@ -1,7 +1,7 @@
 # Comparator layout and the sar4_core top (DAC array + comparator): layout, sign-off, post-layout
 # comparator benches, the area row. Outputs under build/comparator/, build/comparator_pex/,
 # build/sar4_core/. Generic targets only collect per-cell ones (as in mk/lab5.mk).
-.PHONY: gds-comparator drc-comparator lvs-comparator pex-comparator post-comparator \
+.PHONY: pex-sar4_core gds-comparator drc-comparator lvs-comparator pex-comparator post-comparator \
         gds-sar4_core drc-sar4_core lvs-sar4_core area-sar4_core sar4_core-ref \
         sar4_core-test sar4_core-test-long
 
@@ -11,7 +11,7 @@ SAR4_CORE_GDS := build/sar4_core/sar4_core.gds
 gds: gds-comparator gds-sar4_core
 drc: drc-comparator drc-sar4_core
 lvs: lvs-comparator lvs-sar4_core
-pex: pex-comparator post-comparator
+pex: pex-comparator post-comparator pex-sar4_core
 
 $(COMPARATOR_GDS): $(STAMP) cells/comparator/comparator_layout.py src/slab/layout/rules.py src/slab/layout/draw.py
 	$(PY) -m slab.signoff.cell gds comparator
@@ -37,6 +37,10 @@ pex-comparator: $(COMPARATOR_GDS)
 
 post-comparator: $(COMPARATOR_GDS)
 	$(PY) -m slab.signoff.comparator_pex --mc 30
+
+# the joined core, flattened first (build/sar4_core/pex/sar4_core_pex.spice)
+pex-sar4_core: $(SAR4_CORE_GDS)
+	$(PY) -m slab.signoff.cell pex sar4_core
 
 drc-sar4_core: $(SAR4_CORE_GDS)
 	$(PY) -m slab.signoff.cell drc sar4_core

@@ -73,6 +73,23 @@ def test_stage_core_area():
         assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
 
 
+def test_stage_core_extraction():
+    """Magic extraction of the joined core (flattened): every unit's two halves on TOP and its own
+    bottom-plate pin, the comparator's devices, and the comparator input on the DAC top plate."""
+    p = run("sar4_core pex", cell("pex", "sar4_core"))
+    assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
+    net = (BUILD / "sar4_core" / "pex" / "sar4_core_pex.spice").read_text().splitlines()
+    caps = [l.split() for l in net if "cap_cmim" in l]
+    units = {}
+    for t in caps:
+        if t[1] == "TOP" and t[2].startswith("B"):
+            units[t[2]] = units.get(t[2], 0) + 1
+    assert units == {f"B{k}": 2 for k in range(15)}, units
+    mos = [l for l in net if "sg13_hv_" in l]
+    assert len(mos) == 18, len(mos)
+    assert any(l.split()[2] == "TOP" for l in mos if l.split()[0].startswith("X")), "no gate on TOP"
+
+
 def test_spec_check_on_this_run():
     dirs = [d for d in RESULT_DIRS.values() if d.exists()]
     ok, table = check_results(dirs, load_spec(),

@@ -2,7 +2,7 @@
 
 The DAC array has its own entry points (slab.signoff.__main__); this module is the general one,
 used for the comparator and the sar4_core top: `python -m slab.signoff.cell STEP CELL`
-(STEP: gds drc lvs pex area; CELL: comparator or sar4_core; area is sar4_core only). Outputs under build/<cell>/.
+(STEP: gds drc lvs pex area; CELL: comparator or sar4_core; area is sar4_core only; pex flattens sar4_core first). Outputs under build/<cell>/.
 
 The kit's LVS reads plain element lines, so the cell's SPICE netlist (kit devices as subcircuit
 calls, `X... sg13_hv_nmos`) is rewritten with M/C element letters before the compare.
@@ -193,6 +193,18 @@ def bench_netlist(raw: Path, name: str, pins: tuple[str, ...], out: Path) -> tup
     return ndev, ncap
 
 
+def _flat_gds(gds: Path, name: str, out: Path) -> Path:
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(name)
+    if top is None:
+        raise SlabError(f"{gds}: no cell {name}")
+    ly.flatten(top.cell_index(), -1, True)
+    ly.write(str(out))
+    return out
+
+
 def run_pex(name: str, gds: Path | None = None, out: Path | None = None, timeout: float = 300) -> Extracted:
     """Magic: devices with their sizes and every coupling and ground capacitance (cthresh 0)."""
     info = cell_info(name)
@@ -200,6 +212,8 @@ def run_pex(name: str, gds: Path | None = None, out: Path | None = None, timeout
     if not gds.is_file():
         raise SlabError(f"no layout {gds}: run `make gds-{name}` first")
     rd = _dir(name, out, "pex")
+    if name != "comparator":  # a hierarchical top: flatten so the subcells' labels become its ports
+        gds = _flat_gds(gds, name, rd / f"{name}_flat.gds")
     raw = rd / f"{name}_magic.spice"
     if raw.exists():
         raw.unlink()
@@ -273,8 +287,6 @@ def main(argv: list[str]) -> int:
             click.echo(f"  {p}")
         return 0 if r.clean else 1
     if step == "pex":
-        if name != "comparator":
-            raise SlabError("the pex step extracts the comparator (the array has `python -m slab.signoff pex`)")
         r = run_pex(name)
         click.echo(f"pex {name}: {r.devices} devices, {r.caps} capacitors ({r.seconds:.1f} s) {r.netlist}")
         return 0
