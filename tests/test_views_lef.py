@@ -3,7 +3,7 @@ import klayout.db as db
 import pytest
 
 from slab.errors import SlabError
-from slab.paths import CELLS
+from slab.paths import CELLS, build_dir
 from slab.views import build, lef, xschem
 
 
@@ -68,3 +68,20 @@ def test_label_off_pin_shape_is_an_error(tmp_path):
     ly.write(str(tmp_path / "bad.gds"))
     with pytest.raises(SlabError, match="no pin shape"):
         lef.gds_abstract(tmp_path / "bad.gds")
+
+
+def test_core_lef_matches_layout_and_netlist():
+    """The quantizer core's LEF (DAC array + comparator): size from the GDS, pins equal to the
+    core netlist's ports, each pin rectangle on its label, and the committed file current."""
+    from slab.signoff import cell
+    flat = build.core_flat_gds()
+    got = lef.read_lef(build.CORE_LEF)
+    ly = db.Layout()
+    ly.read(str(flat))
+    top = ly.cell("sar4_core")
+    bb = top.dbbox()
+    assert got.name == "sar4_core"
+    assert got.size == pytest.approx((bb.width(), bb.height()), abs=1e-3)
+    assert set(got.pins) == set(cell.cell_info("sar4_core").pins)
+    fresh = lef.read_lef(build.core_lef(flat, out=build_dir("views", "sar4_core") / "fresh.lef"))
+    assert fresh == got, "cells/sar4/views/sar4_core.lef is stale: run `make views`"

@@ -4,7 +4,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from slab.errors import SlabError
-from slab.paths import BUILD, CELLS
+from slab.paths import BUILD, CELLS, build_dir
 from slab.views import veriloga, xschem
 
 DAC_VIEWS = CELLS / "dac" / "views"
@@ -70,6 +70,22 @@ def dac_lef(gds: Path | None = None, out: Path = DAC_LEF) -> Path:
     return lef.write_lef(lef.gds_abstract(gds), out, source="cells/dac_array/dac_array.py")
 
 
+CORE_LEF = SAR_VIEWS / "sar4_core.lef"
+
+
+def core_flat_gds() -> Path:
+    """The quantizer core (DAC array + comparator) built and flattened, as the extraction does."""
+    from slab.signoff import cell
+    gds, _ = cell.build_gds("sar4_core")
+    return cell._flat_gds(gds, "sar4_core", build_dir("views", "sar4_core") / "sar4_core_flat.gds")
+
+
+def core_lef(gds: Path | None = None, out: Path = CORE_LEF) -> Path:
+    from slab.views import lef
+    gds = gds or core_flat_gds()
+    return lef.write_lef(lef.gds_abstract(gds, "sar4_core"), out, source="cells/sar4_core/sar4_core.py")
+
+
 def main(argv=None) -> None:
     import click
 
@@ -82,7 +98,7 @@ def main(argv=None) -> None:
         for p in dac_views() + [dac_lef()]:
             click.echo(f"wrote {p}")
         try:
-            for p in sar4_views():
+            for p in sar4_views() + [core_lef()]:
                 click.echo(f"wrote {p}")
         except SlabError as e:  # the quantizer core may not be there yet: the DAC views still count
             click.echo(f"skipped the sar4 views: {e}", err=True)
