@@ -65,3 +65,71 @@ def _signoff_log(terminalreporter):
         if stage == "slab spec check":
             for line in text.splitlines():
                 tr.write_line(line)
+
+
+# ---- reference runs shared by the per-cell tests and the sign-off matrix (each runs once per session)
+_signoff_cache: dict = {}
+
+
+class Stage:
+    """One timed reference run: its outputs and its wall time, for the matrix's CI log."""
+
+    def __init__(self, fn):
+        t = time.time()
+        self.value = fn()
+        self.seconds = time.time() - t
+
+
+def _once(key, fn):
+    if key not in _signoff_cache:
+        _signoff_cache[key] = Stage(fn)
+    return _signoff_cache[key]
+
+
+@pytest.fixture(scope="session")
+def comparator_ref():
+    """`slab lab 3 --ref` into its standard folder (build/lab3/ref): {corner: result dict}."""
+    import json
+    import subprocess
+    import sys
+
+    from slab.paths import BUILD
+
+    def go():
+        out = BUILD / "lab3" / "ref"
+        p = subprocess.run([sys.executable, "-m", "slab.cli", "lab", "3", "--ref", "--out", str(out)],
+                           capture_output=True, text=True, timeout=1800)
+        assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
+        return {json.loads(f.read_text())["corner"]: json.loads(f.read_text()) for f in out.glob("*.json")}
+    return _once("comparator_ref", go)
+
+
+@pytest.fixture(scope="session")
+def comparator_post():
+    """Comparator layout extracted, lab-3 benches at the CI corners plus the 30-run MC, written to
+    build/comparator_pex/results: (per-corner, MC, result paths, extraction)."""
+    from slab.signoff import comparator_pex
+    from slab.spice import ci_corners
+    return _once("comparator_post",
+                 lambda: comparator_pex.run([c.name for c in ci_corners()], 30, rebuild=True))
+
+
+def _cell_signoff(name):
+    from slab.signoff import cell
+
+    def go():
+        gds, _ = cell.build_gds(name)
+        return {"gds": gds, "drc": cell.run_drc(name, gds), "lvs": cell.run_lvs(name, gds)}
+    return _once(f"signoff_{name}", go)
+
+
+@pytest.fixture(scope="session")
+def comparator_signoff():
+    """Comparator GDS built once, kit DRC and LVS on it: {"gds", "drc", "lvs"}."""
+    return _cell_signoff("comparator")
+
+
+@pytest.fixture(scope="session")
+def core_signoff():
+    """sar4_core (DAC array + comparator) GDS built once, kit DRC and LVS on it."""
+    return _cell_signoff("sar4_core")

@@ -23,8 +23,8 @@ def _run_ref(out, *extra):
 
 
 @pytest.fixture(scope="module")
-def ref(tmp_path_factory):
-    return _run_ref(BUILD / "lab3" / "test_ref")
+def ref(comparator_ref):
+    return comparator_ref.value  # one `slab lab 3 --ref` per session (shared with the sign-off matrix)
 
 
 def test_cell_is_kit_devices_only():
@@ -58,7 +58,7 @@ def test_mc_offset_sigma_with_margin(ref):
 
 
 def test_results_pass_spec_check(ref):
-    ok, table = check_results(sorted((BUILD / "lab3" / "test_ref").glob("*.json")))
+    ok, table = check_results(sorted((BUILD / "lab3" / "ref").glob("*.json")))
     assert ok, table
 
 

@@ -11,10 +11,9 @@ import klayout.db as db
 import pytest
 
 from slab.labs import lab3
-from slab.paths import CELLS, build_dir
-from slab.signoff import cell, comparator_pex
+from slab.paths import CELLS
+from slab.signoff import cell
 
-OUT = build_dir("test_comparator_layout")
 SCRIPT = CELLS / "comparator" / "comparator_layout.py"
 
 
@@ -26,9 +25,8 @@ def _script():
 
 
 @pytest.fixture(scope="module")
-def gds():
-    g, _ = cell.build_gds("comparator", OUT / "comparator.gds")
-    return g
+def gds(comparator_signoff):
+    return comparator_signoff.value["gds"]
 
 
 def _netlist_devices():
@@ -66,14 +64,14 @@ def test_input_pair_common_centroid():
     assert xs["inp"] != xs["inn"]
 
 
-def test_kit_drc_clean(gds):
-    r = cell.run_drc("comparator", gds, OUT)
+def test_kit_drc_clean(comparator_signoff):
+    r = comparator_signoff.value["drc"]
     assert r.total == 0, r.summary()
     assert r.report.is_file()
 
 
-def test_kit_lvs_clean_with_pins(gds):
-    r = cell.run_lvs("comparator", gds, OUT)
+def test_kit_lvs_clean_with_pins(comparator_signoff):
+    r = comparator_signoff.value["lvs"]
     assert r.clean, r.summary()
     assert r.devices == 15
 
@@ -102,17 +100,12 @@ def test_lvs_catches_swapped_output_labels(gds, tmp_path):
     assert any("outp" in p.lower() or "outn" in p.lower() for p in r.problems), r.problems
 
 
-def _post(corners, tmp):
-    res, _, paths, ex = comparator_pex.run(corners, 0, rebuild=True, outdir=tmp)
+def test_post_layout_ci_corners(comparator_post, comparator_ref):
+    """tt and both extremes: every figure within its limit, spec check passes."""
+    corners = ["tt_27_3v3", "ss_125_3v0", "ff_m40_3v6"]
+    res, _, paths, ex = comparator_post.value
     assert ex.devices == 18                   # 15 devices, the three two-finger ones split
     assert ex.caps > 30                       # coupling capacitances are in
-    return res, paths
-
-
-def test_post_layout_ci_corners(tmp_path):
-    """tt and both extremes (about 10 s): every figure within its limit, spec check passes."""
-    corners = ["tt_27_3v3", "ss_125_3v0", "ff_m40_3v6"]
-    res, paths = _post(corners, tmp_path)
     lim = lab3.limits()["decision_time"]
     for c in corners:
         r = res[c]
@@ -120,19 +113,17 @@ def test_post_layout_ci_corners(tmp_path):
         assert math.isfinite(r["decision_time"]) and 0.2 < r["decision_time"] <= lim, (c, r)
         assert abs(r["offset_mv"]) < 2.0, (c, r)    # wiring asymmetry: 0.3 mV measured, 6-9 mV before the fixes
     # extraction adds wiring capacitance: slower and more current than the schematic at tt
-    pre = lab3.run_corners((CELLS / "comparator" / "comparator.spice").read_text(), ["tt_27_3v3"],
-                           "test_comparator_layout/pre")["tt_27_3v3"]
+    pre = comparator_ref.value["tt_27_3v3"]["figures"]   # the schematic's own run, not simulated again
     assert res["tt_27_3v3"]["decision_time"] > pre["decision_time"]
     assert res["tt_27_3v3"]["supply_current"] > pre["supply_current"]
-    d = json.loads(paths[0].read_text())
-    assert d["bench"] == "comparator_pex" and d["corner"] == "tt_27_3v3"
+    d = {json.loads(p.read_text())["corner"]: json.loads(p.read_text()) for p in paths}
+    assert d["tt_27_3v3"]["bench"] == "comparator_pex"
     from slab.spec import check_results
     ok, table = check_results(paths)
     assert ok, table
 
 
-@pytest.mark.slow
-def test_post_layout_mc_offset(tmp_path):
+def test_post_layout_mc_offset(comparator_post):
     """30-run mismatch Monte Carlo on the extracted netlist: sigma within the spec."""
-    res, mc, paths, _ = comparator_pex.run(["tt_27_3v3"], 30, outdir=tmp_path)
+    res, mc, paths, _ = comparator_post.value
     assert mc["offset_sigma"] <= lab3.limits()["offset_sigma"], mc

@@ -6,17 +6,14 @@ import json
 import klayout.db as db
 import pytest
 
-from slab.paths import build_dir
 from slab.signoff import cell
 from slab.spec import check_results, load_spec
 
-OUT = build_dir("test_sar4_core")
 
 
 @pytest.fixture(scope="module")
-def gds():
-    g, _ = cell.build_gds("sar4_core", OUT / "sar4_core.gds")
-    return g
+def gds(core_signoff):
+    return core_signoff.value["gds"]
 
 
 def test_both_cells_placed_apart(gds):
@@ -30,13 +27,13 @@ def test_both_cells_placed_apart(gds):
     assert top.dbbox().contains(both.p1) and top.dbbox().contains(both.p2)
 
 
-def test_kit_drc_clean(gds):
-    r = cell.run_drc("sar4_core", gds, OUT)
+def test_kit_drc_clean(core_signoff):
+    r = core_signoff.value["drc"]
     assert r.total == 0, r.summary()
 
 
-def test_kit_lvs_clean(gds):
-    r = cell.run_lvs("sar4_core", gds, OUT)
+def test_kit_lvs_clean(core_signoff):
+    r = core_signoff.value["lvs"]
     assert r.clean, r.summary()
     assert r.devices == 30      # 15 unit caps (halves merged by the kit) + 15 transistors
 

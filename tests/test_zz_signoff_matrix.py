@@ -45,10 +45,11 @@ def test_stage_dac_benches():
     assert {"tt_27_3v3", "ss_125_3v0", "ff_m40_3v6", "mc_tt_27_3v3"} <= corners, corners
 
 
-def test_stage_comparator_benches():
-    """Comparator offset, decision time, current at tt and both extremes, 30-run offset MC."""
-    p = run("comparator benches", SLAB + ["lab", "3", "--ref"])
-    assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
+def test_stage_comparator_benches(comparator_ref):
+    """Comparator offset, decision time, current at tt and both extremes, 30-run offset MC
+    (the session's one `slab lab 3 --ref`, shared with tests/test_comparator.py)."""
+    CI_LOG.append(("comparator benches", comparator_ref.seconds, ""))
+    assert {"tt_27_3v3", "ss_125_3v0", "ff_m40_3v6", "mc_tt_27_3v3"} <= set(comparator_ref.value)
 
 
 def test_stage_dac_array_signoff():
@@ -57,20 +58,25 @@ def test_stage_dac_array_signoff():
     assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
 
 
-def test_stage_comparator_post_layout():
-    """Comparator layout: extraction, then decision time/offset/current at 3 corners and 30-run MC."""
-    for step in ("gds", "drc", "lvs"):
-        p = run(f"comparator {step}", cell(step, "comparator"))
-        assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
-    p = run("comparator post-layout benches", [sys.executable, "-m", "slab.signoff.comparator_pex", "--mc", "30"])
+def test_stage_comparator_post_layout(comparator_signoff, comparator_post):
+    """Comparator layout: DRC, LVS, extraction, then decision time/offset/current at 3 corners and
+    the 30-run MC (shared with tests/test_comparator_layout.py)."""
+    CI_LOG.append(("comparator gds, drc, lvs", comparator_signoff.seconds, ""))
+    CI_LOG.append(("comparator post-layout benches", comparator_post.seconds, ""))
+    assert comparator_signoff.value["drc"].total == 0, comparator_signoff.value["drc"].summary()
+    assert comparator_signoff.value["lvs"].clean, comparator_signoff.value["lvs"].summary()
+    _, mc, paths, _ = comparator_post.value
+    assert mc is not None and paths
+
+
+def test_stage_core_area(core_signoff):
+    """DAC array plus comparator drawn together: DRC, LVS (shared with tests/test_sar4_core.py),
+    measured area."""
+    CI_LOG.append(("sar4_core gds, drc, lvs", core_signoff.seconds, ""))
+    assert core_signoff.value["drc"].total == 0, core_signoff.value["drc"].summary()
+    assert core_signoff.value["lvs"].clean, core_signoff.value["lvs"].summary()
+    p = run("sar4_core area", cell("area", "sar4_core"))
     assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
-
-
-def test_stage_core_area():
-    """DAC array plus comparator drawn together: DRC, LVS, measured area."""
-    for step in ("gds", "drc", "lvs", "area"):
-        p = run(f"sar4_core {step}", cell(step, "sar4_core"))
-        assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
 
 
 def test_stage_core_extraction():
