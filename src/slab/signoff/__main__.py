@@ -8,7 +8,7 @@ import sys
 
 import click
 
-from slab.errors import SlabError
+from slab.errors import SlabError, run_main
 from slab.paths import build_dir
 
 
@@ -62,8 +62,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except SlabError as e:
-        click.echo(f"slab: error: {e}", err=True)
-        sys.exit(2)
+    run_main(main, sys.argv[1:])

@@ -16,7 +16,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from slab.errors import SlabError
+from slab.errors import SlabError, run_main
 from slab.paths import CELLS, ROOT, build_dir
 from slab.signoff.tools import MAGICRC, run
 
@@ -301,8 +301,4 @@ def main(argv: list[str]) -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except SlabError as e:
-        print(f"slab: error: {e}", file=sys.stderr)
-        sys.exit(2)
+    run_main(main, sys.argv[1:])

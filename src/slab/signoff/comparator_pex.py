@@ -15,7 +15,7 @@ import sys
 import time
 from pathlib import Path
 
-from slab.errors import SlabError
+from slab.errors import SlabError, run_main
 from slab.paths import build_dir
 
 GROUP = "comparator_pex"
@@ -98,8 +98,4 @@ def main(argv: list[str]) -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except SlabError as e:
-        print(f"slab: error: {e}", file=sys.stderr)
-        sys.exit(2)
+    run_main(main, sys.argv[1:])
