@@ -18,7 +18,6 @@ from pathlib import Path
 
 from slab.errors import SlabError, run_main
 from slab.paths import CELLS, ROOT, build_dir
-from slab.signoff.tools import MAGICRC, run
 
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 CAP_MODELS = ("cap_cmim",)
@@ -214,17 +213,9 @@ def run_pex(name: str, gds: Path | None = None, out: Path | None = None, timeout
     rd = _dir(name, out, "pex")
     if name != "comparator":  # a hierarchical top: flatten so the subcells' labels become its ports
         gds = _flat_gds(gds, name, rd / f"{name}_flat.gds")
-    raw = rd / f"{name}_magic.spice"
-    if raw.exists():
-        raw.unlink()
-    script = rd / "extract.tcl"
-    script.write_text(f"gds read {gds}\nload {name}\nselect top cell\nextract all\n"
-                      "ext2spice lvs\next2spice cthresh 0\next2spice format ngspice\n"
-                      f"ext2spice -o {raw}\nquit -noprompt\n")
-    _, secs = run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
-                  rd, rd / "magic.log", timeout)
-    if not raw.is_file():
-        raise SlabError(f"Magic wrote no netlist (log {rd / 'magic.log'})")
+    from slab.signoff.pex import magic_extract
+    raw, secs = magic_extract(gds, name, rd, rd / f"{name}_magic.spice", timeout,
+                              after="ext2spice lvs\next2spice format ngspice\n")
     out = rd / f"{name}_pex.spice"
     ndev, ncap = bench_netlist(raw, name, info.pins, out)
     return Extracted(out, raw, ndev, ncap, secs)

@@ -127,26 +127,32 @@ def parse_spice(path: Path, top: str = "TOP") -> PexResult:
     return res
 
 
+def magic_extract(gds: Path, topcell: str, run_dir: Path, out: Path, timeout: float = 300,
+                  before: str = "", after: str = "") -> tuple[Path, float]:
+    """Magic reads the GDS, extracts `topcell` (coupling caps down to 0: cthresh 0) and writes a
+    SPICE netlist to `out`; `before`/`after` are extra Magic commands around `extract all`."""
+    if out.exists():
+        out.unlink()
+    script = run_dir / "extract.tcl"
+    script.write_text(f"gds read {gds}\nload {topcell}\nselect top cell\n{before}extract all\n{after}"
+                      f"ext2spice cthresh 0\next2spice -o {out}\nquit -noprompt\n")
+    _, secs = run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
+                  run_dir, run_dir / "magic.log", timeout)
+    if not out.is_file():
+        raise SlabError(f"Magic wrote no netlist (log {run_dir / 'magic.log'})")
+    return out, secs
+
+
 def run_pex(gds: Path, run_dir: Path, topcell: str = "dac_array", timeout: float = 300,
             resistance: bool = True) -> PexResult:
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     if not gds.is_file():
         raise SlabError(f"no layout {gds}")
     run_dir.mkdir(parents=True, exist_ok=True)
-    out = run_dir / f"{topcell}.spice"
-    if out.exists():
-        out.unlink()
-    script = run_dir / "extract.tcl"
     res_cmds = ("extract do resistance\n", "ext2sim labels on\next2sim\nextresist tolerance 1\n"
                 "extresist all\next2spice extresist on\n") if resistance else ("", "")
-    script.write_text(
-        f"gds read {gds}\nload {topcell}\nselect top cell\n{res_cmds[0]}extract all\n{res_cmds[1]}"
-        "ext2spice cthresh 0\next2spice rthresh 0\n"
-        f"ext2spice -o {out}\nquit -noprompt\n")
-    _, secs = run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
-                  run_dir, run_dir / "magic.log", timeout)
-    if not out.is_file():
-        raise SlabError(f"Magic wrote no netlist (log {run_dir / 'magic.log'})")
+    out, secs = magic_extract(gds, topcell, run_dir, run_dir / f"{topcell}.spice", timeout,
+                              before=res_cmds[0], after=res_cmds[1] + "ext2spice rthresh 0\n")
     res = parse_spice(out)
     res.seconds = secs
     return res
