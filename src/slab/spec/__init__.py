@@ -51,7 +51,7 @@ def hand_value(row: dict) -> float:
     est = estimates()
     if row["hand"] not in est:
         raise SlabError(f"hand estimate '{row['hand']}' not in slab.hand.estimates()")
-    return est[row["hand"]] * row.get("hand_scale", 1.0)
+    return est[row["hand"]]
 
 
 def passes(row: dict, value: float) -> bool:
