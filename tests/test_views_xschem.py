@@ -31,14 +31,9 @@ def test_committed_views_up_to_date(top, tmp_path):
         assert body(committed) == body(f), f"{committed} is stale: run `make views`"
 
 
-KNOWN_GAPS = {  # strict: the test fails as soon as the gap is closed, so the marker must go then
-    "sar4": "views are concrete at subckt defaults: sar4_analog's `dac15 pw=3.2u` override does not "
-            "reach the dac_unit devices in the xschem hierarchy (the pmos shows the default 0.45u)",
-}
-
-
-@pytest.mark.parametrize("top", [pytest.param(t, marks=pytest.mark.xfail(reason=KNOWN_GAPS[t], strict=True))
-                                 if t in KNOWN_GAPS else t for t in CASES])
+# sar4 also checks that sar4_analog's `dac15 pw=3.2u` override reaches the dac_unit pmos two levels
+# down (the schematics keep {pw} parametric; this was a known gap until the views were made so)
+@pytest.mark.parametrize("top", CASES)
 def test_xschem_netlist_matches_cell(top, tmp_path):
     files, views, libs = CASES[top]
     _need(files)
@@ -62,3 +57,14 @@ def test_flatten_sees_a_size_change(tmp_path):
     base = xschem.flatten(xschem.read_subckts(build.DAC_FILES), "dac15")
     changed = xschem.flatten(xschem.read_subckts([tmp_path / "dac15.spice", build.DAC_FILES[1]]), "dac15")
     assert base != changed
+
+
+def test_override_reaches_leaf_in_xschem_netlist(tmp_path):
+    """The xschem netlist of sar4 gives the DAC's unit pmos the sar4_analog override (3.2u), not the
+    dac15 default: the flattened leaf w is read from the netlist xschem wrote."""
+    _need(build.SAR_FILES)
+    net = xschem.netlist(build.SAR_VIEWS / "sar4.sch", [build.DAC_VIEWS], tmp_path)
+    flat = xschem.flatten(xschem.read_subckts([net]), "sar4")
+    pmos = [f for f in flat if f[0] == "xana.xdac.xu0.xmp"]
+    assert len(pmos) == 1, sorted(f[0] for f in flat if "xdac" in f[0])[:5]
+    assert dict(pmos[0][3])["w"] == pytest.approx(3.2e-6)

@@ -153,10 +153,13 @@ def symbol_text(name: str, pins: list[str], primitive: bool, source: str, dirs=N
 
 
 def _fmt_val(v: str, params: dict[str, str]) -> str:
-    """Instance values with {param} replaced by the subckt default (the schematic is concrete)."""
+    """Instance values that name a subckt parameter ({pw}) stay parametric: written with escaped
+    braces (xschem's attribute syntax) so the netlist line reads w={pw} and an override on the
+    instance above (e.g. dac15 pw=3.2u) reaches the devices below; the subckt line carries the
+    defaults (from the symbol's template)."""
     m = re.fullmatch(r"[{']?\s*(\w+)\s*[}']?", v)
     if m and m.group(1).lower() in params and v.strip()[0] in "{'":
-        return params[m.group(1).lower()]
+        return "\\{" + m.group(1) + "\\}"
     return v
 
 
@@ -174,7 +177,7 @@ def schematic_text(sub: Subckt, sym_lookup, source: str) -> str:
         attrs = {"name": el.name}
         attrs.update(extra)
         attrs.update({k: _fmt_val(v, sub.params) for k, v in el.params.items()
-                      if k in ("w", "l", "ng", "m")})
+                      if k in ("w", "l", "ng", "m") or k in extra})
         if el.model in KIT_DEVICES:
             attrs.update(model=el.model, spiceprefix="X")
             attrs.setdefault("m", "1")
@@ -272,7 +275,7 @@ def netlist(sch: Path, lib_dirs=(), out_dir: Path | None = None) -> Path:
     sch = Path(sch).resolve()
     if not sch.exists():
         raise SlabError(f"schematic not found: {sch}")
-    out_dir = Path(out_dir or sch.parent)
+    out_dir = Path(out_dir or sch.parent).resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
     libs = ":".join(str(Path(d).resolve()) for d in [sch.parent, *lib_dirs])
     tcl = f"append XSCHEM_LIBRARY_PATH :{libs}"
@@ -292,8 +295,26 @@ def netlist(sch: Path, lib_dirs=(), out_dir: Path | None = None) -> Path:
     text = out.read_text()
     text = re.sub(r"^\*\*\.subckt", ".subckt", text, flags=re.M)
     text = re.sub(r"^\*\*\.ends", ".ends", text, flags=re.M)
+    # xschem writes the top .subckt line without parameters (an instance of the symbol carries them):
+    # give it the defaults of the symbol's template, so the netlist stands alone like the cell's
+    defaults = sym_defaults(sch.with_suffix(".sym"))
+    if defaults:
+        text = re.sub(rf"^(\.subckt {re.escape(sch.stem)}\b[^\n]*)$",
+                      lambda m: m.group(1).rstrip() + "".join(f" {k}={v}" for k, v in defaults.items()),
+                      text, count=1, flags=re.M | re.I)
     out.write_text(text)
     return out
+
+
+def sym_defaults(path: Path) -> dict[str, str]:
+    """Parameter defaults in a symbol's template (name excluded); {} when there is no symbol."""
+    path = Path(path)
+    if not path.exists():
+        return {}
+    m = re.search(r'^template="([^"]*)"', path.read_text(), flags=re.M)
+    if not m:
+        return {}
+    return {k: v for k, v in re.findall(r"(\w+)=(\S+)", m.group(1)) if k != "name"}
 
 
 def netlist_subckt(path: Path, name: str) -> Subckt:
