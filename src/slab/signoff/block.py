@@ -1,0 +1,324 @@
+"""Sign-off of the quantizer's whole analog block `sar4_analog` (issue 6): layout -> GDS, kit DRC,
+kit LVS against cells/sar4/sar4_analog.spice (flattened with its leaf netlists), Magic extraction
+as a bench-ready subckt, and the block's area.
+
+    python -m slab.signoff.block gds|drc|lvs|pex|area|all
+
+For the post-layout benches: `slab.signoff.block.extract()` returns
+build/sar4_block/pex/sar4_analog_pex.spice, a `.subckt sar4_analog` with exactly the pin order of
+cells/sar4/sar4_analog.spice (kit devices as X lines, coupling caps as C lines), building the
+layout first when its GDS is missing.
+
+The schematic for LVS is the reference netlist flattened to kit devices: subcircuit parameters
+(dac15 pw=3.2u) are evaluated, each unit capacitor becomes the two halves the array draws
+(slab.layout.draw.half_unit, as for sar4_core), and the latch's sg13g2_nand2_1 is read from the
+kit's stdcell netlist (drawn here as transistors, not the kit cell).
+"""
+from __future__ import annotations
+
+import re
+import sys
+import time
+from pathlib import Path
+
+from slab.errors import SlabError, run_main
+from slab.paths import CELLS, KIT, ROOT, build_dir
+
+CELL = "sar4_analog"
+SCRIPT = CELLS / "sar4_block" / "sar4_analog_layout.py"
+NETLIST = CELLS / "sar4" / "sar4_analog.spice"
+LEAVES = (CELLS / "sar4" / "ls_up.spice", CELLS / "sar4" / "ls_down.spice", CELLS / "sar4" / "samp_switch.spice",
+          CELLS / "dac" / "dac15.spice", CELLS / "dac" / "dac_unit.spice", CELLS / "comparator" / "comparator.spice")
+STDCELL_SPICE = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+BUILD_SUB = "sar4_block"
+
+
+def out_dir(*parts: str) -> Path:
+    return build_dir(BUILD_SUB, *parts)
+
+
+def gds_path() -> Path:
+    return out_dir() / f"{CELL}.gds"
+
+
+def pex_path() -> Path:
+    return out_dir("pex") / f"{CELL}_pex.spice"
+
+
+# ---------------------------------------------------------------- schematic, flattened
+
+def _lines(text: str) -> list[str]:
+    out = []
+    for ln in text.splitlines():
+        s = ln.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+") and out:
+            out[-1] += " " + s[1:].strip()
+        else:
+            out.append(s)
+    return out
+
+
+def read_subckts(paths) -> dict:
+    """{name: (pins, params, body lines)} from SPICE files (.include lines ignored)."""
+    subs = {}
+    for p in paths:
+        cur = None
+        for s in _lines(Path(p).read_text()):
+            t = s.split()
+            k = t[0].lower()
+            if k == ".subckt":
+                pins = [w for w in t[2:] if "=" not in w]
+                params = dict(w.split("=", 1) for w in t[2:] if "=" in w)
+                cur = (pins, {a.lower(): b for a, b in params.items()}, [])
+                subs[t[1]] = cur
+            elif k == ".ends":
+                cur = None
+            elif cur is not None and not k.startswith("."):
+                cur[2].append(s)
+    return subs
+
+
+_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def _num(v: str, env: dict) -> float:
+    v = v.strip()
+    if v.startswith("{") and v.endswith("}"):
+        v = v[1:-1].strip()
+        if v.lower() in env:
+            return _num(env[v.lower()], {})
+        raise SlabError(f"schematic: cannot evaluate {{{v}}}")
+    m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", v)
+    if not m:
+        raise SlabError(f"schematic: cannot read the value '{v}'")
+    suf = m.group(2).lower()
+    return float(m.group(1)) * (_SI.get(suf[:1], 1.0) if suf else 1.0)
+
+
+MOS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def flatten(subs: dict, name: str, nets: list[str] | None = None, prefix: str = "", params: dict | None = None,
+            split_cap=None) -> list[tuple]:
+    """Kit devices of subckt `name`, flattened: ('M', model, (d,g,s,b), w, l, m) / ('C', (a,b), w, l)."""
+    if name not in subs:
+        raise SlabError(f"schematic: no .subckt {name} (leaf netlists: {', '.join(p.name for p in LEAVES)})")
+    pins, defaults, body = subs[name]
+    env = dict(defaults)
+    env.update(params or {})
+    conn = dict(zip(pins, nets or pins))
+
+    def net(n):
+        return conn.get(n, prefix + n)
+    out = []
+    for s in body:
+        t = s.split()
+        pos = [w for w in t[1:] if "=" not in w]
+        kv = {a.lower(): b for a, b in (w.split("=", 1) for w in t[1:] if "=" in w)}
+        model = pos[-1]
+        if model.lower() in MOS or t[0][0] in "Mm":
+            ng = int(_num(kv.get("ng", "1"), env))
+            m = int(_num(kv.get("m", "1"), env))
+            w = _num(kv["w"], env)
+            out.append(("M", model.lower(), tuple(net(x) for x in pos[:4]), w, _num(kv["l"], env), m * 1, ng))
+        elif model.lower() == "cap_cmim":
+            w, l = _num(kv["w"], env), _num(kv["l"], env)
+            pair = (net(pos[0]), net(pos[1]))
+            for (cw, cl) in (split_cap(w, l, prefix) if split_cap else [(w, l)]):
+                out.append(("C", "cap_cmim", pair, cw, cl))
+        elif t[0][0] in "Xx":
+            sub_params = {k: (v if not v.startswith("{") else str(_num(v, env))) for k, v in kv.items()}
+            out += flatten(subs, model, [net(x) for x in pos[:-1]], prefix + t[0] + ".", sub_params, split_cap)
+        else:
+            raise SlabError(f"schematic: cannot flatten the line '{s}'")
+    return out
+
+
+def _stdcell_subckts() -> dict:
+    if not STDCELL_SPICE.is_file():
+        raise SlabError(f"kit stdcell netlist {STDCELL_SPICE} not found")
+    text = STDCELL_SPICE.read_text()
+    m = re.search(r"^\.subckt sg13g2_nand2_1 .*?^\.ends", text, re.S | re.M | re.I)
+    if not m:
+        raise SlabError("sg13g2_nand2_1 not found in the kit's stdcell netlist")
+    p = out_dir("lvs") / "sg13g2_nand2_1.spice"
+    p.write_text(m.group(0) + "\n")
+    return read_subckts([p])
+
+
+def schematic_devices() -> list[tuple]:
+    """The reference block flattened to kit devices, unit caps split into the array's halves."""
+    from slab.layout.draw import half_unit
+
+    def split_cap(w, l, prefix):
+        if ".XU" in prefix:       # a dac_unit capacitor: the array draws it as two halves
+            hw, hl = half_unit(w * 1e6, l * 1e6)
+            return [(hw * 1e-6, hl * 1e-6)] * 2
+        return [(w, l)]
+    subs = read_subckts([NETLIST, *LEAVES])
+    subs.update(_stdcell_subckts())
+    return flatten(subs, CELL, split_cap=split_cap)
+
+
+def pins() -> tuple[str, ...]:
+    subs = read_subckts([NETLIST])
+    if CELL not in subs:
+        raise SlabError(f"{NETLIST}: no .subckt {CELL}")
+    return tuple(subs[CELL][0])
+
+
+def schematic_cdl(out: Path) -> Path:
+    """Flat CDL of the block for the kit LVS (M/C element lines, sizes in um)."""
+    lines = [f"* {CELL} flattened from {NETLIST.name} and its leaf netlists (slab.signoff.block)",
+             f".SUBCKT {CELL} {' '.join(pins())}"]
+    for i, d in enumerate(schematic_devices()):
+        if d[0] == "M":
+            _, model, (dn, g, s, b), w, l, m, ng = d
+            lines.append(f"M{i} {dn} {g} {s} {b} {model} w={w * 1e6:.4g}u l={l * 1e6:.4g}u ng={ng} m={m}")
+        else:
+            _, model, (a, b), w, l = d
+            lines.append(f"C{i} {a} {b} {model} w={w * 1e6:.4g}u l={l * 1e6:.4g}u m=1")
+    lines.append(f".ENDS {CELL}")
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+# ---------------------------------------------------------------- steps
+
+def build_gds(out: Path | None = None) -> tuple[Path, float]:
+    """Run the block's layout script; returns (gds, seconds)."""
+    import subprocess
+    if not SCRIPT.is_file():
+        raise SlabError(f"the sar4_analog layout script {SCRIPT.relative_to(ROOT)} does not exist yet")
+    out = Path(out) if out else gds_path()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    t = time.time()
+    p = subprocess.run([sys.executable, str(SCRIPT), str(out)], cwd=ROOT, capture_output=True, text=True)
+    if p.returncode != 0 or not out.is_file():
+        raise SlabError(f"{SCRIPT.name} failed: {(p.stderr or p.stdout).strip().splitlines()[-1:]}")
+    return out, time.time() - t
+
+
+def _gds(gds: Path | None, build: bool = True) -> Path:
+    g = Path(gds) if gds else gds_path()
+    if not g.is_file():
+        if gds is None and build:
+            return build_gds()[0]
+        raise SlabError(f"no layout {g}: run `make sar4_block-gds` first")
+    return g
+
+
+def run_drc(gds: Path | None = None, out: Path | None = None):
+    from slab.signoff import drc
+    d = Path(out) if out else out_dir("drc")
+    d.mkdir(parents=True, exist_ok=True)
+    return drc.run_drc(_gds(gds), d, topcell=CELL)
+
+
+def run_lvs(gds: Path | None = None, out: Path | None = None):
+    from slab.signoff import lvs
+    d = Path(out) if out else out_dir("lvs")
+    d.mkdir(parents=True, exist_ok=True)
+    cdl = schematic_cdl(d / f"{CELL}.cdl")
+    return lvs.run_lvs(_gds(gds), cdl, d, topcell=CELL)
+
+
+def extract(gds: Path | None = None, out: Path | None = None, timeout: float = 600) -> Path:
+    """Magic extraction of the whole block (devices with sizes, coupling caps down to 0) as
+    `.subckt sar4_analog VIN VCM CMP SAMP CMPCLK SEL0..SEL14 VDDH VDDL VREF VSS`.
+
+    Returns the netlist path (default build/sar4_block/pex/sar4_analog_pex.spice). Builds the GDS
+    when it is missing; raises SlabError when the layout script does not exist yet."""
+    from slab.signoff.cell import _flat_gds, bench_netlist
+    from slab.signoff.pex import magic_extract
+    g = _gds(gds).resolve()
+    d = (Path(out).parent if out else out_dir("pex")).resolve()
+    d.mkdir(parents=True, exist_ok=True)
+    flat = _flat_gds(g, CELL, d / f"{CELL}_flat.gds")
+    raw, _ = magic_extract(flat, CELL, d, d / f"{CELL}_magic.spice", timeout,
+                           after="ext2spice lvs\next2spice format ngspice\n")
+    dest = Path(out) if out else pex_path()
+    bench_netlist(raw, CELL, pins(), dest)
+    return dest
+
+
+def extract_counts(netlist: Path) -> tuple[int, int]:
+    """(transistors, capacitor lines incl. cap_cmim) of an extracted netlist."""
+    ndev = ncap = 0
+    for s in _lines(Path(netlist).read_text()):
+        t = s.split()
+        if t[0][0] in "Xx" and any(m in t for m in MOS):
+            ndev += 1
+        elif t[0][0] in "Cc" or (t[0][0] in "Xx" and "cap_cmim" in t):
+            ncap += 1
+    return ndev, ncap
+
+
+def area(gds: Path | None = None, outdir: Path | None = None) -> tuple[Path, dict]:
+    """Whole-block area (bounding box of sar4_analog) and the DAC + comparator part of it
+    (bounding box of the sar4_core instance inside the block), as a results file."""
+    import json
+    import klayout.db as db
+    g = _gds(gds)
+    ly = db.Layout()
+    ly.read(str(g))
+    top = ly.cell(CELL)
+    if top is None:
+        raise SlabError(f"{g}: no cell {CELL}")
+    core = [i.dbbox() for i in top.each_inst() if i.cell.name == "sar4_core"]
+    if not core:
+        raise SlabError(f"{g}: the block holds no sar4_core (DAC array + comparator) instance")
+    b, c = top.dbbox(), core[0]
+    res = {"bench": "layout_area_block", "cell": CELL, "corner": "layout",
+           "figures": {"block_area": round(b.area() * 1e-6, 7), "area": round(c.area() * 1e-6, 7)},
+           "extra": {"w_um": round(b.width(), 3), "h_um": round(b.height(), 3),
+                     "core_w_um": round(c.width(), 3), "core_h_um": round(c.height(), 3),
+                     "definition": "block_area: bounding box of sar4_analog; area: DAC array + comparator "
+                                   "(the sar4_core instance) inside it", "gds": str(g)}}
+    o = (Path(outdir) if outdir else out_dir("results")) / "layout_area_block.json"
+    o.parent.mkdir(parents=True, exist_ok=True)
+    o.write_text(json.dumps(res, indent=2))
+    return o, res
+
+
+def main(argv: list[str]) -> int:
+    import click
+    steps = ("gds", "drc", "lvs", "pex", "area")
+    if len(argv) != 1 or argv[0] not in steps + ("all",):
+        raise SlabError("usage: python -m slab.signoff.block gds|drc|lvs|pex|area|all")
+    rc = 0
+    for step in (steps if argv[0] == "all" else (argv[0],)):
+        if step == "gds":
+            g, secs = build_gds()
+            import klayout.db as db
+            ly = db.Layout()
+            ly.read(str(g))
+            b = ly.cell(CELL).dbbox()
+            click.echo(f"gds: {g} {b.width():.2f} x {b.height():.2f} um = {b.area():.0f} um2 ({secs:.1f} s)")
+        elif step == "drc":
+            r = run_drc()
+            click.echo(f"drc {CELL}: {r.summary()} ({r.seconds:.1f} s) {r.report}")
+            rc |= r.total != 0
+        elif step == "lvs":
+            r = run_lvs()
+            click.echo(f"lvs {CELL}: {r.summary()}, {r.devices} devices ({r.seconds:.1f} s) {r.lvsdb}")
+            for p in r.problems[:30]:
+                click.echo(f"  {p}")
+            rc |= not r.clean
+        elif step == "pex":
+            t = time.time()
+            p = extract()
+            n, c = extract_counts(p)
+            click.echo(f"pex {CELL}: {n} transistors, {c} capacitors ({time.time() - t:.1f} s) {p}")
+        elif step == "area":
+            o, res = area()
+            e, f = res["extra"], res["figures"]
+            click.echo(f"area {CELL}: {e['w_um']:.2f} x {e['h_um']:.2f} um = {f['block_area']:.5f} mm2; "
+                       f"DAC + comparator {e['core_w_um']:.2f} x {e['core_h_um']:.2f} um = {f['area']:.5f} mm2 {o}")
+    return int(rc)
+
+
+if __name__ == "__main__":
+    run_main(main, sys.argv[1:])
