@@ -322,3 +322,31 @@ def main(argv: list[str]) -> int:
 
 if __name__ == "__main__":
     run_main(main, sys.argv[1:])
+
+
+# ---------------------------------------------------------------- leaf cells on their own
+
+LEAF_CELLS = ("ls_up", "ls_down", "samp_switch")
+
+
+def leaf_signoff(name: str, out: Path | None = None):
+    """A leaf cell's own layout script (cells/sar4/NAME_layout.py) -> GDS, kit DRC, kit LVS against
+    cells/sar4/NAME.spice. Returns (drc result, lvs result)."""
+    import subprocess
+    from slab.signoff import drc, lvs
+    from slab.signoff.cell import lvs_netlist
+    if name not in LEAF_CELLS:
+        raise SlabError(f"unknown leaf cell '{name}' ({', '.join(LEAF_CELLS)})")
+    script = CELLS / "sar4" / f"{name}_layout.py"
+    d = Path(out) if out else out_dir("leaf", name)
+    d.mkdir(parents=True, exist_ok=True)
+    gds = d / f"{name}.gds"
+    p = subprocess.run([sys.executable, str(script), str(gds)], cwd=ROOT, capture_output=True, text=True)
+    if p.returncode != 0 or not gds.is_file():
+        raise SlabError(f"{script.name} failed: {(p.stderr or p.stdout).strip().splitlines()[-1:]}")
+    (d / "drc").mkdir(exist_ok=True)
+    (d / "lvs").mkdir(exist_ok=True)
+    rd = drc.run_drc(gds, d / "drc", topcell=name)
+    cdl = lvs_netlist(CELLS / "sar4" / f"{name}.spice", d / "lvs" / f"{name}.cdl")
+    rl = lvs.run_lvs(gds, cdl, d / "lvs", topcell=name)
+    return rd, rl
