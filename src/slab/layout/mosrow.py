@@ -85,7 +85,7 @@ class Strip:
         self.slices, self.pins, self.ports, self.x0 = slices, list(pins), list(ports), x0
         self.terms = []          # (net, channel, x, y, kind): kind dev / ptap / ntap / port
         self.cols = []           # (net, x, ch_lo, ch_hi)   ch 4 = top edge
-        self.port_x = {}
+        self.port_x = []         # x of each port column, in the order of `ports`
 
     # -------------------------------------------------------------- placement
     @staticmethod
@@ -219,12 +219,12 @@ class Strip:
         lo_x, hi_x = self.x_lo + PITCH, self.x_hi - PITCH
         for net, want in self.ports:
             chans.setdefault(net, set()).add(3)
-            self.port_x[net] = self._alloc_col(net, want, 3, 4, lo_x, hi_x)
+            self.port_x.append(self._alloc_col(net, want, 3, 4, lo_x, hi_x))
         joins = {}
         for net, chs in sorted(chans.items()):
             if len(chs) < 2:
                 continue
-            pts = sorted(xs.get(net, [])) or [self.port_x[net]]
+            pts = sorted(xs.get(net, [])) or [x for (n, _), x in zip(self.ports, self.port_x) if n == net]
             span = pts[-1] - pts[0]
             n = int(span / JOIN_EVERY) + 1
             joins[net] = [self._alloc_col(net, pts[0] + span * (k + 0.5) / n, min(chs), max(chs), lo_x, hi_x)
@@ -235,7 +235,7 @@ class Strip:
         for net, xl in joins.items():
             for c in chans[net]:
                 ivs[c].setdefault(net, []).extend(xl)
-        for net, x in self.port_x.items():
+        for (net, _), x in zip(self.ports, self.port_x):
             ivs[3].setdefault(net, []).append(x)
         track_of, ntracks = {}, {}
         for ch in range(4):
@@ -319,7 +319,7 @@ class Strip:
                 d.box(R.METAL4, x - h, min(ys) - h, x + h, max(ys) + h)
                 for y in ys:
                     d.via(R.VIA3, x, y, R.VN_A)
-        for net, x in self.port_x.items():
+        for (net, _), x in zip(self.ports, self.port_x):
             y = ty[(3, net)]
             d.box(R.METAL4, x - h, y - h, x + h, self.y_top)
             d.via(R.VIA3, x, y, R.VN_A)
