@@ -122,7 +122,8 @@ def core_layout(sizes):
     return core.build(sizes), labels
 
 
-def build(sizes):
+def build(sizes, info=None):
+    """The block's layout; `info` (a dict) receives the strip object and the core's offset."""
     core_ly, cmp_labels = core_layout(sizes)
     ly = db.Layout()
     ly.dbu = 0.001
@@ -203,6 +204,8 @@ def build(sizes):
         d.box(R.METAL4, x - h, y0 - h, x + h, yc + h)
     # replica cap, bottom aligned with the core
     replica(d, cap_x1 + dx, cb.bottom + dy, x_br, x_refn, y0)
+    if info is not None:
+        info.update(strip=st, core_offset=(dx, dy))
     return ly
 
 
@@ -253,7 +256,23 @@ def replica(d, x1, y1, x_br, x_refn, y_strip):
     d.box(R.METAL4, x_refn - h, y_strip - h, x_refn + h, ly_ + PADN / 2)
 
 
+def probe_points(st):
+    """{net: (x, y)}: a point on a Metal3 track of each internal block-level net (no cell
+    prefix, not a pin), for naming nets in the extracted netlist (TOP, REFN, DB<k>, B<k>, ...)."""
+    out = {}
+    for ch in (1, 2, 3, 0):
+        for net, (k, a, b) in st.track_of[ch].items():
+            if "." in net or net in PINS or net in out:
+                continue
+            out[net] = (round((a + b) / 2, 4), st.ty[(ch, net)])
+    return out
+
+
 if __name__ == "__main__":
+    import json
     if len(sys.argv) not in (2, 3):
         raise SystemExit("usage: python sar4_analog_layout.py OUT.gds [SIZES.yaml]")
-    build(read_sizes(sys.argv[2] if len(sys.argv) > 2 else None)).write(sys.argv[1])
+    info = {}
+    build(read_sizes(sys.argv[2] if len(sys.argv) > 2 else None), info).write(sys.argv[1])
+    # beside the GDS: probe points of internal nets (used only to name nets in the extraction)
+    Path(sys.argv[1]).with_suffix(".nets.json").write_text(json.dumps(probe_points(info["strip"]), indent=1))

@@ -237,11 +237,32 @@ def extract(gds: Path | None = None, out: Path | None = None, timeout: float = 6
     d = (Path(out).parent if out else out_dir("pex")).resolve()
     d.mkdir(parents=True, exist_ok=True)
     flat = _flat_gds(g, CELL, d / f"{CELL}_flat.gds")
+    name_nets(flat, g.with_suffix(".nets.json"))
     raw, _ = magic_extract(flat, CELL, d, d / f"{CELL}_magic.spice", timeout,
                            after="ext2spice lvs\next2spice format ngspice\n")
     dest = Path(out) if out else pex_path()
     bench_netlist(raw, CELL, pins(), dest)
     return dest
+
+
+def name_nets(flat: Path, points: Path) -> int:
+    """Label internal block nets (TOP, REFN, DB<k>, B<k>, ...) in the flat GDS that Magic reads, so
+    the extracted netlist names them (probe points written by the layout script beside its GDS).
+    Only for the extraction: the signed-off GDS carries the pin labels alone. Returns the count."""
+    import json
+    import klayout.db as db
+    from slab.layout import rules as R
+    if not points.is_file():
+        return 0
+    pts = json.loads(points.read_text())
+    ly = db.Layout()
+    ly.read(str(flat))
+    top = ly.cell(CELL)
+    li = ly.layer(*R.METAL3_TEXT)
+    for net, (x, y) in pts.items():
+        top.shapes(li).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
+    ly.write(str(flat))
+    return len(pts)
 
 
 def extract_counts(netlist: Path) -> tuple[int, int]:
