@@ -121,7 +121,7 @@ def test_lab2_bad_input():
 ])
 def test_grader_cases(tmp_path, case, fails):
     out = tmp_path / "results.json"
-    rc, so, se = slab("grade", "2", str(CASES / case), "--out", str(out), "--samples", "16384")
+    rc, so, se = slab("grade", "2", str(CASES / case), "--out", str(out), "--samples", "16384", "--staff-kit")
     res = json.loads(out.read_text())
     failed = {t["name"] for t in res["tests"] if t["status"] == "failed"}
     assert failed == fails, so + se

@@ -20,7 +20,8 @@ import click
 
 from slab.errors import SlabError
 from slab.paths import BUILD
-from slab.grade.common import Check, Result, exit_code, run_checks
+from slab.grade import sandbox
+from slab.grade.common import Check, Result, exit_code, grader_options, need_folder, run_checks
 from slab.labs import lab3
 from slab.spice import ci_corners
 
@@ -257,22 +258,26 @@ def build_checks(folder: Path, timeout: float = DEFAULT_TIMEOUT, mc_n: int = lab
 def grade(folder: Path, out: Path | None, timeout: float = DEFAULT_TIMEOUT,
           mc_n: int = lab3.MC_N, seed: int = lab3.MC_SEED) -> dict:
     t0 = time.time()
-    res = run_checks(build_checks(folder, timeout, mc_n, seed), out,
-                     title=f"lab 3 comparator: {folder}")
+    # ngspice reads the student's netlist: it runs confined (slab.grade.sandbox)
+    with sandbox.confine(sandbox.student_policy(3, folder, timeout=timeout)):
+        res = run_checks(build_checks(folder, timeout, mc_n, seed), out,
+                         title=f"lab 3 comparator: {folder}")
     res["wall_time"] = round(time.time() - t0, 1)
     return res
 
 
 @click.command(context_settings=dict(help_option_names=["-h", "--help"]))
-@click.argument("folder", type=click.Path(path_type=Path))
+@click.argument("folder", required=False, type=click.Path(path_type=Path))
 @click.option("--out", type=click.Path(path_type=Path), default=None,
               help="results.json path (default FOLDER/results.json)")
 @click.option("--timeout", type=float, default=DEFAULT_TIMEOUT, show_default=True,
               help="seconds allowed per ngspice run")
 @click.option("--mc", "mc_n", type=int, default=lab3.MC_N, show_default=True)
 @click.option("--seed", type=int, default=lab3.MC_SEED, show_default=True)
+@grader_options(3)
 def cli(folder, out, timeout, mc_n, seed):
     """Grade the lab 3 comparator in FOLDER (FOLDER/comparator.spice)."""
+    folder = need_folder(folder)
     if out is None:   # into the student's folder; a missing folder is not created
         out = folder / "results.json" if folder.is_dir() else \
             BUILD / "lab3" / "grade" / (folder.name or "unnamed") / "results.json"

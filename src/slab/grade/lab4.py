@@ -23,7 +23,8 @@ import click
 import numpy as np
 
 from slab.errors import SlabError
-from slab.grade.common import Check, Result, exit_code, run_checks
+from slab.grade import sandbox
+from slab.grade.common import Check, Result, exit_code, grader_options, need_folder, run_checks
 from slab.logic import dwa
 from slab.logic.netlist import to_spice
 from slab.logic.vsafe import screen
@@ -215,19 +216,24 @@ def grade(folder: Path, out: Path | None, corners: str = "tt", timeout: float = 
     src = folder / "dwa.v" if folder.is_dir() else folder
     work = BUILD / "lab4" / "grade" / (src.parent.resolve().name or "unnamed")
     checks, _ = build_checks(src, work, corners_for(corners), timeout)
-    return run_checks(checks, out, title=f"lab 4 DWA pointer: {src}")
+    # Yosys, Icarus (vvp runs the student's code) and ngspice run confined (slab.grade.sandbox)
+    pol = sandbox.Policy(work=work, read=[src.parent, dwa.TB], timeout=max(timeout, 120))
+    with sandbox.confine(pol):
+        return run_checks(checks, out, title=f"lab 4 DWA pointer: {src}")
 
 
 @click.command(context_settings=dict(help_option_names=["-h", "--help"]))
-@click.argument("folder", type=click.Path(path_type=Path))
+@click.argument("folder", required=False, type=click.Path(path_type=Path))
 @click.option("--out", type=click.Path(path_type=Path), default=None,
               help="results.json path (default FOLDER/results.json)")
 @click.option("--corners", type=click.Choice(CORNER_SETS), default="tt", show_default=True,
               help="transistor-level corners: tt, ci (tt + the two extremes) or none")
 @click.option("--timeout", type=float, default=SIM_TIMEOUT, show_default=True,
               help="seconds allowed per Icarus/Yosys run")
+@grader_options(4)
 def cli(folder, out, corners, timeout):
     """Grade the lab 4 DWA pointer in FOLDER (FOLDER/dwa.v)."""
+    folder = need_folder(folder)
     if out is None:
         out = folder / "results.json" if folder.is_dir() else \
             BUILD / "lab4" / "grade" / (folder.name or "unnamed") / "results.json"

@@ -13,7 +13,8 @@ from pathlib import Path
 import click
 
 from slab.errors import SlabError
-from slab.grade.common import Check, Result, exit_code, run_checks
+from slab.grade import sandbox
+from slab.grade.common import Check, Result, exit_code, grader_options, need_folder, run_checks
 from slab.labs import lab5
 from slab.paths import BUILD
 
@@ -66,20 +67,25 @@ def grade(folder: Path, out: Path | None, sizes: Path = lab5.SIZES, picture: boo
     if picture:
         checks.append(Check("layout picture", from_step("picture"), 0.0,
                             needs=["layout script builds the GDS"]))
-    res = run_checks(checks, out, title=f"lab 5: {folder}")
+    # the layout script runs confined: it sees the kit and slab.layout, not the repository
+    pol = sandbox.Policy(work=work, read=[folder], timeout=lab5.BUILD_TIMEOUT, python_kit=True)
+    with sandbox.confine(pol, ("slab.labs.lab5",)):
+        res = run_checks(checks, out, title=f"lab 5: {folder}")
     if "s" in cache:
         click.echo(f"report: {work / 'report.md'}")
     return res
 
 
 @click.command(context_settings=dict(help_option_names=["-h", "--help"]))
-@click.argument("folder", type=click.Path(path_type=Path))
+@click.argument("folder", required=False, type=click.Path(path_type=Path))
 @click.option("--out", type=click.Path(path_type=Path), default=None,
               help="results.json path (default FOLDER/results.json)")
 @click.option("--sizes", type=click.Path(path_type=Path), default=lab5.SIZES, show_default=True)
 @click.option("--no-picture", is_flag=True, help="skip the PNG")
+@grader_options(5)
 def cli(folder, out, sizes, no_picture):
     """Grade the lab 5 DAC array in FOLDER (dac_array.py, dac_array.cdl)."""
+    folder = need_folder(folder)
     if out is None:
         out = folder / "results.json" if folder.is_dir() else None
     res = grade(folder, out, sizes, picture=not no_picture)

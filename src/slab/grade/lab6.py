@@ -13,8 +13,9 @@ from pathlib import Path
 import click
 
 from slab.errors import SlabError
-from slab.grade.common import Check, Result, exit_code, run_checks
-from slab.paths import BUILD
+from slab.grade import sandbox, screen
+from slab.grade.common import Check, Result, exit_code, grader_options, run_checks
+from slab.paths import BUILD, CELLS, RTL
 from slab.spice import ci_corners, get_corner
 
 SUPPLY_MAX_UA = 100.0        # spec row supply_current
@@ -78,11 +79,22 @@ def build_checks(corners: list[str], points: str, tol: float, fft: bool, st: dic
                           f"SNDR {r['sndr_db']:.1f} dB, SFDR {r['sfdr_db']:.1f} dB")
         return fn
 
-    checks = [Check("logic: synthesis + Icarus", c_logic, 2.0),
+    def c_screen():
+        folder = st.get("folder")
+        if folder is None:
+            return Result(True, output="reference design files")
+        from slab.logic.vsafe import screen as vscreen
+        vscreen(folder / "sar4.v")
+        n = sum(screen.screen_spice(folder / f, folder) for f in lab6.OWN_CELLS)
+        return Result(True, f"{n} netlist lines", "no control/shell/outside include",
+                      "sar4.v and the SPICE cells screened")
+
+    checks = [Check("design files screened", c_screen, 1.0),
+              Check("logic: synthesis + Icarus", c_logic, 2.0, needs=["design files screened"]),
               Check("conversion rate", c_rate, 1.0),
               Check("level shifters and sampling switch", c_cells, 1.0)]
     for c in corners:
-        pre = ["logic: synthesis + Icarus"]
+        pre = ["design files screened", "logic: synthesis + Icarus"]
         if points in ("all", "centres"):
             checks.append(Check(f"16 code centres {c}", c_codes(c, "centre"), 3.0, needs=pre))
         if points in ("all", "transitions"):
@@ -104,6 +116,7 @@ def build_checks(corners: list[str], points: str, tol: float, fft: bool, st: dic
               show_default=True, help="which DC points of the 16-code bench")
 @click.option("--tol", type=float, default=0.25, show_default=True, help="transition tolerance, LSB")
 @click.option("--fft", is_flag=True, help="also the FFT bench (co-simulated logic; minutes per corner)")
+@grader_options(6)
 def cli(folder, out, corners, points, tol, fft):
     """Grade lab 6 (the SAR quantizer) on the reference, or on the design files in FOLDER."""
     from slab.labs import lab6
@@ -115,8 +128,13 @@ def cli(folder, out, corners, points, tol, fft):
         get_corner(c)
     if out is None:
         out = (folder / "results.json") if folder is not None else BUILD / "sar4" / "grade" / "results.json"
-    st: dict = {}
+    st: dict = {"folder": folder}
     title = f"lab 6 SAR quantizer: {folder or 'reference'}"
-    res = run_checks(build_checks(cs, points, tol, fft, st), out, title=title)
+    # Yosys, Icarus and ngspice read the student's files: they run confined (slab.grade.sandbox);
+    # the lab's reference DAC and comparator cells are handed in read-only
+    pol = sandbox.Policy(work=BUILD / "sar4", read=[p for p in (folder, CELLS, RTL) if p is not None],
+                         timeout=3600)
+    with sandbox.confine(pol):
+        res = run_checks(build_checks(cs, points, tol, fft, st), out, title=title)
     lab6.use_folder(None)
     sys.exit(exit_code(res))

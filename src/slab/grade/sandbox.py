@@ -53,7 +53,8 @@ class Policy:
     timeout: float = 120.0              # wall seconds per command (callers may pass their own)
     mem_mb: int = 4096                  # address space per process
     nproc: int = 256                    # processes+threads of the sandbox uid
-    fsize_mb: int = 512                 # largest file a process may write (stdout logs too)
+    fsize_mb: int = 180                 # largest file a process may write (stdout logs too; under
+                                        # slab.logic.icarus MAX_FILE, which only lowers it)
     cpu_s: int | None = None            # CPU seconds per process (default 4 x timeout + 30)
     python_kit: bool = False            # put the student kit (slab.layout) on PYTHONPATH
     staff_kit: bool = False             # also slab.dem (staff cases built on the reference only)
@@ -94,8 +95,11 @@ def _bwrap_works() -> bool:
     return _BW_OK["ok"]
 
 
+_UID = UID_BASE + os.getpid() % UID_SPAN   # fixed at import: forked workers of one grader share it
+
+
 def sandbox_uid() -> int:
-    return UID_BASE + os.getpid() % UID_SPAN
+    return _UID
 
 
 STAFF_KIT = BUILD / "grade" / "staffkit"
@@ -178,7 +182,7 @@ def wrap(cmd: list[str], policy: Policy, cwd: Path | None = None, timeout: float
         return ["unshare", "--net", "--pid", "--fork", "--kill-child", "--mount-proc"] + inner
     a = ["bwrap", "--die-with-parent", "--unshare-net", "--unshare-pid", "--unshare-ipc",
          "--unshare-uts", "--unshare-cgroup-try", "--clearenv",
-         "--dev", "/dev", "--proc", "/proc", "--tmpfs", "/tmp"]
+         "--dev", "/dev", "--proc", "/proc", "--perms", "1777", "--tmpfs", "/tmp"]
     if not root:
         a.append("--unshare-user")
     for d in ("usr", "etc", "opt"):
