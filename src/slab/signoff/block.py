@@ -306,10 +306,29 @@ def area(gds: Path | None = None, outdir: Path | None = None) -> tuple[Path, dic
 
 def main(argv: list[str]) -> int:
     import click
-    steps = ("gds", "drc", "lvs", "pex", "area")
-    if len(argv) != 1 or argv[0] not in steps + ("all",):
-        raise SlabError("usage: python -m slab.signoff.block gds|drc|lvs|pex|area|all")
     rc = 0
+    steps = ("gds", "drc", "lvs", "pex", "area", "rules")
+    if len(argv) != 1 or argv[0] not in steps + ("all", "faults", "leaves"):
+        raise SlabError("usage: python -m slab.signoff.block gds|drc|lvs|pex|area|rules|leaves|faults|all")
+    if argv[0] == "leaves":
+        for name in LEAF_CELLS:
+            rd, rl = leaf_signoff(name)
+            click.echo(f"{name}: drc {rd.summary()} ({rd.seconds:.1f} s), lvs {rl.summary()}, {rl.devices} devices")
+            rc |= rd.total != 0 or not rl.clean
+        return int(rc)
+    if argv[0] == "faults":
+        for f, what in FAULTS.items():
+            g = plant(f, out_dir("faults", f) / f"{CELL}.gds")
+            if f == "m3_space":
+                r = run_drc(g, out_dir("faults", f, "drc"))
+                caught = r.total > 0
+                click.echo(f"{f}: {'caught' if caught else 'ESCAPED'} by kit DRC ({r.summary()}) - {what}")
+            else:
+                r = run_lvs(g, out_dir("faults", f, "lvs"))
+                caught = not r.clean
+                click.echo(f"{f}: {'caught' if caught else 'ESCAPED'} by LVS ({len(r.problems)} problems) - {what}")
+            rc |= not caught
+        return int(rc)
     for step in (steps if argv[0] == "all" else (argv[0],)):
         if step == "gds":
             g, secs = build_gds()
@@ -333,6 +352,11 @@ def main(argv: list[str]) -> int:
             p = extract()
             n, c = extract_counts(p)
             click.echo(f"pex {CELL}: {n} transistors, {c} capacitors ({time.time() - t:.1f} s) {p}")
+        elif step == "rules":
+            n, r = array_rules()
+            click.echo(f"array rules in {CELL}: dac_array differs from its script in {n} shapes; "
+                       f"project deck {r.summary()}")
+            rc |= n != 0 or bool(r.errors)
         elif step == "area":
             o, res = area()
             e, f = res["extra"], res["figures"]
@@ -340,9 +364,6 @@ def main(argv: list[str]) -> int:
                        f"DAC + comparator {e['core_w_um']:.2f} x {e['core_h_um']:.2f} um = {f['area']:.5f} mm2 {o}")
     return int(rc)
 
-
-if __name__ == "__main__":
-    run_main(main, sys.argv[1:])
 
 
 # ---------------------------------------------------------------- leaf cells on their own
@@ -371,3 +392,119 @@ def leaf_signoff(name: str, out: Path | None = None):
     cdl = lvs_netlist(CELLS / "sar4" / f"{name}.spice", d / "lvs" / f"{name}.cdl")
     rl = lvs.run_lvs(gds, cdl, d / "lvs", topcell=name)
     return rd, rl
+
+
+# ---------------------------------------------------------------- planted faults
+
+FAULTS = {
+    "ls_out_short": "ls_up 3's outputs shorted: a Via3 where the DBN3 (OUTB) column crosses the DB3 (OUT) track (LVS)",
+    "missing_switch": "unit 5's bottom-plate nmos without its Activ: no device (LVS)",
+    "m3_space": "a Metal3 piece 0.06 um under Mn.b from an ls_up track (kit DRC)",
+}
+
+
+def _script_module():
+    import importlib.util
+    if not SCRIPT.is_file():
+        raise SlabError(f"the sar4_analog layout script {SCRIPT.relative_to(ROOT)} does not exist yet")
+    spec = importlib.util.spec_from_file_location("sar4_analog_layout", SCRIPT)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def plant(fault: str, out: Path) -> Path:
+    """The clean block rebuilt in-process with one fault drawn in; shapes are found from the
+    strip's own routing record (tracks, segments), not from fixed coordinates. Returns the GDS."""
+    import klayout.db as db
+    from slab.layout import rules as R
+    from slab.layout.draw import read_sizes
+    from slab.layout.mosrow import WIRE
+    if fault not in FAULTS:
+        raise SlabError(f"unknown fault '{fault}' ({', '.join(FAULTS)})")
+    info: dict = {}
+    ly = _script_module().build(read_sizes(), info)
+    st = info["strip"]
+    cell = ly.cell("sar4_strip")
+    h = WIRE / 2
+
+    def track(net):
+        for ch in range(4):
+            if net in st.track_of[ch]:
+                k, a, b = st.track_of[ch][net]
+                return ch, a, b, st.ty[(ch, net)]
+        raise SlabError(f"fault {fault}: net {net} has no track")
+    if fault == "ls_out_short":
+        # one extra Via3 where a Metal4 join column of DBN3 crosses a DB3 track
+        spot = None
+        for net, cx, lo, hi in st.cols:
+            if net != "DBN3":
+                continue
+            ys = [st.ty[(c, "DBN3")] for c in range(4) if (c, "DBN3") in st.ty and lo <= c <= hi]
+            for ch in range(4):
+                t = st.track_of[ch].get("DB3")
+                if t and t[1] + h <= cx <= t[2] - h and min(ys) < st.ty[(ch, "DB3")] < max(ys):
+                    spot = (cx, st.ty[(ch, "DB3")])
+        if spot is None:
+            raise SlabError("fault ls_out_short: no DBN3 column crosses a DB3 track")
+        x, y = spot
+        cell.shapes(ly.layer(*R.VIA3)).insert(db.DBox(x - R.VN_A / 2, y - R.VN_A / 2, x + R.VN_A / 2, y + R.VN_A / 2))
+    elif fault == "missing_switch":
+        seg = [s for s in st.nrow if s.name == "swn5"][0]
+        box = db.DBox(seg.x, -seg.wf, seg.x + seg.width(), 0).enlarged(-0.001, -0.001)
+        li = ly.layer(*R.ACTIV)
+        hits = [s for s in cell.shapes(li).each() if s.dbbox().overlaps(box)]
+        if len(hits) != 1:
+            raise SlabError(f"fault missing_switch: {len(hits)} Activ shapes under swn5")
+        cell.shapes(li).erase(hits[0])
+    else:
+        ch, a, b, y = track("DB3")
+        y2 = y + 2 * h + R.MN_B - 0.06
+        if any(abs(st.ty[(ch, n)] - y) < 2 * WIRE + R.MN_B and n != "DB3"
+               and st.track_of[ch][n][1] < b + 1 and st.track_of[ch][n][2] > b for n in st.track_of[ch]):
+            y2 = y - 2 * h - R.MN_B + 0.06 - 2 * h
+        cell.shapes(ly.layer(*R.METAL3)).insert(db.DBox(b + 0.5, y2, b + 1.5, y2 + 2 * h))
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return out
+
+
+# ---------------------------------------------------------------- the array's own rules
+
+def array_rules(gds: Path | None = None, out: Path | None = None):
+    """The project's ring/dummy/centroid deck (cells/dac_array/dac_array_rules.drc) on the array as
+    the block holds it: the block's dac_array cell must equal the array script's output shape for
+    shape (XOR of every drawn layer, texts aside: the block drops the array's labels), and that
+    output, labels included, must pass the deck. Returns (differing shapes, rules result)."""
+    import klayout.db as db
+    from slab.layout.draw import read_sizes
+    from slab.signoff.rules import run_rules
+    g = _gds(gds)
+    d = Path(out) if out else out_dir("array_rules")
+    d.mkdir(parents=True, exist_ok=True)
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("dac_array_script", CELLS / "dac_array" / "dac_array.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    ref = mod.build(read_sizes())
+    ref_gds = d / "dac_array.gds"
+    ref.write(str(ref_gds))
+    blk = db.Layout()
+    blk.read(str(g))
+    arr = blk.cell("dac_array")
+    if arr is None:
+        raise SlabError(f"{g}: the block holds no dac_array cell")
+    diff = 0
+    layers = {(i.layer, i.datatype) for ly in (ref, blk) for i in ly.layer_infos()}
+    for ld in sorted(layers):
+        if ld[1] in (25,):      # text layers
+            continue
+        a = db.Region(ref.top_cell().begin_shapes_rec(ref.layer(*ld)))
+        b = db.Region(arr.begin_shapes_rec(blk.layer(*ld)))
+        diff += (a ^ b).count()
+    return diff, run_rules(ref_gds, d)
+
+
+if __name__ == "__main__":
+    run_main(main, sys.argv[1:])
