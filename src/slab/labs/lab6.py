@@ -13,6 +13,7 @@ from __future__ import annotations
 
 import json
 import math
+import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -34,8 +35,10 @@ STDCELL = KIT / "libs.ref" / "sg13g2_stdcell"
 DEFAULT_TOL_LSB = 0.25          # transition points: code must be right at +-tol around each one
 OWN_CELLS = ("ls_up.spice", "ls_down.spice", "samp_switch.spice", "sar4_analog.spice", "sar4.spice")
 
-# where the lab's own design files come from: the reference, or a student folder (use_folder)
-SRC = {"cells": CELL, "rtl": RTL / "sar4.v"}
+# where the lab's own design files come from: the reference, or a student folder (use_folder);
+# "analog": a netlist defining sar4_analog that replaces the schematic one (post-layout, see
+# use_analog); "analog_kind": how it is named in results ("schematic", "partial_pex", "pex")
+SRC = {"cells": CELL, "rtl": RTL / "sar4.v", "analog": None, "analog_kind": "schematic"}
 
 
 def use_folder(folder: Path | None) -> None:
@@ -50,6 +53,53 @@ def use_folder(folder: Path | None) -> None:
     if missing:
         raise SlabError(f"{folder}: missing {', '.join(missing)}")
     SRC.update(cells=folder.resolve(), rtl=(folder / "sar4.v").resolve())
+
+
+def _subckts(path: Path) -> set[str]:
+    return {ln.split()[1].lower() for ln in Path(path).read_text(errors="replace").splitlines()
+            if ln.strip().lower().startswith(".subckt") and len(ln.split()) > 1}
+
+
+def use_analog(netlist: Path | None, kind: str = "pex") -> None:
+    """Swap the schematic sar4_analog for `netlist` (an extracted subckt `sar4_analog`, same pins
+    VIN VCM CMP SAMP CMPCLK SEL0..SEL14 VDDH VDDL VREF VSS); None = schematic again."""
+    if netlist is None:
+        SRC.update(analog=None, analog_kind="schematic")
+        return
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise SlabError(f"no such analog netlist: {netlist}")
+    want = ["vin", "vcm", "cmp", "samp", "cmpclk"] + [f"sel{i}" for i in range(15)] + \
+        ["vddh", "vddl", "vref", "vss"]
+    for ln in netlist.read_text(errors="replace").splitlines():
+        t = ln.split()
+        if len(t) > 1 and t[0].lower() == ".subckt" and t[1].lower() == "sar4_analog":
+            pins = [w.lower() for w in t[2:] if "=" not in w]
+            if pins != want:
+                raise SlabError(f"{netlist}: sar4_analog pins {' '.join(pins)} differ from the "
+                                f"schematic's {' '.join(want)}")
+            break
+    else:
+        raise SlabError(f"{netlist}: no .subckt sar4_analog in it")
+    SRC.update(analog=netlist.resolve(), analog_kind=kind)
+
+
+def suffix() -> str:
+    """Bench-name suffix of the analog view in use: '' (schematic), '_pex' or '_partial_pex'."""
+    k = SRC["analog_kind"]
+    return "" if k == "schematic" else f"_{k}"
+
+
+def probe_nets() -> tuple[str | None, str | None]:
+    """Top plate and reference replica as nets inside xq.xana (xa. in the FFT bench), or None
+    when the analog netlist in use has no such net (an extracted one may rename them)."""
+    if SRC["analog"] is None:
+        return "top", "refn"
+    text = SRC["analog"].read_text(errors="replace").lower()
+    body = text.split(".subckt sar4_analog", 1)[1].split(".ends", 1)[0]
+    import re
+    toks = set(re.findall(r"[^\s=]+", body))
+    return ("top" if "top" in toks else None), ("refn" if "refn" in toks else None)
 
 
 def conv_rate_hz() -> float:
@@ -125,6 +175,12 @@ def includes(corner, logic_spice: Path | None) -> str:
     for f in files:
         if not f.exists():
             raise SlabError(f"missing cell netlist {f}")
+    if SRC["analog"] is not None:
+        # the analog netlist brings sar4_analog and whatever it defines itself (an extracted
+        # comparator, or everything when flat); the schematic files add only what is still missing
+        mine = _subckts(SRC["analog"])
+        files = [f for f in files if f.name != "sar4_analog.spice" and not (_subckts(f) & mine)]
+        files.append(SRC["analog"])
     lines = [corner_section(corner, "hv,lv", cap=True), ".include sg13g2_stdcell.spice"]
     if logic_spice is not None:
         lines.append(f".include {logic_spice}")
@@ -163,7 +219,11 @@ def vin_pwl(vins: list[float]) -> str:
 
 def quantizer_deck(name: str, corner, logic_spice: Path, vins: list[float], *,
                    step: float = 1e-9, save_wave: bool = False, group: str = "sar4/codes",
-                   meas_supply: bool = True) -> Deck:
+                   meas_supply: bool = True, supply_from: int | None = None) -> Deck:
+    """The whole quantizer (stdcell logic at transistor level), one conversion per entry of vins.
+    Supply current: averaged from the first edge (supply_from=None: bit cycles weigh more, an
+    upper bound for single-conversion decks) or over whole conversions from the end of
+    conversion `supply_from` to the end of the last (the 2 MS/s steady-state average)."""
     c = get_corner(corner)
     vref = c.vdd
     t_stop = read_time(len(vins) - 1) + 1e-9
@@ -172,21 +232,26 @@ def quantizer_deck(name: str, corner, logic_spice: Path, vins: list[float], *,
         t = read_time(m)
         for b in range(N_BITS):
             meas.append(f"meas tran c{m}b{b} find v(d{b}) at={t:.6e}")
-    # top plate (and replica) in the first two bit cycles, 3 ns before the comparator fires:
-    # trial 8 (= the sample state), then trial 12 or 4: the step is 4 effective LSB
-    for k in (0, 1):
-        t = edge(k) + T_CLK / 2 - 3e-9
-        meas.append(f"meas tran v_top{k} find v(xq.xana.top) at={t:.6e}")
-        meas.append(f"meas tran v_ref{k} find v(xq.xana.refn) at={t:.6e}")
+    # top plate and replica in each bit cycle of the first conversion, 3 ns before the
+    # comparator fires (settled DAC): trial 8 (= the sample state), then 12 or 4, ...
+    top, refn = probe_nets()
+    probes = [f"xq.xana.{n}" for n in (top, refn) if n]
+    if top and refn:
+        for k in range(N_BITS):
+            t = edge(k) + T_CLK / 2 - 3e-9
+            meas.append(f"meas tran v_top{k} find v(xq.xana.{top}) at={t:.6e}")
+            meas.append(f"meas tran v_ref{k} find v(xq.xana.{refn}) at={t:.6e}")
     if meas_supply:
-        # over the whole run from the first edge: bit cycles weigh more than in steady state,
-        # so this overstates the 2 MS/s average for single-conversion decks (conservative)
-        t0, t1 = edge(0) - 1e-9, read_time(len(vins) - 1)
+        if supply_from is None:
+            t0, t1 = edge(0) - 1e-9, read_time(len(vins) - 1)
+        else:
+            t0, t1 = edge(end_edge(supply_from)), edge(end_edge(len(vins) - 1))
         for src in ("vh", "vl", "vr", "vi"):
             meas.append(f"meas tran i_{src} avg i({src}) from={t0:.6e} to={t1:.6e}")
-    save = "" if save_wave else "save v(d0) v(d1) v(d2) v(d3) v(xq.xana.top) v(xq.xana.refn) i(vh) i(vl) i(vr) i(vi)"
-    wave = f"\nwrite {name}.raw v(xq.xana.top) v(xq.xana.refn) v(clk) v(d0) v(d1) v(d2) v(d3)" if save_wave else ""
-    text = f"""* {name}: sar4 quantizer, {len(vins)} conversions at {c.name}
+    pv = " ".join(f"v({x})" for x in probes)
+    save = "" if save_wave else f"save v(d0) v(d1) v(d2) v(d3) {pv} i(vh) i(vl) i(vr) i(vi)"
+    wave = f"\nwrite {name}.raw {pv} v(clk) v(d0) v(d1) v(d2) v(d3)" if save_wave else ""
+    text = f"""* {name}: sar4 quantizer ({SRC['analog_kind']} sar4_analog), {len(vins)} conversions at {c.name}
 {includes(c, logic_spice)}
 .option klu
 VH vddh 0 {vref}
@@ -229,13 +294,14 @@ def codes_from(res: dict, n: int, vdd_logic: float) -> list[int]:
 _BENIGN_WARNINGS = ("warning: singular matrix",)
 
 
-def run_all(decks: list[Deck], desc: str) -> list[dict]:
+def run_all(decks: list[Deck], desc: str, keep_errors: bool = False,
+            jobs: int | None = None) -> list[dict]:
     """run_decks, accepting one known-benign case: the DC operating point of the stdcell logic
     reports a singular matrix on a PSP noise node and then converges by gmin stepping (the
     transient runs normally). Any other ngspice error still raises."""
     from slab.spice.runner import find_errors, parse_output
     out = []
-    for d, r in zip(decks, run_decks(decks, check=False, desc=desc)):
+    for d, r in zip(decks, run_decks(decks, jobs=jobs, check=False, desc=desc)):
         log = d.path.with_suffix(".log")
         stalled = "_error" in r and log.exists() and \
             "timestep too small" in log.read_text(errors="replace").lower()
@@ -251,6 +317,9 @@ def run_all(decks: list[Deck], desc: str) -> list[dict]:
             errs = [e for e in find_errors(text) if not e.lower().startswith(_BENIGN_WARNINGS)]
             if errs or not text or "gmin stepping completed" not in text.lower() \
                     or "timed out" in r["_error"]:
+                if keep_errors:   # the caller records the point as failed and goes on
+                    out.append(r)
+                    continue
                 raise SlabError(r["_error"])
             r = parse_output(text)
             r.update(_deck=str(d.path), _log=str(log))
@@ -307,45 +376,127 @@ def calibrate(corner, logic: Logic) -> dict:
             "code": codes_from(r, 1, c.vdd_logic)[0], "seconds": r.get("_seconds")}
 
 
+def trial_codes(code: int) -> list[int]:
+    """The four trial codes (MSB first) the SAR tries on its way to `code`."""
+    return [((code >> (N_BITS - k)) << (N_BITS - k)) | (1 << (N_BITS - 1 - k)) for k in range(N_BITS)]
+
+
+def transition_estimate(vin: float, code: int, t: int, res: dict) -> float:
+    """Where transition t lies, from one conversion near it: the bit cycle whose trial is t
+    compares TOP = VIN + (8 - t) step with REFN (= VCM + kick), so the comparator flips at
+    VIN - (V(TOP) - V(REFN)) measured 3 ns before its strobe (DAC gain, charge injection and the
+    replica's mismatch included; the comparator's own offset, 0.3 mV post-layout, is not)."""
+    for k, tr in enumerate(trial_codes(code)):
+        if tr == t:
+            vt, vr = res.get(f"v_top{k}", math.nan), res.get(f"v_ref{k}", math.nan)
+            return vin - (vt - vr)
+    return math.nan
+
+
 def run_codes(corner, logic: Logic, tol_lsb: float = DEFAULT_TOL_LSB, which: str = "all",
-              out_dir: Path | None = None) -> dict:
-    """One conversion per deck from reset (pointer 0), all points of code_points()."""
+              out_dir: Path | None = None, labels: list[str] | None = None,
+              jobs: int | None = None) -> dict:
+    """One conversion per deck from reset (pointer 0), the points of code_points() (only those
+    named in `labels` when given, e.g. a short form). A deck that fails counts as a wrong point
+    (its error is kept in `fails`); the others' results are kept."""
     c = get_corner(corner)
     t0 = time.time()
     pts = code_points(c, tol_lsb, which)
+    if labels is not None:
+        unknown = set(labels) - {p.label for p in pts}
+        if unknown:
+            raise SlabError(f"unknown code points {', '.join(sorted(unknown))}")
+        pts = [p for p in pts if p.label in labels]
     decks = [quantizer_deck(f"{c.name}_{p.label}", c, logic.spice, [p.vin],
-                            group=f"sar4/codes/{c.name}") for p in pts]
-    res = run_all(decks, desc=f"16-code bench {c.name}")
+                            group=f"sar4{suffix()}/codes/{c.name}") for p in pts]
+    res = run_all(decks, f"16-code bench {c.name}{suffix()}", keep_errors=True, jobs=jobs)
+    lsb = c.vdd / 2 ** N_BITS
     rows, fails = [], []
     for p, r in zip(pts, res):
-        got = codes_from(r, 1, c.vdd_logic)[0]
-        rows.append({"label": p.label, "kind": p.kind, "vin": p.vin, "expect": p.expect, "got": got,
-                     "seconds": r.get("_seconds")})
-        if got != p.expect:
-            fails.append(f"{p.label}: vin {p.vin:.4f} V gave {got}, expected {p.expect}")
+        if "_error" in r:
+            got, err = None, r["_error"].splitlines()[0][:200]
+            fails.append(f"{p.label}: vin {p.vin:.4f} V: deck failed: {err}")
+        else:
+            got = codes_from(r, 1, c.vdd_logic)[0]
+            if got != p.expect:
+                fails.append(f"{p.label}: vin {p.vin:.4f} V gave {got}, expected {p.expect}")
+        row = {"label": p.label, "kind": p.kind, "vin": p.vin, "expect": p.expect, "got": got,
+               "seconds": r.get("_seconds")}
+        if p.kind == "transition" and got is not None:
+            t = int(p.label[1:3])
+            vt = transition_estimate(p.vin, got, t, r)
+            row["transition_v"] = vt
+            row["transition_err_lsb"] = (vt - t * lsb) / lsb if math.isfinite(vt) else math.nan
+        rows.append(row)
+    # transition error per transition: mean of the estimates from its two sides
+    terr: dict[int, list[float]] = {}
+    for row in rows:
+        if math.isfinite(row.get("transition_err_lsb", math.nan)):
+            terr.setdefault(int(row["label"][1:3]), []).append(row["transition_err_lsb"])
+    t_err = {t: float(np.mean(v)) for t, v in sorted(terr.items())}
     # the DAC's own step: the bit-2 trial moves the top plate by 4 units from the sample state
-    steps = [abs(r["v_top0"] - r["v_top1"]) / 4 for r in res
+    ok_res = [r for r in res if "_error" not in r]
+    steps = [abs(r["v_top0"] - r["v_top1"]) / 4 for r in ok_res
              if math.isfinite(r.get("v_top0", math.nan)) and math.isfinite(r.get("v_top1", math.nan))]
     step = float(np.median(steps)) if steps else math.nan
     # supply: average over each single-conversion deck (bit cycles only: an upper bound)
-    i_total = [-(r["i_vh"] + r["i_vl"] + r["i_vr"]) for r in res
+    i_total = [-(r["i_vh"] + r["i_vl"] + r["i_vr"]) for r in ok_res
                if all(math.isfinite(r.get(k, math.nan)) for k in ("i_vh", "i_vl", "i_vr"))]
     out = {
-        "corner": c.name, "tol_lsb": tol_lsb, "lsb_v": c.vdd / 16, "points": rows,
-        "dac_step_v": step, "gain_error_pct": 100 * (step / (c.vdd / 16) - 1),
+        "corner": c.name, "analog": SRC["analog_kind"], "analog_netlist": str(SRC["analog"] or ""),
+        "tol_lsb": tol_lsb, "lsb_v": lsb, "points": rows,
+        "dac_step_v": step, "gain_error_pct": 100 * (step / lsb - 1),
         "n_points": len(rows), "n_fail": len(fails), "fails": fails,
+        "n_right": sum(1 for r in rows if r["got"] == r["expect"]),
         "centres_ok": _all_or_none([r["got"] == r["expect"] for r in rows if r["kind"] == "centre"]),
         "transitions_ok": _all_or_none([r["got"] == r["expect"] for r in rows
                                         if r["kind"] == "transition"]),
+        "transition_err_lsb": t_err,
+        "transition_err_lsb_max": max((abs(v) for v in t_err.values()), default=math.nan),
         "supply_current_ua_max": max(i_total) * 1e6 if i_total else math.nan,
         "supply_current_ua_mean": float(np.mean(i_total)) * 1e6 if i_total else math.nan,
         "wall_s": round(time.time() - t0, 1),
         "logic_cells": logic.n_cells, "logic_transistors": logic.n_transistors,
     }
     if out_dir is not None:
-        write_result(out_dir, "sar4_codes", c.name, {
-            "conversion_rate": conv_rate_hz() / 1e6,
-            "supply_current": out["supply_current_ua_mean"]}, out)
+        figs = {"conversion_rate": conv_rate_hz() / 1e6}
+        if math.isfinite(out["supply_current_ua_mean"]):
+            figs["supply_current"] = out["supply_current_ua_mean"]
+        write_result(out_dir, f"sar4_codes{suffix()}", c.name, figs, out)
+    return out
+
+
+SUPPLY_CODES = (3, 12, 6, 9, 1)   # conversion inputs of the steady-state supply deck (code centres)
+
+
+def run_supply(corner, logic: Logic, out_dir: Path | None = None) -> dict:
+    """Supply current at 2 MS/s: the whole quantizer at transistor level converting back to back
+    (five conversions, the DWA pointer walking), VDDH + VDDL + VREF averaged over the last four
+    whole conversions (the first starts from reset). Each conversion's code is checked too, and
+    the conversion rate is taken from the deck: one code per PHASES clocks."""
+    c = get_corner(corner)
+    lsb = c.vdd / 2 ** N_BITS
+    vins = [(k + 0.5) * lsb for k in SUPPLY_CODES]
+    d = quantizer_deck(f"{c.name}_supply", c, logic.spice, vins, supply_from=0,
+                       group=f"sar4{suffix()}/supply")
+    d.timeout = 1800
+    t0 = time.time()
+    r = run_all([d], desc=f"supply bench {c.name}{suffix()}")[0]
+    codes = codes_from(r, len(vins), c.vdd_logic)
+    parts = {k: -r[f"i_{k}"] * 1e6 for k in ("vh", "vl", "vr")}
+    i_ua = sum(parts.values())
+    ok = codes == list(SUPPLY_CODES)
+    out = {"corner": c.name, "analog": SRC["analog_kind"], "supply_current_ua": i_ua,
+           "i_vddh_ua": parts["vh"], "i_vddl_ua": parts["vl"], "i_vref_ua": parts["vr"],
+           "codes": codes, "expect": list(SUPPLY_CODES), "codes_ok": ok,
+           "conversion_rate_msps": conv_rate_hz() / 1e6,
+           "window": f"{len(vins) - 1} whole conversions after the first",
+           "seconds": r.get("_seconds"), "wall_s": round(time.time() - t0, 1)}
+    if out_dir is not None:
+        figs = {"supply_current": i_ua}
+        if ok:  # a code per 6 clocks, each right: the rate is met at this corner
+            figs["conversion_rate"] = conv_rate_hz() / 1e6
+        write_result(out_dir, f"sar4_supply{suffix()}", c.name, figs, out)
     return out
 
 
@@ -364,6 +515,182 @@ def write_result(out_dir: Path, bench: str, corner: str, figures: dict, extra: d
 
 
 # ----------------------------------------------------------------------------------------------
+# in-place benches of sar4_analog (schematic, or extracted: the post-layout view): comparator
+# decision time and offset through the block's own pins, DAC settling on the top plate
+
+
+OFFSET_SPAN = 12e-3     # offset ramp: VIN from VCM - span to VCM + span ...
+OFFSET_CLOCKS = 48      # ... over this many comparator strobes (0.5 mV per strobe) ...
+OFFSET_PERIOD = 25e-9   # ... one every 25 ns (the decision takes about 1 ns; the SAR clock is 83 ns)
+OVERDRIVE = 10e-3       # decision time at 10 mV overdrive (spec row decision_time)
+
+
+def _block_head(c, title: str) -> str:
+    return f"""* {title} ({SRC['analog_kind']} sar4_analog) at {c.name}
+{includes(c, None)}
+.option klu
+VH vddh 0 {c.vdd}
+VR vref 0 {c.vdd}
+VL vddl 0 {c.vdd_logic}
+VC vcm 0 {c.vdd / 2}
+"""
+
+
+def _xa(sel: list[str]) -> str:
+    return "XA vin vcm cmp samp cmpclk " + " ".join(sel) + " vddh vddl vref 0 sar4_analog"
+
+
+def block_decks(corner) -> list[Deck]:
+    """Three decks on sar4_analog alone with ideal 1.2 V controls:
+    decide  sample VCM - 10 mV, + 10 mV, - 10 mV, + 10 mV onto TOP in turn (VCM on the
+            replica), each time open the switches and strobe: delay from CMPCLK (1.2 V,
+            mid-swing) to CMP (mid-swing) of the third (falling) and fourth (rising) decision;
+            the first round only brings the block out of its operating point. This includes the up-shifter,
+            the down-shifter and the NAND latch, so it bounds the comparator's own decision time.
+    offset  switches closed, VIN ramped over +-16 mV in 64 strobes: offset = VIN - VCM at the
+            first strobe that decides 'above' (0.5 mV steps, a strobe every 25 ns; kick and injection of the block
+            included, mismatch not).
+    settle  (when the top plate is a named net) VIN = VREF sampled with every unit on VREF, then
+            all 15 units to VSS and, 6 clocks later, back: residual |v(T/2) - v(settled)| of the
+            top plate in LSB (settled full-scale step / 16), worst of both edges, as the
+            dac_settling row of cells/dac; T/2 counted from the 1.2 V control edge, so the level
+            shifter's delay is inside it."""
+    c = get_corner(corner)
+    vl, g = c.vdd_logic, f"sar4{suffix()}/block/{c.name}"
+    sample_state = [f"vsel{i} sel{i} 0 {vl if i < 8 else 0}" for i in range(15)]
+    sel = [f"sel{i}" for i in range(15)]
+    decks = []
+    # decide: four sample + strobe rounds (-, +, -, +); the first settles the block from its
+    # operating point (level shifters, latch) and is not counted; measured on the third (CMP
+    # falls) and the fourth (CMP rises), each checked for the right answer
+    vcm, od, rnd = c.vdd / 2, OVERDRIVE, 100e-9
+    vin_pts, samp_pts, clk_pts = [], [], []
+    for k, sgn in enumerate((-1, 1, -1, 1)):
+        t = k * rnd
+        vin_pts += [(t + 1e-9, vcm + sgn * od), (t + 2e-9, vcm + sgn * od)]
+        samp_pts += [(t + 1e-9, vl), (t + 40e-9, vl), (t + 40.2e-9, 0), (t + 99e-9, 0)]
+        clk_pts += [(t + 1e-9, 0), (t + 50e-9, 0), (t + 50.2e-9, vl), (t + 90e-9, vl),
+                    (t + 90.2e-9, 0), (t + 99e-9, 0)]
+    vin, samp, clk = (_pwl([(0, p[0][1])] + p) for p in (vin_pts, samp_pts, clk_pts))
+    text = _block_head(c, "decision time at 10 mV overdrive") + f"""VI vin 0 {vin}
+VS samp 0 {samp}
+VK cmpclk 0 {clk}
+{chr(10).join(sample_state)}
+{_xa(sel)}
+.control
+save v(cmp) v(cmpclk) i(vh) i(vl) i(vr)
+tran 0.1n {4 * rnd:.6e}
+meas tran t_dec_up trig v(cmpclk) val={vl / 2} rise=4 targ v(cmp) val={vl / 2} rise=last
+meas tran t_dec_dn trig v(cmpclk) val={vl / 2} rise=3 targ v(cmp) val={vl / 2} fall=last
+meas tran cmp_mid find v(cmp) at={rnd + 85e-9:.6e}
+meas tran cmp_up find v(cmp) at={3 * rnd + 85e-9:.6e}
+meas tran cmp_dn find v(cmp) at={2 * rnd + 85e-9:.6e}
+.endc
+.end
+"""
+    decks.append(Deck(f"decide_{c.name}", text, group=g))
+    # offset ramp
+    tk = OFFSET_PERIOD
+    t_end = 10e-9 + OFFSET_CLOCKS * tk
+    vin = _pwl([(0, c.vdd / 2 - OFFSET_SPAN), (10e-9, c.vdd / 2 - OFFSET_SPAN),
+                (t_end, c.vdd / 2 + OFFSET_SPAN)])
+    meas = []
+    for k in range(OFFSET_CLOCKS):
+        ts = 10e-9 + k * tk + tk / 2            # strobe (rising CMPCLK)
+        meas.append(f"meas tran v{k} find v(vin) at={ts:.6e}")
+        meas.append(f"meas tran d{k} find v(cmp) at={ts + tk / 2 - 1e-9:.6e}")
+    text = _block_head(c, "comparator offset in place (ramp)") + f"""VI vin 0 {vin}
+VS samp 0 {vl}
+VK cmpclk 0 pulse(0 {vl} {10e-9 + tk / 2:.6e} 0.2n 0.2n {tk / 2 - 0.2e-9:.6e} {tk:.6e})
+{chr(10).join(sample_state)}
+{_xa(sel)}
+.control
+save v(cmp) v(vin)
+tran 0.1n {t_end:.6e}
+{chr(10).join(meas)}
+.endc
+.end
+"""
+    decks.append(Deck(f"offset_{c.name}", text, group=g))
+    top, _ = probe_nets()
+    if top:
+        t_sw, t_back = 100e-9, 100e-9 + 6 * T_CLK
+        samp = _pwl([(0, vl), (60e-9, vl), (60.2e-9, 0)])
+        ctl = _pwl([(0, 0), (t_sw, 0), (t_sw + 0.2e-9, vl), (t_back, vl), (t_back + 0.2e-9, 0)])
+        allsel = [f"vsel{i} sel{i} 0 {ctl}" for i in range(15)]
+        half = T_CLK / 2
+        text = _block_head(c, "DAC settling, full-scale step on the top plate") + f"""VI vin 0 {c.vdd}
+VS samp 0 {samp}
+VK cmpclk 0 0
+{chr(10).join(allsel)}
+{_xa(sel)}
+.control
+save v(xa.{top})
+tran 0.2n {t_back + 6 * T_CLK:.6e}
+meas tran v_before find v(xa.{top}) at={t_sw - 1e-9:.6e}
+meas tran v_dn_half find v(xa.{top}) at={t_sw + half:.6e}
+meas tran v_dn_end find v(xa.{top}) at={t_back - 1e-9:.6e}
+meas tran v_up_half find v(xa.{top}) at={t_back + half:.6e}
+meas tran v_up_end find v(xa.{top}) at={t_back + 6 * T_CLK - 1e-9:.6e}
+.endc
+.end
+"""
+        decks.append(Deck(f"settle_{c.name}", text, group=g))
+    return decks
+
+
+def run_block(corners: list[str], out_dir: Path | None = None, jobs: int | None = 3) -> dict:
+    """block_decks() at each corner (all decks of all corners in one pool); per corner:
+    decision time (ns, worst of both directions), offset (mV), DAC settling (LSB)."""
+    cs = [get_corner(x) for x in corners]
+    per = [block_decks(c) for c in cs]
+    flat = [d for ds in per for d in ds]
+    res = run_all(flat, desc=f"sar4_analog in-place benches{suffix()}", keep_errors=True, jobs=jobs)
+    out, i = {}, 0
+    for c, ds in zip(cs, per):
+        rs = dict(zip([d.name.split("_")[0] for d in ds], res[i:i + len(ds)]))
+        i += len(ds)
+        vl = c.vdd_logic
+        o: dict = {"corner": c.name, "analog": SRC["analog_kind"],
+                   "errors": {k: r["_error"].splitlines()[0][:200] for k, r in rs.items() if "_error" in r}}
+        r = rs["decide"]
+        if "_error" not in r:
+            right = r["cmp_mid"] > 0.8 * vl and r["cmp_up"] > 0.8 * vl and r["cmp_dn"] < 0.2 * vl
+            o.update(t_dec_up_ns=r["t_dec_up"] * 1e9, t_dec_dn_ns=r["t_dec_dn"] * 1e9,
+                     decisions_right=bool(right),
+                     decision_time_ns=max(r["t_dec_up"], r["t_dec_dn"]) * 1e9 if right else math.nan)
+        r = rs["offset"]
+        if "_error" not in r:
+            vs = [r.get(f"v{k}", math.nan) for k in range(OFFSET_CLOCKS)]
+            ds_ = [r.get(f"d{k}", math.nan) > vl / 2 for k in range(OFFSET_CLOCKS)]
+            first = next((k for k, d in enumerate(ds_) if d), None)
+            # monotone: once 'above', stays above (a flip back would be noise or a failure)
+            mono = first is not None and all(ds_[first:]) and first > 0
+            o["offset_mv"] = (vs[first] - c.vdd / 2) * 1e3 if mono else math.nan
+            o["offset_resolution_mv"] = 2 * OFFSET_SPAN / OFFSET_CLOCKS * 1e3
+            o["offset_monotone"] = bool(mono)
+        r = rs.get("settle")
+        if r is None:
+            o["settle_note"] = "no net named TOP in the analog netlist: settling not measured"
+        elif "_error" not in r:
+            lsb_dn = abs(r["v_dn_end"] - r["v_before"]) / 16
+            lsb_up = abs(r["v_up_end"] - r["v_dn_end"]) / 16
+            e_dn = abs(r["v_dn_half"] - r["v_dn_end"]) / lsb_dn
+            e_up = abs(r["v_up_half"] - r["v_up_end"]) / lsb_up
+            o.update(settle_err_dn_lsb=e_dn, settle_err_up_lsb=e_up, dac_settling_lsb=max(e_dn, e_up),
+                     full_scale_step_v=abs(r["v_dn_end"] - r["v_before"]))
+        out[c.name] = o
+        if out_dir is not None:
+            figs = {}
+            if math.isfinite(o.get("decision_time_ns", math.nan)):
+                figs["decision_time"] = o["decision_time_ns"]
+            if math.isfinite(o.get("dac_settling_lsb", math.nan)):
+                figs["dac_settling"] = o["dac_settling_lsb"]
+            write_result(out_dir, f"sar4_block{suffix()}", c.name, figs, o)
+    return out
+
+
+# ----------------------------------------------------------------------------------------------
 # FFT bench: analog part at transistor level, SAR logic (the RTL) co-simulated in Icarus
 
 
@@ -375,6 +702,12 @@ def build_cosim() -> Path:
     import subprocess
     from slab.paths import kit_env
     out = build_dir("sar4", "cosim")
+    so = out / "sar4_cosim.so"
+    srcs = [RTL / "sar4_cosim.v", SRC["rtl"]]
+    stamp = out / "sources.txt"
+    key = "\n".join(f"{p} {p.stat().st_mtime_ns}" for p in srcs)
+    if so.exists() and stamp.exists() and stamp.read_text() == key:
+        return so
     for old in out.glob("*_obj_dir"):
         shutil.rmtree(old)
     shutil.copy(RTL / "sar4_cosim.v", out / "sar4_cosim.v")
@@ -385,10 +718,10 @@ def build_cosim() -> Path:
     cmd = ["ngspice", "vlnggen", "--", "-Wno-WIDTH", "--top-module", "sar4_cosim",
            "sar4_cosim.v", "sar4.v"]
     p = subprocess.run(cmd, cwd=out, env=kit_env(), capture_output=True, text=True, timeout=600)
-    so = out / "sar4_cosim.so"
     if not so.exists():
         errs = [ln for ln in (p.stdout + p.stderr).splitlines() if "%Error" in ln]
         raise SlabError("Verilator build for d_cosim failed: " + (errs[0] if errs else p.stderr[-200:]))
+    stamp.write_text(key)
     return so
 
 
@@ -409,8 +742,9 @@ def sample_times(n: int, first: int = 1) -> np.ndarray:
 
 
 def fft_deck(name: str, corner, vvp: Path, n: int, cycles: int, amp_dbfs: float = -0.5,
-             step: float = 1e-9, group: str = "sar4/fft") -> Deck:
+             step: float = 1e-9, group: str | None = None) -> Deck:
     c = get_corner(corner)
+    group = group or f"sar4{suffix()}/fft"
     vref, vl = c.vdd, c.vdd_logic
     fin, amp = fft_input(c, n, cycles, amp_dbfs)
     phase_deg = math.degrees(FFT_PHASE)
@@ -426,7 +760,7 @@ def fft_deck(name: str, corner, vvp: Path, n: int, cycles: int, amp_dbfs: float 
     for src in ("vh", "vl", "vr"):
         meas.append(f"meas tran i_{src} avg i({src}) from={t0m:.6e} to={t1m:.6e}")
     t_stop = read_time(n) + 1e-9
-    text = f"""* {name}: sar4 analog part (transistor level) + SAR RTL via Verilator (d_cosim), {n} conversions, {cycles} cycles, {c.name}
+    text = f"""* {name}: sar4 analog part ({SRC['analog_kind']}, transistor level) + SAR RTL via Verilator (d_cosim), {n} conversions, {cycles} cycles, {c.name}
 {includes(c, None)}
 .option klu
 VH vddh 0 {vref}
@@ -492,7 +826,7 @@ def run_fft(corner, n: int = 64, cycles: int = 7, amp_dbfs: float = -0.5,
     met = spectrum_metrics(codes, cycles)
     ref = spectrum_metrics(ideal, cycles)
     i_ua = -(r["i_vh"] + r["i_vl"] + r["i_vr"]) * 1e6
-    out = dict(met, corner=c.name, ideal_sndr_db=ref["sndr_db"], ideal_enob=ref["enob"],
+    out = dict(met, corner=c.name, analog=SRC["analog_kind"], ideal_sndr_db=ref["sndr_db"], ideal_enob=ref["enob"],
                codes=codes.tolist(), ideal=ideal.tolist(),
                code_errors=int(np.sum(codes != ideal)), max_code_error=int(np.max(np.abs(codes - ideal))),
                supply_current_ua=i_ua, i_vddh_ua=-r["i_vh"] * 1e6, i_vddl_ua=-r["i_vl"] * 1e6,
@@ -500,7 +834,7 @@ def run_fft(corner, n: int = 64, cycles: int = 7, amp_dbfs: float = -0.5,
                note="analog part transistor level; SAR logic is the RTL, Verilator in d_cosim; "
                     "supply current excludes the SAR logic's own VDDL current")
     if out_dir is not None:
-        write_result(out_dir, "sar4_fft", c.name, {"conversion_rate": conv_rate_hz() / 1e6}, out)
+        write_result(out_dir, f"sar4_fft{suffix()}", c.name, {"conversion_rate": conv_rate_hz() / 1e6}, out)
     return out
 
 
@@ -587,52 +921,178 @@ def run_cells(corners=None, out_dir: Path | None = None) -> dict:
 # command line
 
 
-BENCHES = ("logic", "cells", "codes", "fft")
+BENCHES = ("logic", "cells", "codes", "supply", "block", "fft")
+LONG_BENCHES = BENCHES
+PEX_DIR = "sar4_pex"            # build/sar4_pex: the partial post-layout stand-in and its runs
+BLOCK_PEX = ("sar4_block", "pex", "sar4_analog_pex.spice")   # the layout helper's extraction
+
+
+def partial_pex_netlist() -> Path:
+    """Stand-in until the whole block is extracted: the schematic sar4_analog with the comparator
+    replaced by its Magic extraction (slab.signoff.comparator_pex: the drawn comparator, devices
+    and every coupling capacitance). Partial post-layout: DAC, switches, shifters and wiring are
+    still the schematic's."""
+    from slab.signoff import comparator_pex
+    ex = comparator_pex.extract()
+    comp = ex.netlist.read_text()
+    if ".subckt comparator " not in comp.lower():
+        raise SlabError(f"{ex.netlist}: no .subckt comparator")
+    out = build_dir(PEX_DIR) / "sar4_analog_partial_pex.spice"
+    out.write_text("* PARTIAL post-layout sar4_analog: schematic cells/sar4/sar4_analog.spice with the\n"
+                   f"* comparator from its Magic extraction ({ex.netlist}); the rest is schematic\n"
+                   + (CELL / "sar4_analog.spice").read_text() + "\n" + comp)
+    return out
+
+
+def block_pex_netlist() -> Path:
+    """The whole analog block's extraction (subckt sar4_analog), made by the layout flow
+    (slab.signoff.block) when it exists; SlabError naming what is missing otherwise."""
+    import importlib
+    path = build_dir(*BLOCK_PEX[:2]) / BLOCK_PEX[2]
+    try:
+        block = importlib.import_module("slab.signoff.block")
+    except ImportError:
+        block = None
+    fn = None
+    for name in ("extract_sar4_analog", "extract", "run_pex", "pex"):
+        if block is not None and callable(getattr(block, name, None)):
+            fn = getattr(block, name)
+            break
+    if fn is not None:
+        got = fn()
+        got = getattr(got, "netlist", got)
+        if isinstance(got, (str, Path)) and Path(got).is_file():
+            path = Path(got)
+    if not path.is_file():
+        raise SlabError(f"no extracted sar4_analog at {path} (the block layout and its extraction "
+                        "are not there yet: slab.signoff.block)")
+    return path
+
+
+def _fmt(v, f="{:.2f}"):
+    return "-" if v is None or (isinstance(v, float) and not math.isfinite(v)) else f.format(v)
+
+
+def summary_table(res: dict) -> str:
+    """One row per corner: codes right, worst transition error, supply, FFT, block figures."""
+    hdr = ["corner", "view", "codes right", "max |trans err| LSB", "DAC step V", "supply uA (2 MS/s)",
+           "supply uA (bit cyc.)", "SNDR dB", "SFDR dB", "ENOB", "t_dec ns", "offset mV",
+           "settling LSB", "errors"]
+    rows = []
+    corners = sorted({c for b in ("codes", "supply", "fft", "block") for c in res.get(b, {})})
+    for c in corners:
+        cd, sp = res.get("codes", {}).get(c, {}), res.get("supply", {}).get(c, {})
+        ff, bl = res.get("fft", {}).get(c, {}), res.get("block", {}).get(c, {})
+        errs = [f"{b}: {res[b][c]['error'][:60]}" for b in ("codes", "supply", "fft", "block")
+                if isinstance(res.get(b, {}).get(c), dict) and "error" in res[b][c]]
+        rows.append([c, res.get("analog", "schematic"),
+                     f"{cd['n_right']}/{cd['n_points']}" if "n_points" in cd else "-",
+                     _fmt(cd.get("transition_err_lsb_max"), "{:.3f}"), _fmt(cd.get("dac_step_v"), "{:.4f}"),
+                     _fmt(sp.get("supply_current_ua"), "{:.1f}"), _fmt(cd.get("supply_current_ua_mean"), "{:.1f}"),
+                     _fmt(ff.get("sndr_db")), _fmt(ff.get("sfdr_db")), _fmt(ff.get("enob")),
+                     _fmt(bl.get("decision_time_ns")), _fmt(bl.get("offset_mv")),
+                     _fmt(bl.get("dac_settling_lsb"), "{:.1e}"), "; ".join(errs) or "-"])
+    from slab.spec import render
+    return render(hdr, rows) + f"\nconversion rate {conv_rate_hz() / 1e6:.3f} MS/s " \
+        f"({PHASES} clocks of {T_CLK * 1e9:.1f} ns)"
+
+
+def failed(res: dict) -> list[str]:
+    """What went wrong in a run_lab result: stage errors, wrong codes, an FFT below the ideal's
+    ENOB - 0.5, a wrong decision in the block bench."""
+    bad = []
+    for b in ("codes", "supply", "fft", "block"):
+        for c, r in res.get(b, {}).items():
+            if "error" in r:
+                bad.append(f"{b} {c}: {r['error']}")
+            elif b == "codes" and r["fails"]:
+                bad.append(f"codes {c}: {r['n_fail']} of {r['n_points']} wrong")
+            elif b == "supply" and not r["codes_ok"]:
+                bad.append(f"supply {c}: codes {r['codes']} (want {r['expect']})")
+            elif b == "fft" and not r["enob"] >= r["ideal_enob"] - 0.5:
+                bad.append(f"fft {c}: ENOB {r['enob']:.2f} (ideal {r['ideal_enob']:.2f})")
+            elif b == "block" and (r.get("errors") or not r.get("decisions_right")):
+                bad.append(f"block {c}: {r.get('errors') or 'wrong decision at 10 mV'}")
+    return bad
 
 
 def run_lab(benches, corners, which="all", tol=DEFAULT_TOL_LSB, fft_n=64, fft_cycles=7,
-            out_dir: Path | None = None) -> dict:
-    out: dict = {}
+            out_dir: Path | None = None, labels: list[str] | None = None) -> dict:
+    """The benches at each corner, corner by corner; every result file is written as soon as its
+    bench is done and the summary (JSON) after each stage, so a failure loses nothing before it.
+    A bench that raises is recorded as {"error": ...} and the run goes on."""
+    from tqdm import tqdm
+    out: dict = {"analog": SRC["analog_kind"], "analog_netlist": str(SRC["analog"] or "")}
     logic = None
-    if "logic" in benches or "codes" in benches:
+
+    def save():
+        if out_dir is not None:
+            Path(out_dir).mkdir(parents=True, exist_ok=True)
+            (Path(out_dir) / f"lab6{suffix()}_summary.json").write_text(
+                json.dumps(out, indent=2, default=float))
+
+    per_corner = [b for b in ("codes", "supply", "block", "fft") if b in benches]
+    bar = tqdm(total=len(per_corner) * len(corners) + ("cells" in benches), desc="lab 6",
+               unit="bench", leave=False, position=1)
+    say = tqdm.write
+    if "logic" in benches or "codes" in benches or "supply" in benches:
         logic = build_logic(check="logic" in benches)
         out["logic"] = {"cells": logic.n_cells, "area_um2": logic.area_um2,
                         "transistors": logic.n_transistors,
                         "icarus": [ln for ln in (logic.icarus_rtl + logic.icarus_gates).splitlines()
                                    if ln.startswith("sar4_tb")]}
-        click.echo(f"logic: {logic.n_cells} cells, {logic.area_um2:.0f} um2, "
-                   f"{logic.n_transistors} transistors; Icarus: {out['logic']['icarus']}")
+        say(f"logic: {logic.n_cells} cells, {logic.area_um2:.0f} um2, "
+            f"{logic.n_transistors} transistors; Icarus: {out['logic']['icarus']}")
     if "cells" in benches:
         out["cells"] = run_cells(corners, out_dir)
         for cn, d in out["cells"].items():
-            click.echo(f"cells {cn}: ls_up delay max {d['ls_delay_max_s'] * 1e9:.2f} ns, ls_down "
-                       f"{d['t_down'] * 1e9:.2f} ns, switch Ron {d['ron_min_ohm']:.0f}-{d['ron_max_ohm']:.0f} ohm")
-    if "codes" in benches:
-        out["codes"] = {}
-        for cn in corners:
-            r = run_codes(cn, logic, tol, which, out_dir)
-            out["codes"][cn] = r
-            click.echo(f"codes {cn}: {r['n_points'] - r['n_fail']}/{r['n_points']} right "
-                       f"(tolerance +-{tol} LSB), supply {r['supply_current_ua_mean']:.1f} uA, "
-                       f"{r['wall_s']} s")
-            for f in r["fails"]:
-                click.echo(f"  {f}")
-    if "fft" in benches:
-        out["fft"] = {}
-        for cn in corners:
-            r = run_fft(cn, fft_n, fft_cycles, out_dir=out_dir)
-            out["fft"][cn] = r
-            click.echo(f"fft {cn}: SNDR {r['sndr_db']:.2f} dB (ideal 4-bit on the same samples "
-                       f"{r['ideal_sndr_db']:.2f}), SFDR {r['sfdr_db']:.2f} dB, ENOB {r['enob']:.2f}, "
-                       f"{r['code_errors']} codes off the ideal, {r['wall_s']} s")
+            say(f"cells {cn}: ls_up delay max {d['ls_delay_max_s'] * 1e9:.2f} ns, ls_down "
+                f"{d['t_down'] * 1e9:.2f} ns, switch Ron {d['ron_min_ohm']:.0f}-{d['ron_max_ohm']:.0f} ohm")
+        bar.update(1)
+        save()
+    for cn in corners:
+        for b in per_corner:
+            out.setdefault(b, {})
+            try:
+                if b == "codes":
+                    r = run_codes(cn, logic, tol, which, out_dir, labels=labels)
+                    say(f"codes {cn}{suffix()}: {r['n_right']}/{r['n_points']} right (+-{tol} LSB), "
+                        f"max |transition error| {_fmt(r['transition_err_lsb_max'], '{:.3f}')} LSB, "
+                        f"bit-cycle supply {r['supply_current_ua_mean']:.1f} uA, {r['wall_s']} s")
+                    for f in r["fails"]:
+                        say(f"  {f}")
+                elif b == "supply":
+                    r = run_supply(cn, logic, out_dir)
+                    say(f"supply {cn}{suffix()}: {r['supply_current_ua']:.1f} uA at 2 MS/s "
+                        f"(VDDH {r['i_vddh_ua']:.1f}, VDDL {r['i_vddl_ua']:.1f}, VREF {r['i_vref_ua']:.1f}); "
+                        f"codes {r['codes']} {'right' if r['codes_ok'] else 'WRONG'}, {r['wall_s']} s")
+                elif b == "block":
+                    r = run_block([cn], out_dir)[cn]
+                    say(f"block {cn}{suffix()}: decision {_fmt(r.get('decision_time_ns'))} ns, offset "
+                        f"{_fmt(r.get('offset_mv'))} mV, settling {_fmt(r.get('dac_settling_lsb'), '{:.1e}')} LSB"
+                        + (f"; errors {r['errors']}" if r.get("errors") else ""))
+                else:
+                    r = run_fft(cn, fft_n, fft_cycles, out_dir=out_dir)
+                    say(f"fft {cn}{suffix()}: SNDR {r['sndr_db']:.2f} dB (ideal {r['ideal_sndr_db']:.2f}), "
+                        f"SFDR {r['sfdr_db']:.2f} dB, ENOB {r['enob']:.2f}, {r['code_errors']} codes "
+                        f"off the ideal, {r['wall_s']} s")
+            except SlabError as e:
+                r = {"error": str(e)}
+                say(f"{b} {cn}: ERROR {e}")
+            out[b][cn] = r
+            bar.update(1)
+            save()
+    bar.close()
     return out
 
 
 @click.command(context_settings=dict(help_option_names=["-h", "--help"]))
 @click.argument("folder", required=False, type=click.Path(path_type=Path))
 @click.option("--ref", is_flag=True, help="Run on the reference design (default when no FOLDER).")
+@click.option("--long", "long_form", is_flag=True,
+              help="Everything: all benches, all points, tt and both extreme corners (about 1 h on 2 cores).")
 @click.option("--bench", "benches", default="logic,cells,codes",
-              help=f"Comma list of {', '.join(BENCHES)} (fft is long: minutes).")
+              help=f"Comma list of {', '.join(BENCHES)} (fft, supply: minutes per corner).")
 @click.option("--corner", "corners", multiple=True,
               help="Corner name from spec/corners.yaml (repeatable); default tt_27_3v3.")
 @click.option("--which", type=click.Choice(["all", "centres", "transitions"]), default="all",
@@ -641,12 +1101,20 @@ def run_lab(benches, corners, which="all", tol=DEFAULT_TOL_LSB, fft_n=64, fft_cy
               help="Transition tolerance in LSB.")
 @click.option("--fft-n", type=int, default=64, show_default=True)
 @click.option("--fft-cycles", type=int, default=7, show_default=True)
+@click.option("--post-layout", "post", type=click.Choice(["full", "partial"]), default=None,
+              help="Swap sar4_analog for its extraction: full = the whole block "
+                   "(build/sar4_block/pex), partial = schematic with the extracted comparator.")
+@click.option("--analog-netlist", type=click.Path(path_type=Path), default=None,
+              help="A netlist with .subckt sar4_analog to use instead of the schematic.")
 @click.option("--json", "json_dir", type=click.Path(path_type=Path), default=None,
-              help="Folder for the bench JSON files (default build/sar4/results).")
-def cli(folder, ref, benches, corners, which, tol, fft_n, fft_cycles, json_dir):
+              help="Folder for the bench JSON files (default build/sar4/results, build/sar4_pex/results).")
+def cli(folder, ref, long_form, benches, corners, which, tol, fft_n, fft_cycles, post,
+        analog_netlist, json_dir):
     """Lab 6: the 4-bit SAR quantizer (reference, or the design files in FOLDER)."""
     if folder is not None and ref:
         raise SlabError("give either FOLDER or --ref, not both")
+    if post and analog_netlist:
+        raise SlabError("give either --post-layout or --analog-netlist, not both")
     bl = [b.strip() for b in benches.split(",") if b.strip()]
     bad = [b for b in bl if b not in BENCHES]
     if bad:
@@ -654,10 +1122,38 @@ def cli(folder, ref, benches, corners, which, tol, fft_n, fft_cycles, json_dir):
     if not 0 < tol < 0.5:
         raise SlabError("--tol must be between 0 and 0.5 LSB")
     cs = list(corners) or ["tt_27_3v3"]
+    if long_form:
+        bl = list(LONG_BENCHES)
+        cs = list(corners) or [c.name for c in ci_corners()]
+        which = "all"
     for cn in cs:
         get_corner(cn)
     use_folder(folder)
-    out_dir = json_dir or build_dir("sar4", "results")
-    res = run_lab(bl, cs, which, tol, fft_n, fft_cycles, out_dir)
-    (Path(out_dir) / "lab6_summary.json").write_text(json.dumps(res, indent=2, default=float))
-    click.echo(f"results: {out_dir}")
+    if post == "partial":
+        use_analog(partial_pex_netlist(), "partial_pex")
+    elif post == "full":
+        use_analog(block_pex_netlist(), "pex")
+    elif analog_netlist is not None:
+        use_analog(analog_netlist, "pex")
+    if SRC["analog"] is not None:
+        bl = [b for b in bl if b not in ("logic", "cells")] or bl   # cells are schematic benches
+        click.echo(f"analog view: {SRC['analog_kind']} ({SRC['analog']})")
+    out_dir = json_dir or (build_dir(PEX_DIR, "results") if SRC["analog"] is not None
+                           else build_dir("sar4", "results"))
+    try:
+        res = run_lab(bl, cs, which, tol, fft_n, fft_cycles, out_dir)
+    finally:
+        use_analog(None)
+    table = summary_table(res)
+    (Path(out_dir) / f"lab6{suffix_of(res)}_summary.txt").write_text(table + "\n")
+    click.echo(table)
+    click.echo(f"results: {out_dir}  (hold them against the spec: slab spec check {out_dir})")
+    bad = failed(res)
+    if bad:
+        click.echo("FAILED: " + "; ".join(bad))
+        sys.exit(1)
+
+
+def suffix_of(res: dict) -> str:
+    k = res.get("analog", "schematic")
+    return "" if k == "schematic" else f"_{k}"
