@@ -58,14 +58,46 @@ def test_code_points_layout():
     assert math.isclose(t[1].vin, 1.25 * lsb) and t[1].expect == 1
 
 
+def test_trial_codes_and_transition_estimate():
+    # code 5 = 0101: trials 8, 4, 6, 5
+    assert lab6.trial_codes(5) == [8, 4, 6, 5]
+    assert lab6.trial_codes(0) == [8, 4, 2, 1]
+    # the bit cycle trying code 6 (k = 2) saw TOP 30 mV below REFN: the transition lies 30 mV above VIN
+    res = {"v_top2": 1.62, "v_ref2": 1.65}
+    assert math.isclose(lab6.transition_estimate(1.2, 5, 6, res), 1.23)
+    assert math.isnan(lab6.transition_estimate(1.2, 5, 3, res))
+
+
 def test_sixteen_code_centres_tt(logic, tmp_path):
-    """Whole quantizer at transistor level (stdcell logic included): every code centre."""
+    """Whole quantizer at transistor level (stdcell logic included): every code centre; the
+    top-plate probes of the same decks place all 15 transitions (each tried by the codes on
+    either side) within the stated tolerance."""
     r = lab6.run_codes("tt_27_3v3", logic, which="centres", out_dir=tmp_path)
     assert r["n_points"] == 16
     assert r["fails"] == [], r["fails"]
     assert [p["got"] for p in r["points"]] == list(range(16))
     assert 1.0 < r["supply_current_ua_mean"] < 100.0
     assert (tmp_path / "sar4_codes_tt_27_3v3.json").exists()
+    assert sorted(r["transition_err_lsb"]) == list(range(1, 16))
+    assert r["transition_err_lsb_max"] < lab6.DEFAULT_TOL_LSB, r["transition_err_lsb"]
+    assert -3.0 < r["gain_error_pct"] < 0.0
+
+
+# short form at the extreme corners: the MSB decision's two sides (smallest top-plate swing
+# after sampling, the replica's kick matching matters most) and the two end transitions (where
+# the DAC's gain error adds up), both sides within +-0.25 LSB
+SHORT_EXTREME = ["t08lo", "t08hi", "t01hi", "t15lo"]
+
+
+@pytest.mark.parametrize("corner", ["ss_125_3v0", "ff_m40_3v6"])
+def test_transitions_extreme_corners_short(logic, corner, tmp_path):
+    r = lab6.run_codes(corner, logic, labels=SHORT_EXTREME, out_dir=tmp_path)
+    assert [p["label"] for p in r["points"]] == [p.label for p in lab6.code_points(corner)
+                                                  if p.label in SHORT_EXTREME]
+    assert r["fails"] == [], r["fails"]
+    # the t08 sides both try code 8: that transition is placed within the tolerance
+    assert abs(r["transition_err_lsb"][8]) < lab6.DEFAULT_TOL_LSB
+    assert 1.0 < r["supply_current_ua_mean"] < 100.0
 
 
 @pytest.mark.slow
@@ -99,3 +131,107 @@ def test_fft_cosim_tt(tmp_path):
     r = lab6.run_fft("tt_27_3v3", 64, 7, out_dir=tmp_path)
     assert r["enob"] > r["ideal_enob"] - 0.5
     assert r["max_code_error"] <= 1
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("corner", ["tt_27_3v3", "ss_125_3v0", "ff_m40_3v6"])
+def test_supply_at_2msps(logic, corner, tmp_path):
+    r = lab6.run_supply(corner, logic, out_dir=tmp_path)
+    assert r["codes_ok"], r["codes"]
+    assert 1.0 < r["supply_current_ua"] < 100.0
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("corner", ["tt_27_3v3", "ss_125_3v0", "ff_m40_3v6"])
+def test_block_in_place(corner, tmp_path):
+    r = lab6.run_block([corner], tmp_path)[corner]
+    assert not r["errors"] and r["decisions_right"]
+    assert 0.1 < r["decision_time_ns"] < 20.0
+    assert abs(r["offset_mv"]) < 10.0
+    assert r["dac_settling_lsb"] < 0.1
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("corner", ["ss_125_3v0", "ff_m40_3v6"])
+def test_fft_cosim_extreme_corners(corner, tmp_path):
+    r = lab6.run_fft(corner, 64, 7, out_dir=tmp_path)
+    assert r["enob"] > r["ideal_enob"] - 0.5
+    assert r["max_code_error"] <= 1
+
+
+# ---- post-layout: the whole analog block's Magic extraction (slab.signoff.block) in place of
+# the schematic sar4_analog; short form at tt: the end codes and both sides of the MSB transition
+POST_SHORT = ["c00", "c15", "t08lo", "t08hi"]
+
+
+@pytest.fixture(scope="module")
+def block_pex():
+    from slab.errors import SlabError
+    from slab.signoff import block
+    try:
+        return lab6.block_pex_netlist()
+    except SlabError as e:
+        if not block.SCRIPT.exists():
+            pytest.skip(f"the sar4_analog layout script {block.SCRIPT} is not there yet: {e}")
+        raise
+
+
+def _held_against_spec(folder):
+    from slab.spec import load_spec, passes, read_results
+    rows = load_spec()["rows"]
+    figs = read_results([folder])
+    assert figs
+    bad = [(f.row, f.corner, f.value) for f in figs if f.row in rows and not passes(rows[f.row], f.value)]
+    assert bad == [], bad
+    return {(f.bench, f.row) for f in figs}
+
+
+def test_postlayout_block_tt_short(logic, block_pex, tmp_path):
+    lab6.use_analog(block_pex, "pex")
+    try:
+        assert lab6.probe_nets() == ("top", "refn")     # the extraction names the top plate
+        r = lab6.run_codes("tt_27_3v3", logic, labels=POST_SHORT, out_dir=tmp_path)
+        b = lab6.run_block(["tt_27_3v3"], tmp_path)["tt_27_3v3"]
+    finally:
+        lab6.use_analog(None)
+    assert r["analog"] == "pex" and "sar4_analog_pex" in r["analog_netlist"]
+    assert r["fails"] == [], r["fails"]
+    assert abs(r["transition_err_lsb"][8]) < lab6.DEFAULT_TOL_LSB
+    assert not b["errors"] and b["decisions_right"], b
+    assert 0.1 < b["decision_time_ns"] < 20.0
+    assert abs(b["offset_mv"]) < 10.0
+    assert b["dac_settling_lsb"] < 0.1
+    got = _held_against_spec(tmp_path)
+    assert ("sar4_codes_pex", "conversion_rate") in got and ("sar4_block_pex", "decision_time") in got
+    assert ("sar4_block_pex", "dac_settling") in got
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("corner", ["tt_27_3v3", "ss_125_3v0", "ff_m40_3v6"])
+def test_postlayout_all_points(logic, block_pex, corner, tmp_path):
+    lab6.use_analog(block_pex, "pex")
+    try:
+        r = lab6.run_codes(corner, logic, which="all", out_dir=tmp_path)
+        b = lab6.run_block([corner], tmp_path)[corner]
+    finally:
+        lab6.use_analog(None)
+    assert r["fails"] == [], r["fails"]
+    assert r["transition_err_lsb_max"] < lab6.DEFAULT_TOL_LSB
+    assert not b["errors"] and b["decisions_right"]
+    _held_against_spec(tmp_path)
+
+
+def test_use_analog_rejects_wrong_pins(tmp_path):
+    from slab.errors import SlabError
+    bad = tmp_path / "x.spice"
+    bad.write_text(".subckt sar4_analog VIN VCM CMP\n.ends\n")
+    with pytest.raises(SlabError, match="pins"):
+        lab6.use_analog(bad)
+    with pytest.raises(SlabError, match="no .subckt sar4_analog"):
+        lab6.use_analog(_write(tmp_path / "y.spice", "* empty\n"))
+    assert lab6.SRC["analog"] is None
+
+
+def _write(p, text):
+    p.write_text(text)
+    return p

@@ -90,6 +90,13 @@ def suffix() -> str:
     return "" if k == "schematic" else f"_{k}"
 
 
+def _group(*parts: str) -> str:
+    """Deck folder under build/: sar4/<bench>/... for the schematic view, sar4/<view>/<bench>/...
+    for an extracted one (all inside build/sar4, the grader's writable folder)."""
+    k = SRC["analog_kind"]
+    return "/".join(("sar4",) + (() if k == "schematic" else (k,)) + parts)
+
+
 def probe_nets() -> tuple[str | None, str | None]:
     """Top plate and reference replica as nets inside xq.xana (xa. in the FFT bench), or None
     when the analog netlist in use has no such net (an extracted one may rename them)."""
@@ -408,7 +415,7 @@ def run_codes(corner, logic: Logic, tol_lsb: float = DEFAULT_TOL_LSB, which: str
             raise SlabError(f"unknown code points {', '.join(sorted(unknown))}")
         pts = [p for p in pts if p.label in labels]
     decks = [quantizer_deck(f"{c.name}_{p.label}", c, logic.spice, [p.vin],
-                            group=f"sar4{suffix()}/codes/{c.name}") for p in pts]
+                            group=_group("codes", c.name)) for p in pts]
     res = run_all(decks, f"16-code bench {c.name}{suffix()}", keep_errors=True, jobs=jobs)
     lsb = c.vdd / 2 ** N_BITS
     rows, fails = [], []
@@ -428,11 +435,17 @@ def run_codes(corner, logic: Logic, tol_lsb: float = DEFAULT_TOL_LSB, which: str
             row["transition_v"] = vt
             row["transition_err_lsb"] = (vt - t * lsb) / lsb if math.isfinite(vt) else math.nan
         rows.append(row)
-    # transition error per transition: mean of the estimates from its two sides
+    # transition error per transition: mean of the estimates from every conversion whose SAR
+    # tried that code (its own two sides, and the centres on either side: each of the 15
+    # transitions is tried by the conversions of the codes just below and above it)
     terr: dict[int, list[float]] = {}
-    for row in rows:
-        if math.isfinite(row.get("transition_err_lsb", math.nan)):
-            terr.setdefault(int(row["label"][1:3]), []).append(row["transition_err_lsb"])
+    for row, r in zip(rows, res):
+        if row["got"] is None:
+            continue
+        for t in trial_codes(row["got"]):
+            vt = transition_estimate(row["vin"], row["got"], t, r)
+            if math.isfinite(vt) and abs(vt - row["vin"]) < 1.01 * lsb:
+                terr.setdefault(t, []).append((vt - t * lsb) / lsb)
     t_err = {t: float(np.mean(v)) for t, v in sorted(terr.items())}
     # the DAC's own step: the bit-2 trial moves the top plate by 4 units from the sample state
     ok_res = [r for r in res if "_error" not in r]
@@ -478,7 +491,7 @@ def run_supply(corner, logic: Logic, out_dir: Path | None = None) -> dict:
     lsb = c.vdd / 2 ** N_BITS
     vins = [(k + 0.5) * lsb for k in SUPPLY_CODES]
     d = quantizer_deck(f"{c.name}_supply", c, logic.spice, vins, supply_from=0,
-                       group=f"sar4{suffix()}/supply")
+                       group=_group("supply"))
     d.timeout = 1800
     t0 = time.time()
     r = run_all([d], desc=f"supply bench {c.name}{suffix()}")[0]
@@ -556,7 +569,7 @@ def block_decks(corner) -> list[Deck]:
             dac_settling row of cells/dac; T/2 counted from the 1.2 V control edge, so the level
             shifter's delay is inside it."""
     c = get_corner(corner)
-    vl, g = c.vdd_logic, f"sar4{suffix()}/block/{c.name}"
+    vl, g = c.vdd_logic, _group("block", c.name)
     sample_state = [f"vsel{i} sel{i} 0 {vl if i < 8 else 0}" for i in range(15)]
     sel = [f"sel{i}" for i in range(15)]
     decks = []
@@ -639,7 +652,7 @@ meas tran v_up_end find v(xa.{top}) at={t_back + 6 * T_CLK - 1e-9:.6e}
     return decks
 
 
-def run_block(corners: list[str], out_dir: Path | None = None, jobs: int | None = 3) -> dict:
+def run_block(corners: list[str], out_dir: Path | None = None, jobs: int | None = None) -> dict:
     """block_decks() at each corner (all decks of all corners in one pool); per corner:
     decision time (ns, worst of both directions), offset (mV), DAC settling (LSB)."""
     cs = [get_corner(x) for x in corners]
@@ -744,7 +757,7 @@ def sample_times(n: int, first: int = 1) -> np.ndarray:
 def fft_deck(name: str, corner, vvp: Path, n: int, cycles: int, amp_dbfs: float = -0.5,
              step: float = 1e-9, group: str | None = None) -> Deck:
     c = get_corner(corner)
-    group = group or f"sar4{suffix()}/fft"
+    group = group or _group("fft")
     vref, vl = c.vdd, c.vdd_logic
     fin, amp = fft_input(c, n, cycles, amp_dbfs)
     phase_deg = math.degrees(FFT_PHASE)
@@ -924,7 +937,6 @@ def run_cells(corners=None, out_dir: Path | None = None) -> dict:
 BENCHES = ("logic", "cells", "codes", "supply", "block", "fft")
 LONG_BENCHES = BENCHES
 PEX_DIR = "sar4_pex"            # build/sar4_pex: the partial post-layout stand-in and its runs
-BLOCK_PEX = ("sar4_block", "pex", "sar4_analog_pex.spice")   # the layout helper's extraction
 
 
 def partial_pex_netlist() -> Path:
@@ -945,28 +957,11 @@ def partial_pex_netlist() -> Path:
 
 
 def block_pex_netlist() -> Path:
-    """The whole analog block's extraction (subckt sar4_analog), made by the layout flow
-    (slab.signoff.block) when it exists; SlabError naming what is missing otherwise."""
-    import importlib
-    path = build_dir(*BLOCK_PEX[:2]) / BLOCK_PEX[2]
-    try:
-        block = importlib.import_module("slab.signoff.block")
-    except ImportError:
-        block = None
-    fn = None
-    for name in ("extract_sar4_analog", "extract", "run_pex", "pex"):
-        if block is not None and callable(getattr(block, name, None)):
-            fn = getattr(block, name)
-            break
-    if fn is not None:
-        got = fn()
-        got = getattr(got, "netlist", got)
-        if isinstance(got, (str, Path)) and Path(got).is_file():
-            path = Path(got)
-    if not path.is_file():
-        raise SlabError(f"no extracted sar4_analog at {path} (the block layout and its extraction "
-                        "are not there yet: slab.signoff.block)")
-    return path
+    """The whole analog block's Magic extraction (subckt sar4_analog, internal nets TOP, REFN ...
+    named), by slab.signoff.block.extract(): build/sar4_block/pex/sar4_analog_pex.spice. It
+    builds the GDS when missing and raises SlabError when the layout itself is not there."""
+    from slab.signoff import block
+    return Path(block.extract())
 
 
 def _fmt(v, f="{:.2f}"):
