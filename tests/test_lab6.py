@@ -21,6 +21,21 @@ def test_bad_bench_is_one_line_error():
     assert "unknown bench" in p.stderr and "Traceback" not in p.stderr
 
 
+def test_bad_analog_netlist_is_one_line_error(tmp_path):
+    p = run("lab", "6", "--ref", "--analog-netlist", str(tmp_path / "none.spice"))
+    assert p.returncode == 2 and "no such analog netlist" in p.stderr and "Traceback" not in p.stderr
+    bad = tmp_path / "bad.spice"
+    bad.write_text(".subckt sar4_analog VIN VCM\n.ends\n")
+    p = run("lab", "6", "--ref", "--bench", "codes", "--analog-netlist", str(bad))
+    assert p.returncode == 2 and "pins" in p.stderr and "Traceback" not in p.stderr
+
+
+def test_post_layout_grades_reference_only(tmp_path):
+    d = student_folder(tmp_path, "lab6_stuck_bit")
+    p = run("grade", "6", str(d), "--post-layout", "full")
+    assert p.returncode == 2 and "give no FOLDER" in p.stderr
+
+
 def test_missing_folder_files(tmp_path):
     (tmp_path / "sar4.v").write_text("module sar4; endmodule\n")
     p = run("grade", "6", str(tmp_path))
