@@ -64,6 +64,13 @@ def split_hidden(res: dict) -> tuple[dict, dict]:
     return pub, staff
 
 
+MAX_OUTPUT = 300     # characters of a test's output (the full note stays in extra_data)
+
+
+def short(text: str, n: int = MAX_OUTPUT) -> str:
+    return text if len(text) <= n else text[:n - 5].rstrip() + " ..."
+
+
 def run_checks(checks: list[Check], out: Path | None, title: str = "",
                hidden: list[str] | None = None) -> dict:
     """Run checks in order, print a table, write results.json; return the results dict.
@@ -94,10 +101,10 @@ def run_checks(checks: list[Check], out: Path | None, title: str = "",
             "score": c.max_score if r.passed else 0.0,
             "max_score": c.max_score,
             "status": "passed" if r.passed else "failed",
-            "output": "; ".join(x for x in (
+            "output": short("; ".join(x for x in (
                 f"measured {r.measured}" if r.measured else "",
                 f"limit {r.limit}" if r.limit else "",
-                r.output) if x),
+                r.output) if x)),
             "extra_data": {"measured": r.measured, "limit": r.limit, "note": r.output, "seconds": round(time.time() - t, 2)},
             "visibility": "visible",
             "hidden": is_hidden(c, patterns),

@@ -20,7 +20,7 @@ import click
 
 from slab.errors import SlabError
 from slab.paths import BUILD
-from slab.grade import sandbox
+from slab.grade import sandbox, screen
 from slab.grade.common import Check, Result, exit_code, grader_options, need_folder, run_checks
 from slab.labs import lab3
 from slab.spice import ci_corners
@@ -203,6 +203,7 @@ def build_checks(folder: Path, timeout: float = DEFAULT_TIMEOUT, mc_n: int = lab
         return Result(True, output=f"{path} ({path.stat().st_size} bytes)")
 
     def safety():
+        screen.read_text(folder / lab3.NETLIST)   # text, not too large
         state["lines"] = read_cell(folder)   # follows .include inside the folder, refuses outside
         return Result(True, output=check_safety(state["lines"]))
 

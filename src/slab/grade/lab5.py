@@ -19,6 +19,24 @@ from slab.labs import lab5
 from slab.paths import BUILD
 
 
+def _gds_problem(gds: Path) -> str:
+    """A short reason a GDS the student's script wrote cannot be used, or ''."""
+    if not gds.is_file():
+        return ""
+    import klayout.db as db
+    ly = db.Layout()
+    try:
+        ly.read(str(gds))
+    except Exception as e:
+        return f"{gds.name} is not readable GDS: {str(e)[:120]}"
+    tops = ly.top_cells()
+    if not tops:
+        return f"{gds.name} has no top cell (no cells at all)"
+    if len(tops) > 1:
+        return f"{gds.name} has {len(tops)} top cells ({', '.join(c.name for c in tops[:4])}); needs one: dac_array"
+    return ""
+
+
 def grade(folder: Path, out: Path | None, sizes: Path = lab5.SIZES, picture: bool = True) -> dict:
     if not folder.is_dir():
         raise SlabError(f"{folder} is not a folder")
@@ -27,7 +45,13 @@ def grade(folder: Path, out: Path | None, sizes: Path = lab5.SIZES, picture: boo
 
     def steps():
         if "s" not in cache:
-            cache["s"] = lab5.flow(folder, work, sizes, picture=picture)
+            try:
+                cache["s"] = lab5.flow(folder, work, sizes, picture=picture)
+            except SlabError:
+                raise
+            except Exception as e:   # the flow choked on the student's GDS: say on what
+                raise SlabError(_gds_problem(work / "dac_array.gds") or
+                                f"lab 5 flow stopped: {type(e).__name__}: {str(e)[:160]}")
             lab5.report(cache["s"], work, f"Lab 5 grade: {folder}")
         return cache["s"]
 

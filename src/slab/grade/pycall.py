@@ -20,9 +20,12 @@ RUNNER = r'''
 import json, os, pickle, sys, traceback, importlib.util
 import numpy as np
 req = sys.argv[1]
+MAIN = os.getpid()
 with open(os.path.join(req, "req.pkl"), "rb") as fh:
     r = pickle.load(fh)
 def fail(msg):
+    if os.getpid() != MAIN:          # a forked child of the student's code: only the parent answers
+        os._exit(1)
     with open(os.path.join(req, "error.txt"), "w") as fh:
         fh.write(msg[:500])
     sys.exit(3)
@@ -95,7 +98,7 @@ def call(policy: sandbox.Policy, folder: Path, module: str, func: str, args=(), 
     if r.timed_out:
         raise SlabError(f"{func} ran longer than {timeout:g} s (time limit)")
     if err.is_file():
-        msg = err.read_text(errors="replace").strip()
+        msg = err.read_text(errors="replace").strip() or f"{func} failed without a message"
         if msg == NOT_IMPLEMENTED:
             raise NotImplementedError(func)
         raise SlabError(msg)

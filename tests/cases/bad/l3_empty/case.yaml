@@ -1,0 +1,5 @@
+# empty folder
+lab: 3
+check: 'netlist present'
+reason: 'not found'
+args: ['--mc', '4', '--timeout', '20']

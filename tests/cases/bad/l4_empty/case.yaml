@@ -1,0 +1,5 @@
+# empty folder
+lab: 4
+check: 'source screen'
+reason: 'not found'
+args: ['--corners', 'none', '--timeout', '15']

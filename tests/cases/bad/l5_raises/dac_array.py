@@ -1,0 +1,3 @@
+import sys
+import klayout.db as db
+w = 1 / 0
