@@ -61,7 +61,8 @@ def screen_spice(path: Path, folder: Path, cards: set[str] = CARDS, seen: set | 
         toks = ln.split()
         word = toks[0].lower()
         where = f"{path.name}:{n}"
-        if word.lstrip(".") in SHELL_WORDS or word.startswith("!"):
+        head = re.split(r"[^\w.!]", word, maxsplit=1)[0]     # 'system(...)' -> 'system'
+        if head.lstrip(".") in SHELL_WORDS or word.startswith("!"):
             raise SlabError(f"{where}: shell command not allowed: '{ln[:60]}'")
         if word in (".control", ".endc"):
             raise SlabError(f"{where}: .control block not allowed in a design netlist")
