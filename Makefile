@@ -4,7 +4,7 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 SLAB   := $(VENV)/bin/slab
 STAMP  := $(VENV)/.installed
-DEB_PKGS := libopenblas-dev pkg-config gfortran
+DEB_PKGS := libopenblas-dev pkg-config gfortran bubblewrap
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
