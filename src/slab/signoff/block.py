@@ -371,9 +371,9 @@ def main(argv: list[str]) -> int:
 LEAF_CELLS = ("ls_up", "ls_down", "samp_switch")
 
 
-def leaf_signoff(name: str, out: Path | None = None):
+def leaf_signoff(name: str, out: Path | None = None, drc_too: bool = True):
     """A leaf cell's own layout script (cells/sar4/NAME_layout.py) -> GDS, kit DRC, kit LVS against
-    cells/sar4/NAME.spice. Returns (drc result, lvs result)."""
+    cells/sar4/NAME.spice. Returns (drc result or None, lvs result)."""
     import subprocess
     from slab.signoff import drc, lvs
     from slab.signoff.cell import lvs_netlist
@@ -388,7 +388,7 @@ def leaf_signoff(name: str, out: Path | None = None):
         raise SlabError(f"{script.name} failed: {(p.stderr or p.stdout).strip().splitlines()[-1:]}")
     (d / "drc").mkdir(exist_ok=True)
     (d / "lvs").mkdir(exist_ok=True)
-    rd = drc.run_drc(gds, d / "drc", topcell=name)
+    rd = drc.run_drc(gds, d / "drc", topcell=name) if drc_too else None
     cdl = lvs_netlist(CELLS / "sar4" / f"{name}.spice", d / "lvs" / f"{name}.cdl")
     rl = lvs.run_lvs(gds, cdl, d / "lvs", topcell=name)
     return rd, rl
