@@ -1,0 +1,96 @@
+# sar4_block: the quantizer's whole analog block laid out (`sar4_analog`)
+
+Issue 6, "the central block laid out whole": every device of `cells/sar4/sar4_analog.spice`
+(17 `ls_up`, 2 `ls_down`, 2 `samp_switch`, the 15 unit bottom-plate switches of `dac15` with
+`pw=3.2u`, the replica cap and its nmos, the comparator, the NAND SR latch) and the 15-unit DAC
+array, in one layout drawn by klayout.db scripts. The SAR logic (`sar4_logic`) is not in it.
+
+| file | what |
+|---|---|
+| `cells/sar4_block/sar4_analog_layout.py` | top: `python sar4_analog_layout.py OUT.gds [SIZES.yaml]` (also writes `OUT.nets.json`, probe points for naming internal nets in the extraction) |
+| `cells/sar4/ls_up_layout.py`, `ls_down_layout.py`, `samp_switch_layout.py` | the leaf cells, each a script beside its netlist; `segments()` gives the devices to the block |
+| `cells/sar4_core/sar4_core.py` (unchanged) | DAC array + comparator + TOP route, placed whole |
+| `src/slab/layout/mosrow.py` | transistor strips: two rows, four routing channels, left-edge track packing, Metal4 joins and ports |
+| `src/slab/signoff/block.py` | sign-off: `python -m slab.signoff.block gds\|drc\|lvs\|pex\|rules\|area\|leaves\|faults\|all` |
+| `mk/sar4_block.mk` | `make sar4_block-gds/-drc/-lvs/-pex/-rules/-area/-leaves/-faults/-ref/-test` |
+| `tests/test_sar4_block.py` | CI: DRC, LVS, extraction, array rules, leaves' LVS, three planted faults |
+
+## Floorplan
+
+    [ sar4_core: DAC array | comparator ] |7 columns| [ replica cap 13.94 um ]
+    [ strip: 15 x (ls_up k + unit switch k) | ls_up clk, samp | 2 sampling switches |
+      replica nmos | 2 ls_down | NAND latch ]
+
+* **Strip** (`slab.layout.mosrow`): NMOS row below, PMOS row above, ThickGateOx over the hv runs, lv
+  devices (shifter input inverters, the NANDs) outside it. PMOS NWells are grouped by bulk net
+  (VDDL / VDDH / VREF, 1.8 um apart, NW.b1); unit slices alternate in mirror order so that wells
+  of one net merge across slices. Four Metal3 channels (C0 NMOS gates, C1 NMOS S/D, C2 PMOS S/D,
+  C3 PMOS gates); each terminal drops a Metal2 line to its net's track, tracks are packed by the
+  left-edge rule, a net in several channels is joined by Metal4 columns. ptap strip under C0,
+  one ntap strip per NWell group over C3.
+* **Devices as drawn**: unit switch pmos 3.2u as 2 x 1.6u fingers, replica nmos 9u as 5 x 1.8u,
+  NAND2 with the sizes of `sg13g2_nand2_1` (drawn here from lv transistors; the kit cell is not
+  copied). KLayout LVS merges the parallel fingers, so sizes compare to the schematic's.
+* **Routes out of the strip**: Metal4 columns from the strip's top channel: B0..B14 up to the
+  array's bottom-plate pins (Metal3 stubs to its left pins), TOP/REFN/CLKH/OUTP/OUTN/VDDH/VSS up
+  to the comparator's Metal3 tracks (extended past its right edge), BR and REFN to the replica
+  cap (Metal5 tab; TopMetal1 tab -> TopVia1 -> Metal5 -> Via4).
+* **Pins**: Metal3 pin + label on each pin net's track in the strip; the core's own labels are
+  dropped (its pins are internal nets of the block).
+
+## Sign-off (measured 16 Dec 2026, machine shared with other runs)
+
+| check | result | time |
+|---|---|---|
+| layout size | 314.89 x 78.37 um = 0.02468 mm2 (bounding box) | 0.4 s to draw |
+| kit DRC, main + extra rules, no density (not a finished tile) | 0 violations | 22-56 s |
+| kit LVS vs `sar4_analog.spice` flattened (+ leaf netlists, `sg13g2_nand2_1` from the kit netlist), pin-name check | netlists match, 248 devices (232 MOS + 15 unit caps + replica cap) with W/L | 6-16 s |
+| leaf cells on their own (`ls_up`, `ls_down`, `samp_switch`) | DRC 0, LVS clean (10 / 2 / 2 devices) | about 25 s each |
+| array's project rules (RING/DUMMY/CC, `dac_array_rules.drc`) | block's `dac_array` = script output (XOR 0 shapes), deck 0 violations | 2 s |
+| Magic extraction | 254 transistors (fingers apart), 57 cap_cmim (incl. dummies), 1398 coupling caps | 1.2-2.2 s |
+
+LVS schematic: `slab.signoff.block.schematic_cdl()` flattens the reference to kit devices,
+evaluating the subckt parameters (`dac15 pw=3.2u`) and splitting each unit cap into the two
+halves the array draws (`slab.layout.draw.half_unit`, as for sar4_core).
+
+## For the post-layout benches
+
+`slab.signoff.block.extract()` -> `build/sar4_block/pex/sar4_analog_pex.spice` (also
+`make sar4_block-pex`): `.subckt sar4_analog VIN VCM CMP SAMP CMPCLK SEL0 .. SEL14 VDDH VDDL VREF VSS`,
+kit devices as X lines with sizes, every coupling capacitance (`cthresh 0`). It builds the GDS
+when missing and raises SlabError when the layout script is missing. Internal block nets are
+named (TOP, REFN, BR, B0..B14, DB0..DB14, DBN0..DBN14, CLKH, CLKHB, SH, SHB, OUTP, OUTN, OUTPB,
+OUTNB, CMPB) through labels added to the extraction's flat copy only.
+
+Extracted wiring capacitance (sum of coupling caps on the net, excluding cap_cmim): TOP 50 fF
+(18 fF to VSS, 1.0-1.1 fF to each B<k>, 4 fF to REFN), REFN 27 fF, OUTP 48 fF / OUTN 53 fF,
+CLKH 65 fF, B<k> 84-123 fF (the bottom-plate tracks run from each switch to the array's pins).
+TOP now carries about 23 fF more than REFN: the replica no longer matches the top plate
+exactly (it was drawn as 15 unit areas); the post-layout 16-code bench shows whether that matters.
+
+## Area
+
+`python -m slab.signoff.block area` -> `build/sar4_block/results/layout_area_block.json`:
+`block_area` 0.02468 mm2 (whole block) and `area` 0.00347 mm2 (the DAC + comparator part: the
+sar4_core instance inside the block, the same cell as `cells/sar4_core`, whose own area row is
+unchanged).
+
+## Planted faults (`python -m slab.signoff.block faults`, tests)
+
+| fault | caught by |
+|---|---|
+| `ls_out_short`: ls_up 3's OUT and OUTB shorted (a Via3 where the DBN3 column crosses the DB3 track) | LVS (8 problems) |
+| `missing_switch`: unit 5's bottom-plate nmos without its Activ | LVS (unmatched device) |
+| `m3_space`: a Metal3 piece 0.06 um under Mn.b from a track | kit DRC (M3.b) |
+
+## Tests (`tests/test_sar4_block.py`)
+CI form 13 tests, 99 s here (block DRC, block LVS with device count, extraction pins and total
+W per model and cap area against the schematic, array rules, leaves' LVS, 3 faults, missing-layout
+error). `--long` adds the leaves' own DRC (3 x about 25 s).
+
+## Not done
+* The SAR logic is not placed (neither ORFS nor beside by hand); the block's SEL/SAMP/CMPCLK/CMP
+  pins are where the logic would connect.
+* The strip is one long row (315 um): folding it into two strips beside the core would about
+  halve the bounding box; the DAC + comparator area row does not depend on it.
+* No density fill (not a finished tile).
