@@ -102,3 +102,15 @@ def test_roster_20_copies_lab4(tmp_path):
     assert rc == 0, out
     rows = list(csv.DictReader(open(cls / "lab4_summary.csv")))
     assert len(rows) == 20 and all(r["score"] == r["max_score"] for r in rows)
+
+
+def test_roster_collect_only(tmp_path):
+    cls = lab1_class(tmp_path)
+    shutil.rmtree(cls / "cy")
+    rc, out = grade_roster("1", str(cls / "ana"), "--samples", "16384", "--out", str(cls / "ana" / "results.json"))
+    assert rc == 1, out          # graded (vq1/vq2 are missing from this student's dem.py)
+    rc, out = grade_roster("1", "--roster", str(cls), "--collect")
+    assert rc == 0 and "collected 1/3" in out, out
+    rows = {r["student"]: r for r in csv.DictReader(open(cls / "lab1_summary.csv"))}
+    assert rows["ana"]["status"] == "graded" and float(rows["ana"]["score"]) > 0
+    assert rows["ben"]["status"] == "missing"

@@ -147,7 +147,7 @@ def exit_code(res: dict) -> int:
     return 0 if all(t["status"] == "passed" for t in res["tests"]) else 1
 
 
-ROSTER_OPTS = {"roster", "jobs", "student_timeout", "results_dir", "summary", "hidden"}
+ROSTER_OPTS = {"roster", "jobs", "student_timeout", "results_dir", "summary", "hidden", "collect"}
 
 
 def grader_options(lab: int):
@@ -168,8 +168,10 @@ def grader_options(lab: int):
                       help="roster: write DIR/<student>/results.json instead of into each folder")
         @click.option("--summary", type=click.Path(path_type=Path), default=None,
                       help="roster: class summary CSV (default ROSTER/labN_summary.csv)")
+        @click.option("--collect", is_flag=True,
+                      help="roster: grade nothing, only gather existing results.json into the summary")
         @functools.wraps(f)
-        def wrapper(*a, hidden, roster, jobs, student_timeout, results_dir, summary, **kw):
+        def wrapper(*a, hidden, roster, jobs, student_timeout, results_dir, summary, collect, **kw):
             if hidden:
                 os.environ["SLAB_HIDDEN"] = ",".join(hidden_patterns() + list(hidden))
             if roster is None:
@@ -182,7 +184,7 @@ def grader_options(lab: int):
                 raise SlabError("--jobs must be >= 1")
             args = R.passthrough(ctx, ROSTER_OPTS | {"out"})
             R.grade_roster(lab, roster, args, jobs, student_timeout or R.DEFAULT_STUDENT_TIMEOUT,
-                           results_dir, summary)
+                           results_dir, summary, collect)
         return wrapper
     return deco
 

@@ -92,8 +92,10 @@ def grade_one(lab: int, student: Path, out: Path, args: list[str], timeout: floa
 
 def grade_roster(lab: int, roster: Path, args: list[str], jobs: int | None = None,
                  timeout: float = DEFAULT_STUDENT_TIMEOUT, results_dir: Path | None = None,
-                 summary: Path | None = None) -> Path:
-    """Grade every student folder under roster; returns the summary CSV path."""
+                 summary: Path | None = None, collect: bool = False) -> Path:
+    """Grade every student folder under roster; returns the summary CSV path.
+    collect=True grades nothing: it only gathers the results.json already written (for example by
+    the tasks of a Slurm job array) into the summary."""
     studs = students(roster)
     jobs = max(1, min(jobs or default_jobs(lab), len(studs)))
     summary = Path(summary or Path(roster) / f"lab{lab}_summary.csv")
@@ -102,12 +104,27 @@ def grade_roster(lab: int, roster: Path, args: list[str], jobs: int | None = Non
     def out_for(s: Path) -> Path:
         return (Path(results_dir) / s.name / "results.json") if results_dir else s / "results.json"
 
-    click.echo(f"lab {lab}: {len(studs)} students, {jobs} workers, {timeout:g} s per student")
+    if not collect:
+        click.echo(f"lab {lab}: {len(studs)} students, {jobs} workers, {timeout:g} s per student")
     t0 = time.time()
     rows: dict[str, dict] = {}
+    if collect:
+        for s in studs:
+            f = out_for(s)
+            try:
+                rows[s.name] = json.loads(f.read_text())
+                rows[s.name].update(_status="graded", _seconds=rows[s.name].get("execution_time", 0),
+                                    _results=str(f))
+            except (OSError, ValueError):
+                rows[s.name] = _failed(lab, s, f"no readable {f}", 0.0)
+                rows[s.name].update(_status="missing", _seconds=0.0, _results="")
+        studs_todo = []
+    else:
+        studs_todo = studs
     with ThreadPoolExecutor(max_workers=jobs) as pool, \
-            tqdm(total=len(studs), desc=f"grading lab {lab}", unit="student", file=sys.stderr) as bar:
-        futs = {pool.submit(grade_one, lab, s, out_for(s), args, timeout): s for s in studs}
+            tqdm(total=len(studs_todo), desc=f"grading lab {lab}", unit="student", file=sys.stderr,
+                 disable=not studs_todo) as bar:
+        futs = {pool.submit(grade_one, lab, s, out_for(s), args, timeout): s for s in studs_todo}
         for f in as_completed(futs):
             s = futs[f]
             try:
@@ -133,8 +150,11 @@ def grade_roster(lab: int, roster: Path, args: list[str], jobs: int | None = Non
             w.writerow([s.name, r["_status"], r["score"], r["max_score"], r["_seconds"], r["_results"]]
                        + [by.get(n, "") for n in names])
     bad = sum(1 for r in rows.values() if r["_status"] != "graded")
-    click.echo(f"graded {len(studs) - bad}/{len(studs)} students in {wall:.1f} s "
-               f"({jobs} workers); summary: {summary}")
+    if collect:
+        click.echo(f"collected {len(studs) - bad}/{len(studs)} results; summary: {summary}")
+    else:
+        click.echo(f"graded {len(studs) - bad}/{len(studs)} students in {wall:.1f} s "
+                   f"({jobs} workers); summary: {summary}")
     return summary
 
 

@@ -28,6 +28,48 @@ Yosys, Icarus, OpenVAF, xschem) and the kit are expected on the machine, as on t
 | `slab size dac --goal area --trials 40` | Optuna sizing over batch ngspice |
 | `slab grade N DIR` | grader (pytest-backed checks, Gradescope `results.json`) |
 
+## Grading: isolation, hidden checks, a whole class
+`slab grade N DIR` runs the student's code confined (`src/slab/grade/sandbox.py`, one module for
+every grader): bubblewrap (Debian `bubblewrap`, installed by `make`) gives new mount, pid, network,
+ipc and uts namespaces with only `/usr`, `/etc`, `/opt` (tools, kit), the Python runtime, the
+student's folder (read-only) and one private work folder under `build/labN/grade/<student>/`
+visible, plus a private `/tmp`; then `setpriv` drops to a throw-away uid (root is exempt from the
+process limit, hence the uid) and `prlimit` caps address space, processes, file size and CPU time;
+a wall-time limit kills the whole pid namespace. No reference cell, hidden case or grader file is
+readable, and there is no network. Lab 1/2 `dem.py` functions run one confined process per call
+(`pycall.py`: arguments in, a NumPy `.npz` out, nothing the student writes is unpickled); the
+ngspice, Yosys, Icarus and layout-script launches of labs 3-6 go through the sandbox; student SPICE is
+screened first (`screen.py`: no `.control`, shell, simulator cards, `.include`/`.lib` outside the
+folder or the kit) and Verilog too (`slab.logic.vsafe`: no `$system`/file tasks, no `` `include``).
+Without bubblewrap the graders fall back to `unshare` + uid + limits (the file system is then not
+narrowed; `SLAB_SANDBOX=require` refuses instead). `tests/cases/bad/` holds 31 malformed
+submissions (`tests/test_grade_bad.py`).
+
+Hidden checks: `--hidden 'PATTERN'` (repeatable, shell pattern on check names; or `SLAB_HIDDEN`,
+or `Check(hidden=True)`) keeps the score in `results.json` and withholds the output and figures;
+the full record goes to `results.staff.json` beside it.
+
+A class: `slab grade 4 --roster DIR [--jobs N] [--student-timeout S] [--results-dir D]` grades every
+folder under DIR, each student in its own process, `--jobs` of them at once (default: cores /
+the cores one grader keeps busy), with a tqdm bar; one `results.json` per student and
+`DIR/lab4_summary.csv` (student, status graded/timeout/error, score, seconds, one column per
+check). A crash or timeout is that student's failed `grader` test, never the end of the run.
+Measured: 20 copies of the lab 4 reference (`--corners none`: RTL, synthesis, gate-level Icarus)
+with 4 workers in 62 s (one student: 13 s).
+
+When a class outgrows one machine, the same command fans out as a Slurm job array, one student
+per task (each task is the one-student grader with its own sandbox), then one small job gathers
+the summary:
+
+```sh
+ls -d class/*/ > students.txt                                   # one folder per line
+jid=$(sbatch --parsable --array=1-$(wc -l < students.txt)%50 --cpus-per-task=2 --time=01:00:00 \
+      --wrap 'slab grade 4 "$(sed -n ${SLURM_ARRAY_TASK_ID}p students.txt)" --corners tt')
+sbatch --dependency=afterany:$jid --wrap 'slab grade 4 --roster class --collect'
+```
+`--collect` grades nothing: it reads each `class/<student>/results.json` into
+`class/lab4_summary.csv` (a student whose task died shows as `missing`).
+
 ## Make targets
 `make gds drc lvs pex` build and sign off every layout under `build/`; `make faults` plants the CI
 faults and prints which check caught each; `make datasheet` regenerates `docs/datasheet_*.md` from the
