@@ -2,7 +2,7 @@
 # against cells/sar4/sar4_analog.spice, Magic extraction for the post-layout benches, the array's
 # project rules inside the block, the area, the planted faults. Outputs under build/sar4_block/.
 .PHONY: sar4_block-gds sar4_block-drc sar4_block-lvs sar4_block-pex sar4_block-rules sar4_block-area \
-        sar4_block-leaves sar4_block-faults sar4_block-ref sar4_block-test sar4_block-test-long
+        sar4_block-leaves sar4_block-faults sar4_block-netgen sar4_block-ref sar4_block-test sar4_block-test-long
 
 SAR4_BLOCK_GDS := build/sar4_block/sar4_analog.gds
 
@@ -30,6 +30,10 @@ sar4_block-lvs: $(SAR4_BLOCK_GDS)
 sar4_block-pex: $(SAR4_BLOCK_GDS)
 	$(PY) -m slab.signoff.block pex
 
+# Netgen: Magic's netlist of the block against the flattened schematic
+sar4_block-netgen: sar4_block-pex
+	$(PY) -m slab.signoff.block netgen
+
 sar4_block-rules: $(SAR4_BLOCK_GDS)
 	$(PY) -m slab.signoff.block rules
 
@@ -43,7 +47,7 @@ sar4_block-leaves: $(STAMP)
 sar4_block-faults: $(STAMP)
 	$(PY) -m slab.signoff.block faults
 
-sar4_block-ref: sar4_block-drc sar4_block-lvs sar4_block-pex sar4_block-rules sar4_block-area sar4_block-leaves
+sar4_block-ref: sar4_block-drc sar4_block-lvs sar4_block-pex sar4_block-netgen sar4_block-rules sar4_block-area sar4_block-leaves
 
 sar4_block-test: $(STAMP)
 	$(PY) -m pytest -ra tests/test_sar4_block.py

@@ -148,3 +148,16 @@ def test_drc_catches_planted_spacing(work):
 def test_extract_says_when_the_layout_is_missing(tmp_path):
     with pytest.raises(block.SlabError):
         block.extract(tmp_path / "none.gds")
+
+
+def test_netgen_matches_the_extraction(pex):
+    """The netlist the benches simulate (Magic's) against the schematic, by Netgen."""
+    ok, line, _ = block.netgen_lvs(pex.parent)
+    assert ok, line
+
+
+def test_netgen_catches_a_missing_switch_in_the_extraction(work):
+    g = block.plant("missing_switch", work / "ng_fault" / "sar4_analog.gds")
+    p = block.extract(g, work / "ng_fault" / "pex" / "sar4_analog_pex.spice")
+    ok, line, _ = block.netgen_lvs(p.parent)
+    assert not ok, line

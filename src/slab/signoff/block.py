@@ -307,9 +307,9 @@ def area(gds: Path | None = None, outdir: Path | None = None) -> tuple[Path, dic
 def main(argv: list[str]) -> int:
     import click
     rc = 0
-    steps = ("gds", "drc", "lvs", "pex", "area", "rules")
+    steps = ("gds", "drc", "lvs", "pex", "netgen", "area", "rules")
     if len(argv) != 1 or argv[0] not in steps + ("all", "faults", "leaves"):
-        raise SlabError("usage: python -m slab.signoff.block gds|drc|lvs|pex|area|rules|leaves|faults|all")
+        raise SlabError("usage: python -m slab.signoff.block gds|drc|lvs|pex|netgen|area|rules|leaves|faults|all")
     if argv[0] == "leaves":
         for name in LEAF_CELLS:
             rd, rl = leaf_signoff(name)
@@ -352,6 +352,10 @@ def main(argv: list[str]) -> int:
             p = extract()
             n, c = extract_counts(p)
             click.echo(f"pex {CELL}: {n} transistors, {c} capacitors ({time.time() - t:.1f} s) {p}")
+        elif step == "netgen":
+            ok, line, rep = netgen_lvs()
+            click.echo(f"netgen {CELL} (Magic netlist vs schematic): {line} {rep}")
+            rc |= not ok
         elif step == "rules":
             n, r = array_rules()
             click.echo(f"array rules in {CELL}: dac_array differs from its script in {n} shapes; "
@@ -504,6 +508,48 @@ def array_rules(gds: Path | None = None, out: Path | None = None):
         b = db.Region(arr.begin_shapes_rec(blk.layer(*ld)))
         diff += (a ^ b).count()
     return diff, run_rules(ref_gds, d)
+
+
+# ---------------------------------------------------------------- the extraction against the schematic
+
+def netgen_lvs(pex_dir: Path | None = None, timeout: float = 300) -> tuple[bool, str, Path]:
+    """Netgen compares Magic's own netlist of the block (the one the benches simulate, coupling
+    caps and dummy caps with both plates on VSS left out) with the flattened schematic: a second
+    LVS, on the extraction itself. Returns (match, Netgen's final line, report)."""
+    from slab.signoff.tools import run
+    raw = (Path(pex_dir) if pex_dir else out_dir("pex")) / f"{CELL}_magic.spice"
+    if not raw.is_file():
+        extract()
+    d = (Path(pex_dir).parent if pex_dir else out_dir()) / "netgen"
+    d.mkdir(parents=True, exist_ok=True)
+    lay = []
+    for ln in raw.read_text().splitlines():
+        t = ln.split()
+        if t and t[0][0] in "Cc":
+            continue
+        if t and "cap_cmim" in t and t[1] == t[2]:
+            continue
+        lay.append(ln)
+    (d / "lay.spice").write_text("\n".join(lay) + "\n")
+    cdl = schematic_cdl(d / "sch.cdl")
+    sch = []
+    for ln in cdl.read_text().splitlines():
+        if ln[:1] in "MC":
+            ln = "X" + re.sub(r" (ng|m)=1\b", "", ln)
+        sch.append(ln)
+    (d / "sch.spice").write_text("\n".join(sch) + "\n")
+    setup = KIT / "libs.tech" / "netgen" / "ihp-sg13g2_setup.tcl"
+    rep = d / "netgen.out"
+    if rep.exists():
+        rep.unlink()
+    run(["netgen", "-batch", "lvs", f"lay.spice {CELL}", f"sch.spice {CELL}", str(setup), str(rep)],
+        d, d / "netgen.log", timeout)
+    if not rep.is_file():
+        raise SlabError(f"Netgen wrote no report (log {d / 'netgen.log'})")
+    text = rep.read_text()
+    final = [ln.strip() for ln in text.splitlines() if ln.startswith("Final result")]
+    line = final[-1] if final else "no final result"
+    return "Circuits match uniquely" in line, line, rep
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ array, in one layout drawn by klayout.db scripts. The SAR logic (`sar4_logic`) i
 | `cells/sar4/ls_up_layout.py`, `ls_down_layout.py`, `samp_switch_layout.py` | the leaf cells, each a script beside its netlist; `segments()` gives the devices to the block |
 | `cells/sar4_core/sar4_core.py` (unchanged) | DAC array + comparator + TOP route, placed whole |
 | `src/slab/layout/mosrow.py` | transistor strips: two rows, four routing channels, left-edge track packing, Metal4 joins and ports |
-| `src/slab/signoff/block.py` | sign-off: `python -m slab.signoff.block gds\|drc\|lvs\|pex\|rules\|area\|leaves\|faults\|all` |
+| `src/slab/signoff/block.py` | sign-off: `python -m slab.signoff.block gds\|drc\|lvs\|pex\|netgen\|rules\|area\|leaves\|faults\|all` |
 | `mk/sar4_block.mk` | `make sar4_block-gds/-drc/-lvs/-pex/-rules/-area/-leaves/-faults/-ref/-test` |
 | `tests/test_sar4_block.py` | CI: DRC, LVS, extraction, array rules, leaves' LVS, three planted faults |
 
@@ -48,6 +48,7 @@ array, in one layout drawn by klayout.db scripts. The SAR logic (`sar4_logic`) i
 | leaf cells on their own (`ls_up`, `ls_down`, `samp_switch`) | DRC 0, LVS clean (10 / 2 / 2 devices) | about 25 s each |
 | array's project rules (RING/DUMMY/CC, `dac_array_rules.drc`) | block's `dac_array` = script output (XOR 0 shapes), deck 0 violations | 2 s |
 | Magic extraction | 254 transistors (fingers apart), 57 cap_cmim (incl. dummies), 1398 coupling caps | 1.2-2.2 s |
+| Netgen: Magic's netlist (the one the benches simulate) vs the flat schematic | Circuits match uniquely | 0.4 s |
 
 LVS schematic: `slab.signoff.block.schematic_cdl()` flattens the reference to kit devices,
 evaluating the subckt parameters (`dac15 pw=3.2u`) and splitting each unit cap into the two
@@ -82,6 +83,7 @@ unchanged).
 | `ls_out_short`: ls_up 3's OUT and OUTB shorted (a Via3 where the DBN3 column crosses the DB3 track) | LVS (8 problems) |
 | `missing_switch`: unit 5's bottom-plate nmos without its Activ | LVS (unmatched device) |
 | `m3_space`: a Metal3 piece 0.06 um under Mn.b from a track | kit DRC (M3.b) |
+| `missing_switch`, extracted by Magic | Netgen (no unique match) |
 
 ## Tests (`tests/test_sar4_block.py`)
 CI form 13 tests, 99 s here (block DRC, block LVS with device count, extraction pins and total
