@@ -107,8 +107,8 @@ def slices():
 
 PINS = ["VIN", "VCM", "CMP", "SAMP", "CMPCLK"] + [f"SEL{k}" for k in range(N_UNITS)] + ["VDDH", "VDDL", "VREF", "VSS"]
 # comparator pin -> block net, in column order left to right
-CMP_NETS = [("inp", "TOP"), ("inn", "REFN"), ("clk", "CLKH"), ("outp", "OUTP"), ("outn", "OUTN"),
-            ("vdd", "VDDH"), ("vss", "VSS")]
+CMP_NETS = [("clk", "CLKH"), ("outp", "OUTP"), ("outn", "OUTN"), ("vdd", "VDDH"), ("inp", "TOP"),
+            ("vss", "VSS"), ("inn", "REFN")]
 
 
 def core_layout(sizes):
