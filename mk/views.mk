@@ -1,7 +1,7 @@
 # Hand-over views (issue 8) and the generated datasheets.
 .PHONY: views views-test datasheet
 
-# xschem symbols/schematics, dac15.va, the DAC array LEF; then the Verilog-A vs transistor bench at tt
+# xschem symbols/schematics, dac15.va, sar4_core.va, the LEFs; then the Verilog-A vs transistor benches
 views: $(STAMP)
 	$(PY) -m slab.views
 
@@ -10,4 +10,4 @@ datasheet: $(STAMP)
 	$(PY) -m slab.datasheet
 
 views-test: $(STAMP)
-	$(PY) -m pytest -ra tests/test_views_va.py tests/test_views_xschem.py tests/test_views_lef.py tests/test_datasheet.py
+	$(PY) -m pytest -ra tests/test_views_va.py tests/test_views_core_va.py tests/test_views_xschem.py tests/test_views_lef.py tests/test_datasheet.py

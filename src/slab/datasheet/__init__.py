@@ -258,6 +258,88 @@ def _plot_va(d: dict, out: Path) -> Path | None:
     return out
 
 
+def core_va_section(sh: Sheet, results) -> None:
+    """The quantizer core's Verilog-A model (cells/sar4/views/sar4_core.va) against the transistor
+    level (slab.views.core_va): thresholds of the SAR trials, TOP at the code centres, decisions."""
+    va = [(f, d) for f, d in results if d["bench"].startswith("sar4_core_va")]
+    sh.add("## Behavioural model of the core (Verilog-A) against the transistor level", "")
+    if not va:
+        sh.add("No comparison run yet (`make views`).", "")
+        return
+    va.sort(key=lambda fd: (fd[1]["bench"], _corner_rank(fd[1]["corner"])))
+    sh.add("`cells/sar4/views/sar4_core.va` (OpenVAF) models `sar4_core` (DAC capacitor array and "
+           "comparator, same pins): unit capacitors with weights, the comparator input's voltage-dependent "
+           "capacitance and its coupling to the reference input (fitted to step charges), offset and "
+           "regeneration (fitted to the decision time at two overdrives). Parameters are measured on the "
+           "transistor level at each corner (`sar4_core_va`: the schematic netlist; `sar4_core_va_pex`: the "
+           "layout extracted by Magic, with its extracted unit weights). Stimulus, the same on both: the "
+           "input sampled onto TOP in the SAR sample state and the reference input on a bench capacitor, "
+           "then one trial code and one strobe. Threshold: the input at which the decision flips, by "
+           "bisection on both, for every trial; TOP: top plate minus reference input before the strobe "
+           "at the code centres. Differences in LSB (a sixteenth of vref); tolerances are held by "
+           "`tests/test_views_core_va.py`. Not modelled: the kickback when the comparator fires (it "
+           "shows as the small common part of the threshold difference) and the supply current.", "")
+    f0, d0 = va[0]
+    near = sh.res(f0, ["extra", "near_offset_lsb"], "g")
+    sh.add("| bench | corner | threshold, max difference (LSB) | resolution (LSB) | TOP, max difference (LSB) "
+           f"| same decision at centres | same decision within {near} LSB either side of the thresholds | offset (mV) "
+           "| regeneration tau (ps) | run (s) |",
+           "|---|---|---|---|---|---|---|---|---|---|")
+    for f, d in va:
+        e = d["extra"]
+        k = ["extra", "params"]
+        sh.add(f"| {d['bench']} | `{d['corner']}` | {sh.res(f, ['extra', 'threshold_max_err_lsb'], '.2e')} "
+               f"| {sh.res(f, ['extra', 'threshold_resolution_lsb'], '.1e')} "
+               f"| {sh.res(f, ['extra', 'top_max_err_lsb'], '.2e')} "
+               f"| {sh.res(f, ['extra', 'centre_decisions_agree'], 'g')} of {sh.res(f, ['extra', 'trials', -1], 'g')} "
+               f"| {sh.res(f, ['extra', 'near_decisions_agree'], 'g')} of {sh.res(f, ['extra', 'near_decisions_total'], 'g')} "
+               f"| {sh.num(e['params']['vos'] * 1e3, {'file': rel(f), 'key': k + ['vos'], 'scale': 1e3})} "
+               f"| {sh.num(e['params']['tau'] * 1e12, {'file': rel(f), 'key': k + ['tau'], 'scale': 1e12}, '.3g')} "
+               f"| {sh.res(f, ['extra', 'seconds', 'total'], '.3g')} |")
+    sh.add("")
+    tt = [(f, d) for f, d in va if d["corner"] == "tt_27_3v3"]
+    for f, d in tt:
+        e = d["extra"]
+        sh.add(f"Thresholds, {d['bench']} at `{d['corner']}` (ideal: trial times the LSB):", "",
+               "| trial | transistor level (V) | model (V) | difference (LSB) | transistor level from ideal (LSB) |",
+               "|---|---|---|---|---|")
+        for i in range(len(e["trials"])):
+            sh.add(f"| {sh.res(f, ['extra', 'trials', i], 'g')} | {sh.res(f, ['extra', 'threshold_spice_v', i], '.5f')} "
+                   f"| {sh.res(f, ['extra', 'threshold_va_v', i], '.5f')} | {sh.res(f, ['extra', 'threshold_err_lsb', i], '+.4f')} "
+                   f"| {sh.res(f, ['extra', 'threshold_inl_spice_lsb', i], '+.3f')} |")
+        sh.add("")
+    if tt:
+        png = _plot_core_va(tt, BUILD / "datasheet" / "core_va.png")
+        sh.image(png, "core_va", "core thresholds, Verilog-A against transistor level")
+
+
+def _plot_core_va(runs, out: Path) -> Path:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(9, 5.5), sharex=True)
+    for _, d in runs:
+        e = d["extra"]
+        lsb = e["lsb_v"]
+        t = e["trials"]
+        inl_v = [(v - i) / lsb for v, i in zip(e["threshold_va_v"], e["threshold_ideal_v"])]
+        a1.plot(t, e["threshold_inl_spice_lsb"], "o-", label=f"{d['bench']}: transistor level")
+        a1.plot(t, inl_v, "x--", label=f"{d['bench']}: Verilog-A")
+        a2.plot(t, e["threshold_err_lsb"], "o-", label=f"{d['bench']}: threshold")
+        a2.plot(t, e["top_err_lsb"], "x--", label=f"{d['bench']}: TOP at the code centre")
+    a1.set_ylabel("threshold - ideal / LSB")
+    a2.set_ylabel("model - transistor / LSB")
+    a2.set_xlabel("SAR trial (units on VSS)")
+    for a in (a1, a2):
+        a.grid(alpha=0.3)
+        a.legend(fontsize=7)
+    fig.tight_layout()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(out, dpi=100)
+    plt.close(fig)
+    return out
+
+
 def dem_section(sh: Sheet, results) -> None:
     sh.add("## DEM spectra (the selectors of the first lab, slab.dem)", "")
     dem = [(f, d) for f, d in results if d["bench"] == "dem_extracted"]
@@ -323,6 +405,7 @@ def sar4_sheet(results, docs: Path) -> Path:
     pins_section(sh, CELLS / "sar4" / "sar4.spice", "sar4", None)
     spec_section(sh, results, None)
     area_section(sh, results, None, None)
+    core_va_section(sh, results)
     views_list(sh, SAR_VIEWS)
     sources_section(sh, [Path(s["file"]) for s in sh.sources if "file" in s])
     return sh.write()

@@ -33,10 +33,11 @@ def dac_views() -> list[Path]:
 
 
 def sar4_views() -> list[Path]:
+    from slab.views import core_va
     missing = [str(f) for f in SAR_FILES if not f.exists()]
     if missing:
         raise SlabError("quantizer core netlists missing: " + ", ".join(missing))
-    return xschem.write_views("sar4", SAR_FILES, SAR_VIEWS, lib_dirs=[DAC_VIEWS],
+    return [core_va.write_va()] + xschem.write_views("sar4", SAR_FILES, SAR_VIEWS, lib_dirs=[DAC_VIEWS],
                               primitive_pins={"sar4_logic": logic_pins()})
 
 
@@ -86,6 +87,26 @@ def core_lef(gds: Path | None = None, out: Path = CORE_LEF) -> Path:
     return lef.write_lef(lef.gds_abstract(gds, "sar4_core"), out, source="cells/sar4_core/sar4_core.py")
 
 
+def core_compare(corners=()) -> None:
+    """The quantizer core's model against the transistor level: the schematic netlist at each corner,
+    and the layout extracted by Magic (into build/views/) at tt."""
+    import click
+    from slab.spice import ci_corners
+    from slab.views import core_va
+    runs = [(c, {}) for c in (corners or [c.name for c in ci_corners()])]
+    try:
+        runs.append(("tt_27_3v3", {"extracted": True, "pex": core_va.extract_core()}))
+    except SlabError as e:
+        click.echo(f"no extracted core ({e}): its comparison is skipped", err=True)
+    for c, kw in runs:
+        r = core_va.compare(c, **kw)
+        e = r["extra"]
+        click.echo(f"{r['bench']} {c}: thresholds {e['threshold_max_err_lsb']:.2e} LSB, TOP "
+                   f"{e['top_max_err_lsb']:.2e} LSB, decisions {e['centre_decisions_agree']}+"
+                   f"{e['near_decisions_agree']} of {len(e['trials']) + e['near_decisions_total']} alike "
+                   f"({e['seconds']['total']:.1f} s) -> {r['_path']}")
+
+
 def main(argv=None) -> None:
     import click
 
@@ -93,8 +114,10 @@ def main(argv=None) -> None:
     @click.option("--compare/--no-compare", default=True, help="run the Verilog-A vs transistor bench")
     @click.option("--corner", "corners", multiple=True,
                   help="corners of the comparison (default: the CI corners of spec/corners.yaml)")
-    def cli(compare, corners):
-        """Regenerate the DAC and quantizer views; optionally run the Verilog-A comparison."""
+    @click.option("--only", type=click.Choice(["dac", "core"]), default=None,
+                  help="run only the DAC's or only the quantizer core's comparison")
+    def cli(compare, corners, only):
+        """Regenerate the DAC and quantizer views; optionally run the Verilog-A comparisons."""
         for p in dac_views() + [dac_lef()]:
             click.echo(f"wrote {p}")
         try:
@@ -102,7 +125,9 @@ def main(argv=None) -> None:
                 click.echo(f"wrote {p}")
         except SlabError as e:  # the quantizer core may not be there yet: the DAC views still count
             click.echo(f"skipped the sar4 views: {e}", err=True)
-        if compare:
+        if compare and only != "dac":
+            core_compare(corners)
+        if compare and only != "core":
             from slab.spice import ci_corners
             runs = [(c, {}) for c in (corners or [c.name for c in ci_corners()])] + [("tt_27_3v3", {"skew": True})]
             if veriloga.PEX_NETLIST.exists():

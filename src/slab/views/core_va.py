@@ -56,6 +56,8 @@ BISECT_STEPS = 12       # fallback: 3 LSB window / 2**13: 4e-4 LSB resolution of
 WINDOW_LSB = 1.5        # fallback: thresholds searched within +-1.5 LSB of the ideal b*LSB
 CLOAD = 20e-15          # bench load on outp and outn (as the lab-3 comparator benches)
 GROUP = "views/sar4_core_va"
+SETTLE_S = 2e-9         # trial code to strobe: with 0.8 ns the extracted core's thresholds moved up to
+                        # 0.007 LSB (the B_k steps couple into the comparator; the SAR gives it ~40 ns)
 READ_AFTER_S = 10e-9    # characterisation: decision read 10 ns after the strobe
 READ_TAUS = 10          # comparison: read at the decision time for 1 mV plus 10 tau plus 0.5 ns (resolves
                         # 1 mV * exp(-10) = 45 nV, far below the bisection's 0.16 mV)
@@ -413,11 +415,12 @@ def _levels(code_vss: int) -> list[int]:
 def _core_deck(name: str, corner: str, tclk: float, vins: list[float], kind: str, netlist: str | None,
                osdi=None, params=None, probe: bool = False):
     """One instance of the core per trial b = 1..15, each with its own VIN. Timeline: TOP on VIN and
-    inn on VCM (bench switches) in the sample state until 1 ns; trial code at 1.2 ns; strobe at 2 ns,
+    inn on VCM (bench switches) in the sample state until 1 ns; trial code at 1.2 ns; strobe SETTLE_S later,
     decision read params["read_after_s"] later; TOP read just before the strobe."""
     from slab.spice import Deck, corner_section, get_corner
     from slab.spice.runner import spiceinit_text
-    t_open, t_code, t_clk = 1e-9, 1.2e-9, 2e-9
+    t_open, t_code = 1e-9, 1.2e-9
+    t_clk = t_code + SETTLE_S
     t_read = t_clk + min(params["read_after_s"], tclk / 2 - 1e-9)
     vh = get_corner(corner).vdd / 2
     lines, meas = [], []
@@ -545,7 +548,7 @@ def compare(corner: str = "tt_27_3v3", extracted: bool = False, out: Path | None
     near_v = {"below": dn[2], "above": dn[3]}
     near_agree = sum(a == b for key in ("below", "above") for a, b in zip(near_s[key], near_v[key]))
     extra = {
-        "lsb_v": lsb, "tclk_s": tclk, "source": source, "params": p,
+        "lsb_v": lsb, "tclk_s": tclk, "source": source, "params": p, "trials": list(range(1, n + 1)),
         "threshold_spice_v": th_s, "threshold_va_v": th_v, "threshold_ideal_v": ideal,
         "threshold_err_lsb": th_err, "threshold_max_err_lsb": max(abs(e) for e in th_err),
         "threshold_resolution_lsb": res_lsb,
