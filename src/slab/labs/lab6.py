@@ -447,6 +447,12 @@ def run_codes(corner, logic: Logic, tol_lsb: float = DEFAULT_TOL_LSB, which: str
             if math.isfinite(vt) and abs(vt - row["vin"]) < 1.01 * lsb:
                 terr.setdefault(t, []).append((vt - t * lsb) / lsb)
     t_err = {t: float(np.mean(v)) for t, v in sorted(terr.items())}
+    # the same transitions with the gain and offset taken out (end-point fit over t = 1 .. 15):
+    # integral non-linearity, which a gain error of the DAC (top-plate parasitics) does not move
+    inl: dict[int, float] = {}
+    if 1 in t_err and 15 in t_err:
+        a, b = t_err[1], t_err[15]
+        inl = {t: e - (a + (b - a) * (t - 1) / 14) for t, e in t_err.items()}
     # the DAC's own step: the bit-2 trial moves the top plate by 4 units from the sample state
     ok_res = [r for r in res if "_error" not in r]
     steps = [abs(r["v_top0"] - r["v_top1"]) / 4 for r in ok_res
@@ -466,6 +472,8 @@ def run_codes(corner, logic: Logic, tol_lsb: float = DEFAULT_TOL_LSB, which: str
                                         if r["kind"] == "transition"]),
         "transition_err_lsb": t_err,
         "transition_err_lsb_max": max((abs(v) for v in t_err.values()), default=math.nan),
+        "inl_lsb": inl, "inl_lsb_max": max((abs(v) for v in inl.values()), default=math.nan),
+        "full_scale_gain_pct": 100 * (t_err[15] - t_err[1]) / 14 if inl else math.nan,
         "supply_current_ua_max": max(i_total) * 1e6 if i_total else math.nan,
         "supply_current_ua_mean": float(np.mean(i_total)) * 1e6 if i_total else math.nan,
         "wall_s": round(time.time() - t0, 1),
@@ -1102,9 +1110,9 @@ def markdown_tables(dirs) -> str:
              ("_pex", "post-layout (whole block extracted)")]
     corners = [c.name for c in ci_corners()]
     out = []
-    hdr = ("| view | corner | codes right | max abs transition error (LSB) | DAC step (V) | "
+    hdr = ("| view | corner | codes right | max abs transition error (LSB) | INL, end-point fit (LSB) | DAC step (V) | "
            "supply at 2 MS/s (uA) | bit-cycle supply (uA) | decision (ns) | offset (mV) | "
-           "DAC settling (LSB) | SNDR / SFDR (dB) | ENOB |\n|" + "---|" * 12)
+           "DAC settling (LSB) | SNDR / SFDR (dB) | ENOB |\n|" + "---|" * 13)
     out.append(hdr)
     for suf, name in views:
         for c in corners:
@@ -1121,6 +1129,7 @@ def markdown_tables(dirs) -> str:
                 kinds = f"{cd['n_right']}/{cd['n_points']} ({nc} centres, {nt} transition sides)"
             out.append("| " + " | ".join([
                 name, c, kinds or "-", _fmt(cd.get("transition_err_lsb_max"), "{:.3f}"),
+                _fmt(cd.get("inl_lsb_max"), "{:.3f}"),
                 _fmt(cd.get("dac_step_v"), "{:.4f}"),
                 (_fmt(sp.get("supply_current_ua"), "{:.1f}") + ("" if sp.get("codes_ok", True) else " (codes WRONG)")) if sp else "-",
                 _fmt(cd.get("supply_current_ua_mean"), "{:.1f}"),
