@@ -54,6 +54,7 @@ def test_bad_case(case, tmp_path):
     wall = time.time() - t0
     uid = sandbox.UID_BASE + p.pid % sandbox.UID_SPAN
     assert p.returncode == 1, f"exit {p.returncode} (2/3 = the grader broke): {so[-2000:]}"
+    print(so[-3000:])
     res = json.loads(out.read_text())
     by = {t["name"]: t for t in res["tests"]}
     assert want in by, f"no check {want!r}: {list(by)}"
@@ -65,5 +66,7 @@ def test_bad_case(case, tmp_path):
     # every other check still reported (run, or failed with a reason of its own)
     assert len(res["tests"]) >= 4 and all(x["output"] or x["status"] == "passed" for x in res["tests"])
     assert wall < WALL[lab]
-    time.sleep(0.2)
+    t1 = time.time()
+    while sandbox_procs(uid) and time.time() - t1 < 5:    # SIGKILLed ones may take a moment to go
+        time.sleep(0.2)
     assert sandbox_procs(uid) == [], "processes left behind"

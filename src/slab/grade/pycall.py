@@ -8,6 +8,7 @@ from __future__ import annotations
 
 import json
 import pickle
+import shutil
 import uuid
 from pathlib import Path
 
@@ -83,9 +84,17 @@ def call(policy: sandbox.Policy, folder: Path, module: str, func: str, args=(), 
          timeout: float | None = None):
     """func(*args, **kwargs) from folder/module, confined; returns arrays (a tuple if it returned
     one). SlabError with a short reason on any failure (time limit, memory, exception, bad return)."""
+    req = Path(policy.work).resolve() / "calls" / uuid.uuid4().hex[:12]
+    try:
+        return _call(req, policy, folder, module, func, args, kwargs, timeout)
+    finally:
+        shutil.rmtree(req, ignore_errors=True)
+
+
+def _call(req: Path, policy: sandbox.Policy, folder: Path, module: str, func: str, args=(),
+          kwargs=None, timeout: float | None = None):
     folder = Path(folder).resolve()
     timeout = timeout or policy.timeout
-    req = Path(policy.work).resolve() / "calls" / uuid.uuid4().hex[:12]
     req.mkdir(parents=True)
     with open(req / "req.pkl", "wb") as fh:
         pickle.dump({"folder": str(folder), "module": module, "func": func, "args": tuple(args),
