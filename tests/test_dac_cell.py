@@ -30,7 +30,7 @@ def test_committed_sizes_are_legal_and_keep_layout_keys():
 
 def test_bad_sizes_are_refused():
     with pytest.raises(dac.SlabError, match="kit minimum"):
-        dac.Sizes(cw=1.0, cl=1.0, nw=1, nl=0.45, pw=1, pl=0.4).check()
+        dac.Sizes(cw=1.0, cl=1.0, nw=1, nl=0.45, pw=1, pl=0.4, qw=10, ql=2).check()
 
 
 @pytest.fixture(scope="module")
@@ -62,6 +62,17 @@ def test_switching_current_at_tt(tt_eval):
     assert f["supply_current"] < 3 * floor_ua
 
 
+def test_ktc_noise_at_tt(tt_eval):
+    """Integrated top-plate noise in the sampling phase: about sqrt(kT/C) of the whole top plate
+    (15 units plus the comparator gate and switch parasitics, so a little above 15 units' kT/C)."""
+    f = tt_eval["corners"]["tt_27_3v3"]
+    c_units = 15 * tt_eval["mc"]["_extra"]["mean_ff"] * 1e-15
+    ktc_uv = math.sqrt(1.380649e-23 * 300.15 / c_units) * 1e6
+    print(f"kT/C: {f['_extra']['ktc_noise_uv']:.1f} uV measured, {ktc_uv:.1f} uV for 15 units alone")
+    assert 0.8 * ktc_uv < f["_extra"]["ktc_noise_uv"] < 2.5 * ktc_uv
+    assert f["ktc_noise"] == pytest.approx(f["_extra"]["ktc_noise_uv"] * 1e-6 / f["_extra"]["lsb_top_v"])
+
+
 def test_unit_cap_monte_carlo(tt_eval):
     s = dac.load_sizes()
     m = tt_eval["mc"]
@@ -84,7 +95,7 @@ def test_monte_carlo_is_reproducible():
 def test_weak_switch_fails_settling():
     """The bench can fail: a 0.3/40 um switch pair (megaohms) misses 0.1 LSB at T/2."""
     from slab.spice import run_one
-    weak = dac.Sizes(cw=3.6, cl=3.6, nw=0.3, nl=40.0, pw=0.3, pl=40.0)
+    weak = dac.Sizes(cw=3.6, cl=3.6, nw=0.3, nl=40.0, pw=0.3, pl=40.0, qw=2, ql=1)
     r = run_one(dac.settling_deck(weak, "tt_27_3v3", group="dac/test_weak"))
     f = dac.settling_figures(r, dac.sar_timing())
     print(f"weak switch: {f['dac_settling']:.3g} LSB")

@@ -12,8 +12,8 @@ vref vref 0 {vdd}
 vdb db 0 pwl(0 {vdd} {t0} {vdd} {t0+tedge} 0 {t0+2*tclk} 0 {t0+2*tclk+tedge} {vdd}
 + {t0+3*tclk+5n} {vdd} {t0+3*tclk+5n+tedge} 0)
 XD top {{ ' '.join(['db'] * 15) }} vref 0 dac15 cw={{ s.cw }}u cl={{ s.cl }}u nw={{ s.nw }}u nl={{ s.nl }}u pw={{ s.pw }}u pl={{ s.pl }}u
-* comparator-like load on the top plate: hv nmos input-device gate ({{ load_w }}u/{{ load_l }}u)
-XL ld top tl 0 sg13_hv_nmos w={{ load_w }}u l={{ load_l }}u ng=1 m=1
+* comparator load on the top plate: one input device of the sized pair ({{ load_w }}u/{{ load_l }}u, {{ load_ng }} fingers)
+XL ld top tl 0 sg13_hv_nmos w={{ load_w }}u l={{ load_l }}u ng={{ load_ng }} m=1
 vld ld 0 {vdd/2}
 vtl tl 0 0.3
 * reset level near ground so the full-scale step keeps the top plate inside the rails
