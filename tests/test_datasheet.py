@@ -35,6 +35,16 @@ def test_numbers_traced(sheets):
     assert "| comparator_case (`comparator`) | 6.789 | +32% | pass |" in sar
 
 
+def test_core_model_section(sheets):
+    """The core's Verilog-A comparison shows up in the sar4 sheet only, its figures traced."""
+    paths, _ = sheets
+    sar = paths["datasheet_sar4"].read_text()
+    assert "Behavioural model of the core" in sar and "Behavioural model of the core" not in paths["datasheet_dac"].read_text()
+    assert "| sar4_core_va | `tt_27_3v3` | 1.50e-03 | 7.8e-04 | 3.00e-04 | 3 of 3 | 6 of 6 | -0.25 | 42 |" in sar
+    assert "| 3 | 0.65432 | 0.65401 | -0.0015 | +0.172 |" in sar
+    assert (paths["datasheet_sar4"].parent / "datasheet_sar4_core_va.png").exists()
+
+
 def test_typed_number_is_caught(sheets):
     paths, _ = sheets
     md = paths["datasheet_sar4"]

@@ -35,20 +35,22 @@ Brief: the figure the brief states; limit: the limit in force (spec/spec.yaml). 
 | row | unit | brief | limit | corner | bench (cell) | measured | margin | result |
 |---|---|---|---|---|---|---|---|---|
 | Conversion rate | MS/s | >= 2 | >= 2 | - | - | not measured | - | - |
-| Unit-cap sigma (Monte Carlo) | % | <= 0.3 | <= 0.3 | `mc_tt_27_3v3` | dac_unit_cap_mc (`dac`) | 0.2797 | +7% | pass |
-| DAC settling error at half a clock | LSB | <= 0.1 | <= 0.1 | `tt_27_3v3` | dac_settling (`dac`) | 1.832e-06 | +100% | pass |
-| DAC settling error at half a clock | LSB | <= 0.1 | <= 0.1 | `ss_125_3v0` | dac_settling (`dac`) | 6.531e-07 | +100% | pass |
-| DAC settling error at half a clock | LSB | <= 0.1 | <= 0.1 | `ff_m40_3v6` | dac_settling (`dac`) | 7.401e-07 | +100% | pass |
+| Unit-cap sigma (Monte Carlo) | % | <= 0.3 | <= 0.3 | `mc_tt_27_3v3` | dac_unit_cap_mc (`dac`) | 0.282 | +6% | pass |
+| DAC settling error at half a clock | LSB | <= 0.1 | <= 0.1 | `tt_27_3v3` | dac_settling (`dac`) | 2.421e-06 | +100% | pass |
+| DAC settling error at half a clock | LSB | <= 0.1 | <= 0.1 | `ss_125_3v0` | dac_settling (`dac`) | 4.424e-07 | +100% | pass |
+| DAC settling error at half a clock | LSB | <= 0.1 | <= 0.1 | `ff_m40_3v6` | dac_settling (`dac`) | 1.059e-06 | +100% | pass |
 | Comparator offset sigma | mV | <= 10 | <= 10 | - | - | not measured | - | - |
 | Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | - | - | not measured | - | - |
-| Supply current | uA | <= 100 | <= 100 | `tt_27_3v3` | dac_settling (`dac`) | 2.88 | +97% | pass |
-| Supply current | uA | <= 100 | <= 100 | `ss_125_3v0` | dac_settling (`dac`) | 2.632 | +97% | pass |
-| Supply current | uA | <= 100 | <= 100 | `ff_m40_3v6` | dac_settling (`dac`) | 3.304 | +97% | pass |
+| Supply current | uA | <= 100 | <= 100 | `tt_27_3v3` | dac_settling (`dac`) | 2.438 | +98% | pass |
+| Supply current | uA | <= 100 | <= 100 | `ss_125_3v0` | dac_settling (`dac`) | 2.297 | +98% | pass |
+| Supply current | uA | <= 100 | <= 100 | `ff_m40_3v6` | dac_settling (`dac`) | 2.679 | +97% | pass |
 | DAC plus comparator area | mm2 | <= 0.015 | <= 0.015 | - | - | not measured | - | - |
 
 ## Area and layout
 
 DAC capacitor array (LEF SIZE): 33.270 um by 48.810 um, 1623.9 um2.
+
+Spec area (layout_area_block, `sar4_analog`): 0.003474 mm2.
 
 Spec area (layout_area, `sar4_core`): 0.003474 mm2.
 
@@ -62,11 +64,11 @@ After edge: the largest difference 3 ns after each control edge.
 
 | bench | corner | settled | half clock | after edge | unity-weight model | cu (fF) | ron_n (ohm) | ron_p (ohm) | run (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| dac15_va | `tt_27_3v3` | 1.45e-05 | 1.94e-05 | 8.03e-05 | - | 19.8 | 2320 | 8797 | 16.9 |
-| dac15_va | `ss_125_3v0` | 1.07e-05 | 1.60e-05 | 3.08e-04 | - | 21.73 | 3604 | 1.52e+04 | 13.9 |
-| dac15_va | `ff_m40_3v6` | 8.89e-06 | 1.78e-05 | 8.01e-05 | - | 17.87 | 1646 | 5475 | 12.8 |
-| dac15_va_pex | `tt_27_3v3` | 2.42e-05 | 2.42e-05 | 2.57e-01 | 4.02e-02 | 19.8 | 2320 | 8797 | 14.8 |
-| dac15_va_skew | `tt_27_3v3` | 9.70e-06 | 2.42e-05 | 6.76e-05 | 9.46e-02 | 19.8 | 2320 | 8797 | 14.5 |
+| dac15_va | `tt_27_3v3` | 1.45e-05 | 1.94e-05 | 8.03e-05 | - | 19.8 | 2320 | 8797 | 9.66 |
+| dac15_va | `ss_125_3v0` | 1.07e-05 | 1.60e-05 | 3.08e-04 | - | 21.73 | 3604 | 1.52e+04 | 9.95 |
+| dac15_va | `ff_m40_3v6` | 8.89e-06 | 1.78e-05 | 8.01e-05 | - | 17.87 | 1646 | 5475 | 11 |
+| dac15_va_pex | `tt_27_3v3` | 2.42e-05 | 2.42e-05 | 2.57e-01 | 4.02e-02 | 19.8 | 2320 | 8797 | 13.3 |
+| dac15_va_skew | `tt_27_3v3` | 9.70e-06 | 2.42e-05 | 6.76e-05 | 9.46e-02 | 19.8 | 2320 | 8797 | 10.9 |
 
 ![Verilog-A against transistor level](datasheet_dac_va.png)
 
@@ -95,6 +97,7 @@ In `cells/dac/views`: `dac15.sch`, `dac15.sym`, `dac15.va`, `dac_array.lef`, `da
 - `build/dac/results/dac_unit_cap_mc_mc_tt_27_3v3.json`
 - `build/datasheet/dem_extracted.json`
 - `build/datasheet/lef_dac_array.json`
+- `build/sar4_block/results/layout_area_block.json`
 - `build/sar4_core/results/layout_area_layout.json`
 - `build/views/dac15_va/ff_m40_3v6.json`
 - `build/views/dac15_va/ss_125_3v0.json`

@@ -12,67 +12,99 @@ Brief: the figure the brief states; limit: the limit in force (spec/spec.yaml). 
 
 | row | unit | brief | limit | corner | bench (cell) | measured | margin | result |
 |---|---|---|---|---|---|---|---|---|
-| Conversion rate | MS/s | >= 2 | >= 2 | `tt_27_3v3` | sar4_codes (`sar4`) | 2.003 | +0% | pass |
+| Conversion rate | MS/s | >= 2 | >= 2 | `tt_27_3v3` | sar4_codes_pex (`sar4`) | 2.003 | +0% | pass |
 | Conversion rate | MS/s | >= 2 | >= 2 | `ss_125_3v0`, `ff_m40_3v6` | - | missing | - | - |
-| Unit-cap sigma (Monte Carlo) | % | <= 0.3 | <= 0.3 | `mc_tt_27_3v3` | dac_unit_cap_mc (`dac`) | 0.2797 | +7% | pass |
-| DAC settling error at half a clock | LSB | <= 0.1 | <= 0.1 | `tt_27_3v3` | dac_settling (`dac`) | 1.832e-06 | +100% | pass |
-| DAC settling error at half a clock | LSB | <= 0.1 | <= 0.1 | `ss_125_3v0` | dac_settling (`dac`) | 6.531e-07 | +100% | pass |
-| DAC settling error at half a clock | LSB | <= 0.1 | <= 0.1 | `ff_m40_3v6` | dac_settling (`dac`) | 7.401e-07 | +100% | pass |
+| Unit-cap sigma (Monte Carlo) | % | <= 0.3 | <= 0.3 | `mc_tt_27_3v3` | dac_unit_cap_mc (`dac`) | 0.282 | +6% | pass |
+| DAC settling error at half a clock | LSB | <= 0.1 | <= 0.1 | `tt_27_3v3` | dac_settling (`dac`) | 2.421e-06 | +100% | pass |
+| DAC settling error at half a clock | LSB | <= 0.1 | <= 0.1 | `ss_125_3v0` | dac_settling (`dac`) | 4.424e-07 | +100% | pass |
+| DAC settling error at half a clock | LSB | <= 0.1 | <= 0.1 | `ff_m40_3v6` | dac_settling (`dac`) | 1.059e-06 | +100% | pass |
+| Comparator offset sigma | mV | <= 10 | <= 10 | `mc_tt_27_3v3` | comparator_mc (`comparator_sized`) | 8.223 | +18% | pass |
 | Comparator offset sigma | mV | <= 10 | <= 10 | `mc_tt_27_3v3` | comparator_mc (`comparator`) | 3.117 | +69% | pass |
 | Comparator offset sigma | mV | <= 10 | <= 10 | `mc_tt_27_3v3` | comparator_mc_pex (`comparator`) | 3.41 | +66% | pass |
+| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `tt_27_3v3` | comparator (`comparator_sized`) | 0.775 | +96% | pass |
 | Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `tt_27_3v3` | comparator (`comparator`) | 0.5402 | +97% | pass |
 | Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `tt_27_3v3` | comparator_pex (`comparator`) | 2.036 | +90% | pass |
+| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `ss_125_3v0` | comparator (`comparator_sized`) | 1.313 | +93% | pass |
 | Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `ss_125_3v0` | comparator (`comparator`) | 0.8554 | +96% | pass |
 | Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `ss_125_3v0` | comparator_pex (`comparator`) | 3.311 | +83% | pass |
+| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `ff_m40_3v6` | comparator (`comparator_sized`) | 0.4906 | +98% | pass |
 | Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `ff_m40_3v6` | comparator (`comparator`) | 0.3685 | +98% | pass |
 | Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `ff_m40_3v6` | comparator_pex (`comparator`) | 1.339 | +93% | pass |
-| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `sf_27_3v3` | comparator (`comparator`) | 0.5511 | +97% | pass |
-| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `fs_27_3v3` | comparator (`comparator`) | 0.5307 | +97% | pass |
-| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `ff_125_3v3` | comparator (`comparator`) | 0.6248 | +97% | pass |
-| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `ff_27_3v3` | comparator (`comparator`) | 0.4872 | +98% | pass |
-| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `ff_m40_3v3` | comparator (`comparator`) | 0.4078 | +98% | pass |
-| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `fs_125_3v3` | comparator (`comparator`) | 0.6753 | +97% | pass |
-| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `fs_m40_3v3` | comparator (`comparator`) | 0.4472 | +98% | pass |
-| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `sf_125_3v3` | comparator (`comparator`) | 0.6987 | +97% | pass |
-| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `sf_m40_3v3` | comparator (`comparator`) | 0.4697 | +98% | pass |
-| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `ss_125_3v3` | comparator (`comparator`) | 0.7567 | +96% | pass |
-| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `ss_27_3v3` | comparator (`comparator`) | 0.6022 | +97% | pass |
-| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `ss_m40_3v3` | comparator (`comparator`) | 0.5168 | +97% | pass |
-| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `tt_125_3v3` | comparator (`comparator`) | 0.6864 | +97% | pass |
-| Decision time at 10 mV overdrive | ns | <= 20 | <= 20 | `tt_m40_3v3` | comparator (`comparator`) | 0.4579 | +98% | pass |
 | Supply current | uA | <= 100 | <= 100 | `tt_27_3v3` | comparator (`comparator`) | 4.727 | +95% | pass |
 | Supply current | uA | <= 100 | <= 100 | `tt_27_3v3` | comparator_pex (`comparator`) | 14.47 | +86% | pass |
-| Supply current | uA | <= 100 | <= 100 | `tt_27_3v3` | dac_settling (`dac`) | 2.88 | +97% | pass |
-| Supply current | uA | <= 100 | <= 100 | `tt_27_3v3` | sar4_codes (`sar4`) | 22.76 | +77% | pass |
+| Supply current | uA | <= 100 | <= 100 | `tt_27_3v3` | dac_settling (`dac`) | 2.438 | +98% | pass |
+| Supply current | uA | <= 100 | <= 100 | `tt_27_3v3` | sar4_codes_pex (`sar4`) | 47.67 | +52% | pass |
 | Supply current | uA | <= 100 | <= 100 | `ss_125_3v0` | comparator (`comparator`) | 4.093 | +96% | pass |
 | Supply current | uA | <= 100 | <= 100 | `ss_125_3v0` | comparator_pex (`comparator`) | 12.6 | +87% | pass |
-| Supply current | uA | <= 100 | <= 100 | `ss_125_3v0` | dac_settling (`dac`) | 2.632 | +97% | pass |
+| Supply current | uA | <= 100 | <= 100 | `ss_125_3v0` | dac_settling (`dac`) | 2.297 | +98% | pass |
 | Supply current | uA | <= 100 | <= 100 | `ff_m40_3v6` | comparator (`comparator`) | 5.535 | +94% | pass |
 | Supply current | uA | <= 100 | <= 100 | `ff_m40_3v6` | comparator_pex (`comparator`) | 16.79 | +83% | pass |
-| Supply current | uA | <= 100 | <= 100 | `ff_m40_3v6` | dac_settling (`dac`) | 3.304 | +97% | pass |
-| Supply current | uA | <= 100 | <= 100 | `sf_27_3v3` | comparator (`comparator`) | 4.651 | +95% | pass |
-| Supply current | uA | <= 100 | <= 100 | `fs_27_3v3` | comparator (`comparator`) | 4.81 | +95% | pass |
-| Supply current | uA | <= 100 | <= 100 | `ff_125_3v3` | comparator (`comparator`) | 5.237 | +95% | pass |
-| Supply current | uA | <= 100 | <= 100 | `ff_27_3v3` | comparator (`comparator`) | 4.992 | +95% | pass |
-| Supply current | uA | <= 100 | <= 100 | `ff_m40_3v3` | comparator (`comparator`) | 4.878 | +95% | pass |
-| Supply current | uA | <= 100 | <= 100 | `fs_125_3v3` | comparator (`comparator`) | 5.036 | +95% | pass |
-| Supply current | uA | <= 100 | <= 100 | `fs_m40_3v3` | comparator (`comparator`) | 4.702 | +95% | pass |
-| Supply current | uA | <= 100 | <= 100 | `sf_125_3v3` | comparator (`comparator`) | 4.872 | +95% | pass |
-| Supply current | uA | <= 100 | <= 100 | `sf_m40_3v3` | comparator (`comparator`) | 4.551 | +95% | pass |
-| Supply current | uA | <= 100 | <= 100 | `ss_125_3v3` | comparator (`comparator`) | 4.698 | +95% | pass |
-| Supply current | uA | <= 100 | <= 100 | `ss_27_3v3` | comparator (`comparator`) | 4.498 | +96% | pass |
-| Supply current | uA | <= 100 | <= 100 | `ss_m40_3v3` | comparator (`comparator`) | 4.402 | +96% | pass |
-| Supply current | uA | <= 100 | <= 100 | `tt_125_3v3` | comparator (`comparator`) | 4.949 | +95% | pass |
-| Supply current | uA | <= 100 | <= 100 | `tt_m40_3v3` | comparator (`comparator`) | 4.622 | +95% | pass |
+| Supply current | uA | <= 100 | <= 100 | `ff_m40_3v6` | dac_settling (`dac`) | 2.679 | +97% | pass |
 | DAC plus comparator area | mm2 | <= 0.015 | <= 0.015 | `layout` | layout_area (`sar4_core`) | 0.003474 | +77% | pass |
+| DAC plus comparator area | mm2 | <= 0.015 | <= 0.015 | `layout` | layout_area_block (`sar4_analog`) | 0.003474 | +77% | pass |
 
 ## Area and layout
 
+Spec area (layout_area_block, `sar4_analog`): 0.003474 mm2.
+
 Spec area (layout_area, `sar4_core`): 0.003474 mm2.
+
+## Behavioural model of the core (Verilog-A) against the transistor level
+
+`cells/sar4/views/sar4_core.va` (OpenVAF) models `sar4_core` (DAC capacitor array and comparator, same pins): unit capacitors with weights, the comparator input's voltage-dependent capacitance and its coupling to the reference input (fitted to step charges), offset and regeneration (fitted to the decision time at two overdrives). Parameters are measured on the transistor level at each corner (`sar4_core_va`: the schematic netlist; `sar4_core_va_pex`: the layout extracted by Magic, with its extracted unit weights). Stimulus, the same on both: the input sampled onto TOP in the SAR sample state and the reference input on a bench capacitor, then one trial code and one strobe. Threshold: the input at which the decision flips, by bisection on both, for every trial; TOP: top plate minus reference input before the strobe at the code centres. Differences in LSB (a sixteenth of vref); tolerances are held by `tests/test_views_core_va.py`. Not modelled: the kickback when the comparator fires (it shows as the small common part of the threshold difference) and the supply current.
+
+| bench | corner | threshold, max difference (LSB) | resolution (LSB) | TOP, max difference (LSB) | same decision at centres | same decision within 0.05 LSB either side of the thresholds | offset (mV) | regeneration tau (ps) | run (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| sar4_core_va | `tt_27_3v3` | 2.14e-03 | 7.8e-04 | 7.21e-04 | 15 of 15 | 30 of 30 | -0.001953 | 42.3 | 35.2 |
+| sar4_core_va | `ss_125_3v0` | 2.11e-03 | 7.8e-04 | 7.13e-04 | 15 of 15 | 30 of 30 | -0.001953 | 66.5 | 39.2 |
+| sar4_core_va | `ff_m40_3v6` | 3.70e-03 | 7.8e-04 | 8.30e-04 | 15 of 15 | 30 of 30 | 0.001953 | 30.1 | 35.7 |
+| sar4_core_va_pex | `tt_27_3v3` | 3.13e-03 | 7.8e-04 | 1.56e-03 | 15 of 15 | 30 of 30 | -0.252 | 256 | 95.6 |
+
+Thresholds, sar4_core_va at `tt_27_3v3` (ideal: trial times the LSB):
+
+| trial | transistor level (V) | model (V) | difference (LSB) | transistor level from ideal (LSB) |
+|---|---|---|---|---|
+| 1 | 0.22990 | 0.22973 | -0.0008 | +0.115 |
+| 2 | 0.43097 | 0.43072 | -0.0012 | +0.090 |
+| 3 | 0.63283 | 0.63248 | -0.0017 | +0.068 |
+| 4 | 0.83531 | 0.83522 | -0.0005 | +0.050 |
+| 5 | 1.03862 | 1.03818 | -0.0021 | +0.036 |
+| 6 | 1.24202 | 1.24160 | -0.0021 | +0.022 |
+| 7 | 1.44610 | 1.44572 | -0.0019 | +0.011 |
+| 8 | 1.65016 | 1.65016 | +0.0000 | +0.001 |
+| 9 | 1.85482 | 1.85454 | -0.0014 | -0.007 |
+| 10 | 2.05943 | 2.05947 | +0.0002 | -0.015 |
+| 11 | 2.26458 | 2.26428 | -0.0014 | -0.020 |
+| 12 | 2.46994 | 2.46961 | -0.0016 | -0.025 |
+| 13 | 2.67549 | 2.67512 | -0.0018 | -0.028 |
+| 14 | 2.88089 | 2.88052 | -0.0018 | -0.032 |
+| 15 | 3.08677 | 3.08648 | -0.0014 | -0.034 |
+
+Thresholds, sar4_core_va_pex at `tt_27_3v3` (ideal: trial times the LSB):
+
+| trial | transistor level (V) | model (V) | difference (LSB) | transistor level from ideal (LSB) |
+|---|---|---|---|---|
+| 1 | 0.32987 | 0.33052 | +0.0031 | +0.599 |
+| 2 | 0.51758 | 0.51777 | +0.0009 | +0.509 |
+| 3 | 0.70466 | 0.70505 | +0.0019 | +0.417 |
+| 4 | 0.89279 | 0.89309 | +0.0014 | +0.329 |
+| 5 | 1.08090 | 1.08116 | +0.0012 | +0.241 |
+| 6 | 1.27034 | 1.27059 | +0.0012 | +0.159 |
+| 7 | 1.46008 | 1.46035 | +0.0013 | +0.079 |
+| 8 | 1.64926 | 1.64991 | +0.0031 | -0.004 |
+| 9 | 1.83902 | 1.83938 | +0.0017 | -0.084 |
+| 10 | 2.02901 | 2.02937 | +0.0018 | -0.162 |
+| 11 | 2.21936 | 2.21972 | +0.0017 | -0.239 |
+| 12 | 2.40976 | 2.41010 | +0.0016 | -0.316 |
+| 13 | 2.59996 | 2.60029 | +0.0016 | -0.394 |
+| 14 | 2.78984 | 2.79020 | +0.0018 | -0.474 |
+| 15 | 2.98064 | 2.98111 | +0.0023 | -0.548 |
+
+![core thresholds, Verilog-A against transistor level](datasheet_sar4_core_va.png)
 
 ## Hand-over views
 
-In `cells/sar4/views`: `comparator.sch`, `comparator.sym`, `ls_down.sch`, `ls_down.sym`, `ls_up.sch`, `ls_up.sym`, `samp_switch.sch`, `samp_switch.sym`, `sar4.sch`, `sar4.sym`, `sar4_logic.sym`.
+In `cells/sar4/views`: `comparator.sch`, `comparator.sym`, `ls_down.sch`, `ls_down.sym`, `ls_up.sch`, `ls_up.sym`, `samp_switch.sch`, `samp_switch.sym`, `sar4.sch`, `sar4.sym`, `sar4_analog.sch`, `sar4_analog.sym`, `sar4_core.lef`, `sar4_core.va`, `sar4_logic.sym`.
 
 ## Results files read
 
@@ -80,6 +112,10 @@ In `cells/sar4/views`: `comparator.sch`, `comparator.sym`, `ls_down.sch`, `ls_do
 - `build/comparator_pex/results/comparator_pex_mc_tt_27_3v3.json`
 - `build/comparator_pex/results/comparator_pex_ss_125_3v0.json`
 - `build/comparator_pex/results/comparator_pex_tt_27_3v3.json`
+- `build/dac/results/comparator_sized_ff_m40_3v6.json`
+- `build/dac/results/comparator_sized_mc_tt_27_3v3.json`
+- `build/dac/results/comparator_sized_ss_125_3v0.json`
+- `build/dac/results/comparator_sized_tt_27_3v3.json`
 - `build/dac/results/dac_settling_ff_m40_3v6.json`
 - `build/dac/results/dac_settling_ss_125_3v0.json`
 - `build/dac/results/dac_settling_tt_27_3v3.json`
@@ -88,20 +124,11 @@ In `cells/sar4/views`: `comparator.sch`, `comparator.sym`, `ls_down.sch`, `ls_do
 - `build/lab3/ref/comparator_mc_tt_27_3v3.json`
 - `build/lab3/ref/comparator_ss_125_3v0.json`
 - `build/lab3/ref/comparator_tt_27_3v3.json`
-- `build/lab3/ref_long/comparator_ff_125_3v3.json`
-- `build/lab3/ref_long/comparator_ff_27_3v3.json`
-- `build/lab3/ref_long/comparator_ff_m40_3v3.json`
-- `build/lab3/ref_long/comparator_fs_125_3v3.json`
-- `build/lab3/ref_long/comparator_fs_27_3v3.json`
-- `build/lab3/ref_long/comparator_fs_m40_3v3.json`
-- `build/lab3/ref_long/comparator_sf_125_3v3.json`
-- `build/lab3/ref_long/comparator_sf_27_3v3.json`
-- `build/lab3/ref_long/comparator_sf_m40_3v3.json`
-- `build/lab3/ref_long/comparator_ss_125_3v3.json`
-- `build/lab3/ref_long/comparator_ss_27_3v3.json`
-- `build/lab3/ref_long/comparator_ss_m40_3v3.json`
-- `build/lab3/ref_long/comparator_tt_125_3v3.json`
-- `build/lab3/ref_long/comparator_tt_m40_3v3.json`
-- `build/sar4/results/sar4_codes_tt_27_3v3.json`
+- `build/sar4_block/results/layout_area_block.json`
 - `build/sar4_core/results/layout_area_layout.json`
+- `build/sar4_pex/results/sar4_codes_pex_tt_27_3v3.json`
+- `build/views/sar4_core_va/ff_m40_3v6.json`
+- `build/views/sar4_core_va/ss_125_3v0.json`
+- `build/views/sar4_core_va/tt_27_3v3.json`
+- `build/views/sar4_core_va/tt_27_3v3_pex.json`
 - `spec/spec.yaml`
