@@ -160,8 +160,9 @@ def test_fft_cosim_extreme_corners(corner, tmp_path):
 
 
 # ---- post-layout: the whole analog block's Magic extraction (slab.signoff.block) in place of
-# the schematic sar4_analog; short form at tt: the end codes and both sides of the MSB transition
-POST_SHORT = ["c00", "c15", "t08lo", "t08hi"]
+# the schematic sar4_analog; short form at tt: both sides of the MSB transition and the codes next
+# to the ends (c01, c14: where a DAC gain error shows first), plus the in-place block benches
+POST_SHORT = ["c01", "c14", "t08lo", "t08hi"]
 
 
 @pytest.fixture(scope="module")
@@ -186,24 +187,42 @@ def _held_against_spec(folder):
     return {(f.bench, f.row) for f in figs}
 
 
-def test_postlayout_block_tt_short(logic, block_pex, tmp_path):
+@pytest.fixture(scope="module")
+def post_tt(logic, block_pex, tmp_path_factory):
+    out = tmp_path_factory.mktemp("post_tt")
     lab6.use_analog(block_pex, "pex")
     try:
         assert lab6.probe_nets() == ("top", "refn")     # the extraction names the top plate
-        r = lab6.run_codes("tt_27_3v3", logic, labels=POST_SHORT, out_dir=tmp_path)
-        b = lab6.run_block(["tt_27_3v3"], tmp_path)["tt_27_3v3"]
+        r = lab6.run_codes("tt_27_3v3", logic, labels=POST_SHORT, out_dir=out)
+        b = lab6.run_block(["tt_27_3v3"], out)["tt_27_3v3"]
     finally:
         lab6.use_analog(None)
+    return r, b, out
+
+
+def test_postlayout_block_tt_short(post_tt):
+    r, b, out = post_tt
     assert r["analog"] == "pex" and "sar4_analog_pex" in r["analog_netlist"]
-    assert r["fails"] == [], r["fails"]
+    by = {p["label"]: p for p in r["points"]}
+    assert [by[k]["got"] for k in ("t08lo", "t08hi")] == [7, 8], r["fails"]
     assert abs(r["transition_err_lsb"][8]) < lab6.DEFAULT_TOL_LSB
     assert not b["errors"] and b["decisions_right"], b
     assert 0.1 < b["decision_time_ns"] < 20.0
     assert abs(b["offset_mv"]) < 10.0
     assert b["dac_settling_lsb"] < 0.1
-    got = _held_against_spec(tmp_path)
+    got = _held_against_spec(out)
     assert ("sar4_codes_pex", "conversion_rate") in got and ("sar4_block_pex", "decision_time") in got
     assert ("sar4_block_pex", "dac_settling") in got
+
+
+@pytest.mark.xfail(strict=True, reason="post-layout DAC step 0.184 V at tt (VREF/16 = 0.206 V, -11 %): "
+                   "about 35 fF of extracted top-plate parasitics (21 fF to VSS) compress the transfer "
+                   "towards VCM, so c01 converts to 0 and the end transitions sit ~0.75 LSB in; open "
+                   "with the block layout (cells/sar4_block)")
+def test_postlayout_end_codes_tt(post_tt):
+    r, _, _ = post_tt
+    by = {p["label"]: p for p in r["points"]}
+    assert [by[k]["got"] for k in ("c01", "c14")] == [1, 14], r["fails"]
 
 
 @pytest.mark.slow

@@ -38,7 +38,7 @@ OWN_CELLS = ("ls_up.spice", "ls_down.spice", "samp_switch.spice", "sar4_analog.s
 # where the lab's own design files come from: the reference, or a student folder (use_folder);
 # "analog": a netlist defining sar4_analog that replaces the schematic one (post-layout, see
 # use_analog); "analog_kind": how it is named in results ("schematic", "partial_pex", "pex")
-SRC = {"cells": CELL, "rtl": RTL / "sar4.v", "analog": None, "analog_kind": "schematic"}
+SRC = {"cells": CELL, "rtl": RTL / "sar4.v", "analog": None, "analog_kind": "schematic", "analog_source": ""}
 
 
 def use_folder(folder: Path | None) -> None:
@@ -64,7 +64,7 @@ def use_analog(netlist: Path | None, kind: str = "pex") -> None:
     """Swap the schematic sar4_analog for `netlist` (an extracted subckt `sar4_analog`, same pins
     VIN VCM CMP SAMP CMPCLK SEL0..SEL14 VDDH VDDL VREF VSS); None = schematic again."""
     if netlist is None:
-        SRC.update(analog=None, analog_kind="schematic")
+        SRC.update(analog=None, analog_kind="schematic", analog_source="")
         return
     netlist = Path(netlist)
     if not netlist.is_file():
@@ -81,7 +81,14 @@ def use_analog(netlist: Path | None, kind: str = "pex") -> None:
             break
     else:
         raise SlabError(f"{netlist}: no .subckt sar4_analog in it")
-    SRC.update(analog=netlist.resolve(), analog_kind=kind)
+    # a snapshot: every deck of the run reads the same netlist even if the layout is re-extracted
+    # meanwhile (the source and its time stamp head the copy)
+    import datetime as _dt
+    snap = build_dir("sar4", kind) / "sar4_analog_view.spice"
+    if netlist.resolve() != snap.resolve():
+        stamp = _dt.datetime.fromtimestamp(netlist.stat().st_mtime).isoformat(timespec="seconds")
+        snap.write_text(f"* snapshot of {netlist.resolve()} ({stamp})\n" + netlist.read_text(errors="replace"))
+    SRC.update(analog=snap.resolve(), analog_kind=kind, analog_source=str(netlist.resolve()))
 
 
 def suffix() -> str:
@@ -462,7 +469,7 @@ def run_codes(corner, logic: Logic, tol_lsb: float = DEFAULT_TOL_LSB, which: str
     i_total = [-(r["i_vh"] + r["i_vl"] + r["i_vr"]) for r in ok_res
                if all(math.isfinite(r.get(k, math.nan)) for k in ("i_vh", "i_vl", "i_vr"))]
     out = {
-        "corner": c.name, "analog": SRC["analog_kind"], "analog_netlist": str(SRC["analog"] or ""),
+        "corner": c.name, "analog": SRC["analog_kind"], "analog_netlist": SRC["analog_source"],
         "tol_lsb": tol_lsb, "lsb_v": lsb, "points": rows,
         "dac_step_v": step, "gain_error_pct": 100 * (step / lsb - 1),
         "n_points": len(rows), "n_fail": len(fails), "fails": fails,
@@ -1025,7 +1032,7 @@ def run_lab(benches, corners, which="all", tol=DEFAULT_TOL_LSB, fft_n=64, fft_cy
     bench is done and the summary (JSON) after each stage, so a failure loses nothing before it.
     A bench that raises is recorded as {"error": ...} and the run goes on."""
     from tqdm import tqdm
-    out: dict = {"analog": SRC["analog_kind"], "analog_netlist": str(SRC["analog"] or "")}
+    out: dict = {"analog": SRC["analog_kind"], "analog_netlist": SRC["analog_source"]}
     logic = None
 
     def save():
