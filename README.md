@@ -54,8 +54,10 @@ folder under DIR, each student in its own process, `--jobs` of them at once (def
 the cores one grader keeps busy), with a tqdm bar; one `results.json` per student and
 `DIR/lab4_summary.csv` (student, status graded/timeout/error, score, seconds, one column per
 check). A crash or timeout is that student's failed `grader` test, never the end of the run.
-Measured: 20 copies of the lab 4 reference (`--corners none`: RTL, synthesis, gate-level Icarus)
-with 4 workers in 62 s (one student: 13 s).
+Measured (8-core machine shared with other jobs): 20 copies of the lab 4 reference (`--corners none`:
+RTL, synthesis, gate-level Icarus; 22/22 each) with 4 workers in 43-62 s over three runs (one student
+about 9-13 s); with `SLAB_SANDBOX=off` 42-52 s, so the sandbox costs no measurable time. The slow
+test `tests/test_grade_roster.py::test_roster_20_copies_lab4` (`--long`) repeats it.
 
 When a class outgrows one machine, the same command fans out as a Slurm job array, one student
 per task (each task is the one-student grader with its own sandbox), then one small job gathers
