@@ -11,10 +11,13 @@ Backend (`backend()`):
            carries the limits. A timeout kills bwrap; --die-with-parent and the pid namespace take
            every process the student started with it.
   unshare  fallback when bwrap is missing: util-linux `unshare` (network and pid namespaces) +
-           setpriv + prlimit. Limits and no network hold; the file system is NOT narrowed (the
-           repository is world-readable), so hidden cases are not hidden. SLAB_SANDBOX=require
+           prlimit, under the grader's own uid (a throw-away uid could not enter a home-installed
+           Python). Time, memory and file-size limits and no network hold, a fork bomb stays in its
+           pid namespace until the time limit; the file system is NOT narrowed, so reference and
+           hidden files are readable and, run as root, the process limit does not bind. SLAB_SANDBOX=require
            makes the graders refuse to run without bwrap.
-SLAB_SANDBOX=off runs tools unconfined (staff debugging only).
+SLAB_SANDBOX=off runs tools unconfined (staff debugging only); SLAB_SANDBOX=unshare forces the
+fallback.
 
 `confine(policy)` routes every tool launch of the lab flows (ngspice, Icarus, Yosys, the layout
 script) through the sandbox while a grader runs; `run(...)` runs one command.
@@ -69,6 +72,8 @@ def backend() -> str:
     m = mode()
     if m == "off":
         return "none"
+    if m == "unshare" and shutil.which("unshare"):
+        return "unshare"               # forced fallback (tests it on machines that have bwrap)
     if shutil.which("bwrap") and _bwrap_works():
         return "bwrap"
     if m == "require":
@@ -178,8 +183,9 @@ def wrap(cmd: list[str], policy: Policy, cwd: Path | None = None, timeout: float
     work = Path(policy.work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     _own(work, uid)
-    if b == "unshare":
-        return ["unshare", "--net", "--pid", "--fork", "--kill-child", "--mount-proc"] + inner
+    if b == "unshare":   # same uid: the interpreter may live in a home only its owner can enter
+        return ["unshare", "--net", "--pid", "--fork", "--kill-child", "--mount-proc"] + \
+            _limits(policy, timeout) + [str(c) for c in cmd]
     a = ["bwrap", "--die-with-parent", "--unshare-net", "--unshare-pid", "--unshare-ipc",
          "--unshare-uts", "--unshare-cgroup-try", "--clearenv",
          "--dev", "/dev", "--proc", "/proc", "--perms", "1777", "--tmpfs", "/tmp"]
@@ -369,5 +375,5 @@ def student_policy(lab: int, folder: Path, **kw) -> Policy:
 def describe() -> str:
     b = backend()
     return {"bwrap": "bubblewrap namespaces + throw-away uid + rlimits",
-            "unshare": "unshare (net, pid) + throw-away uid + rlimits; file system NOT narrowed",
+            "unshare": "unshare (net, pid) + rlimits; file system NOT narrowed",
             "none": "no sandbox (SLAB_SANDBOX=off)"}[b]
