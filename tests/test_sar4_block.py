@@ -161,3 +161,15 @@ def test_netgen_catches_a_missing_switch_in_the_extraction(work):
     p = block.extract(g, work / "ng_fault" / "pex" / "sar4_analog_pex.spice")
     ok, line, _ = block.netgen_lvs(p.parent)
     assert not ok, line
+
+
+@pytest.mark.slow
+def test_orfs_logic_block_drc_lvs_clean(work):
+    """The SAR logic placed and routed by ORFS (make sar4_block-logic, about 6 min): kit DRC and
+    kit LVS against its own gate netlist."""
+    if not block.logic_gds().is_file():
+        pytest.skip("run `make sar4_block-logic` first (OpenROAD-flow-scripts)")
+    rd, rl, (w, h) = block.logic_signoff(work / "logic")
+    assert rd.total == 0, rd.summary()
+    assert rl.clean, rl.summary()
+    assert rl.devices > 1600          # 194 stdcells, about 1660 transistors, plus the flow's decaps

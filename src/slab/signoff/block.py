@@ -308,8 +308,15 @@ def main(argv: list[str]) -> int:
     import click
     rc = 0
     steps = ("gds", "drc", "lvs", "pex", "netgen", "area", "rules")
-    if len(argv) != 1 or argv[0] not in steps + ("all", "faults", "leaves"):
-        raise SlabError("usage: python -m slab.signoff.block gds|drc|lvs|pex|netgen|area|rules|leaves|faults|all")
+    if len(argv) != 1 or argv[0] not in steps + ("all", "faults", "leaves", "logic"):
+        raise SlabError("usage: python -m slab.signoff.block gds|drc|lvs|pex|netgen|area|rules|leaves|faults|logic|all")
+    if argv[0] == "logic":
+        rd, rl, (w, h) = logic_signoff()
+        click.echo(f"sar4 logic (ORFS): {w:.2f} x {h:.2f} um = {w * h * 1e-6:.5f} mm2; drc {rd.summary()} "
+                   f"({rd.seconds:.1f} s); lvs {rl.summary()}, {rl.devices} devices ({rl.seconds:.1f} s)")
+        for p in rl.problems[:20]:
+            click.echo(f"  {p}")
+        return int(rd.total != 0 or not rl.clean)
     if argv[0] == "leaves":
         for name in LEAF_CELLS:
             rd, rl = leaf_signoff(name)
@@ -550,6 +557,70 @@ def netgen_lvs(pex_dir: Path | None = None, timeout: float = 300) -> tuple[bool,
     final = [ln.strip() for ln in text.splitlines() if ln.startswith("Final result")]
     line = final[-1] if final else "no final result"
     return "Circuits match uniquely" in line, line, rep
+
+
+# ---------------------------------------------------------------- the SAR logic by OpenROAD-flow-scripts
+
+ORFS_WORK = "orfs"          # build/sar4_block/orfs (make sar4_block-logic runs the flow there)
+
+
+def logic_gds() -> Path:
+    return out_dir(ORFS_WORK) / "results" / "ihp-sg13g2" / "sar4_logic" / "base" / "6_final.gds"
+
+
+def logic_signoff(out: Path | None = None, drc_too: bool = True):
+    """The ORFS-routed SAR logic (rtl/sar4.v, top `sar4`): kit DRC, and kit LVS against its own
+    gate netlist (6_final.v, written as SPICE with the kit's stdcell pin order; the decap cells
+    the flow placed are added, as they hold transistors; the kit's stdcell netlist supplies the
+    cells). Bus labels sel[3] are read as sel_3. Returns (drc or None, lvs, (w_um, h_um))."""
+    import klayout.db as db
+    from slab.logic.netlist import STDCELL_SPICE as STD, to_spice
+    from slab.signoff import drc, lvs
+    from slab.signoff.cell import lvs_netlist
+    g = logic_gds()
+    if not g.is_file():
+        raise SlabError(f"no routed SAR logic {g}: run `make sar4_block-logic` first")
+    d = Path(out) if out else out_dir("logic")
+    d.mkdir(parents=True, exist_ok=True)
+    ly = db.Layout()
+    ly.read(str(g))
+    top = ly.top_cell()
+    decaps = [i.cell.name for i in top.each_inst() if "decap" in i.cell.name]
+    for li in ly.layer_indexes():
+        for c in ly.each_cell():
+            for sh in list(c.shapes(li).each(db.Shapes.STexts)):
+                if c.cell_index() != top.cell_index():
+                    c.shapes(li).erase(sh)     # the cells' own pin labels would name top nets
+                    continue
+                t = sh.text
+                name = re.sub(r"\[(\d+)\]$", r"_\1", t.string)
+                if name != t.string:
+                    t.string = name
+                    sh.text = t
+    lay = d / "sar4_logic.gds"
+    ly.write(str(lay))
+    sp = d / "sar4_gates.spice"
+    # the flow's clock-load inverters have no output connection: give each its own net
+    v = re.sub(r"(sg13g2_inv_\d+ (clkload\d+) \()(\.A\([^)]*\))\);", r"\1\3, .Y(\2_y));",
+               (g.parent / "6_final.v").read_text())
+    (d / "6_final.v").write_text(v)
+    to_spice(d / "6_final.v", "sar4", sp, subckt="sar4")
+    text = sp.read_text()
+    extra = "".join(f"XDC{k} VDD VSS {name}\n" for k, name in enumerate(decaps))
+    i = text.lower().rindex(".ends")
+    sp.write_text(text[:i] + extra + text[i:])
+    cells = lvs_netlist(STD, d / "stdcells.cdl")
+    top_cdl = lvs_netlist(sp, d / "sar4_top.cdl")
+    cdl = d / "sar4_logic.cdl"
+    cdl.write_text(cells.read_text() + top_cdl.read_text())
+    rd = None
+    if drc_too:
+        (d / "drc").mkdir(exist_ok=True)
+        rd = drc.run_drc(lay, d / "drc", topcell=top.name)
+    (d / "lvs").mkdir(exist_ok=True)
+    rl = lvs.run_lvs(lay, cdl, d / "lvs", topcell="sar4")
+    b = top.dbbox()
+    return rd, rl, (b.width(), b.height())
 
 
 if __name__ == "__main__":
