@@ -13,7 +13,8 @@ array, in one layout drawn by klayout.db scripts. The SAR logic (`sar4_logic`) i
 | `src/slab/layout/mosrow.py` | transistor strips: two rows, four routing channels, left-edge track packing, Metal4 joins and ports |
 | `src/slab/signoff/block.py` | sign-off: `python -m slab.signoff.block gds\|drc\|lvs\|pex\|netgen\|rules\|area\|leaves\|faults\|all` |
 | `mk/sar4_block.mk` | `make sar4_block-gds/-drc/-lvs/-pex/-rules/-area/-leaves/-faults/-ref/-test` |
-| `tests/test_sar4_block.py` | CI: DRC, LVS, extraction, array rules, leaves' LVS, three planted faults |
+| `tests/test_sar4_block.py` | CI: DRC, LVS, extraction, Netgen, array rules, leaves' LVS, planted faults |
+| `cells/sar4_block/orfs/` | ORFS configuration of the SAR logic as its own block (`make sar4_block-logic`) |
 
 ## Floorplan
 
@@ -63,8 +64,12 @@ when missing and raises SlabError when the layout script is missing. Internal bl
 named (TOP, REFN, BR, B0..B14, DB0..DB14, DBN0..DBN14, CLKH, CLKHB, SH, SHB, OUTP, OUTN, OUTPB,
 OUTNB, CMPB) through labels added to the extraction's flat copy only.
 
+The comparator's route columns are ordered CLKH, OUTP, OUTN, VDDH, TOP, VSS, REFN: with TOP
+and REFN next to the clock column (first order) CLKH coupled 2.60 fF into REFN and 0.48 fF into
+TOP; now 0.26 / 0.33 fF.
+
 Extracted wiring capacitance (sum of coupling caps on the net, excluding cap_cmim): TOP 50 fF
-(18 fF to VSS, 1.0-1.1 fF to each B<k>, 4 fF to REFN), REFN 27 fF, OUTP 48 fF / OUTN 53 fF,
+(21 fF to VSS, 1.0-1.1 fF to each B<k>, 1.1 fF to REFN), REFN 28 fF, OUTP 48 fF / OUTN 53 fF,
 CLKH 65 fF, B<k> 84-123 fF (the bottom-plate tracks run from each switch to the array's pins).
 TOP now carries about 23 fF more than REFN: the replica no longer matches the top plate
 exactly (it was drawn as 15 unit areas); the post-layout 16-code bench shows whether that matters.
@@ -86,13 +91,26 @@ unchanged).
 | `missing_switch`, extracted by Magic | Netgen (no unique match) |
 
 ## Tests (`tests/test_sar4_block.py`)
-CI form 13 tests, 99 s here (block DRC, block LVS with device count, extraction pins and total
-W per model and cap area against the schematic, array rules, leaves' LVS, 3 faults, missing-layout
-error). `--long` adds the leaves' own DRC (3 x about 25 s).
+CI form 15 tests, 94 s here (block DRC, block LVS with device count, extraction pins and total
+W per model and cap area against the schematic, Netgen on the extraction and on a planted missing
+switch, array rules, leaves' LVS, 3 faults, missing-layout error). `--long` adds the leaves' own
+DRC (3 x about 25 s) and the ORFS logic block's DRC/LVS.
+
+## SAR logic by OpenROAD-flow-scripts (own block, not joined)
+
+`make sar4_block-logic` runs ORFS (ihp-sg13g2, `cells/sar4_block/orfs/config.mk`, clock 83.2 ns,
+core utilisation 40 %) on `rtl/sar4.v` in build/sar4_block/orfs (6 min 15 s on 2 cores), then
+`python -m slab.signoff.block logic`: 122.61 x 122.61 um = 0.01503 mm2, kit DRC 0 violations
+(73 s), kit LVS against the flow's own gate netlist `6_final.v` (as SPICE with the kit pin order,
+the placed decaps added; the flow's three clock-load inverters get an output net each) clean,
+2046 devices (10 s). Long-form test only (`--long`, skipped when the flow has not been run).
+It is not joined to sar4_analog: that needs the logic pins on the edge facing the strip, ports
+for SEL/SAMP/CMPCLK/CMP out of the strip, and a supply connection from the flow's TopMetal1/2
+ring to VDDL/VSS; the LVS reference would then be the ORFS gate netlist plus sar4_analog.
 
 ## Not done
-* The SAR logic is not placed (neither ORFS nor beside by hand); the block's SEL/SAMP/CMPCLK/CMP
-  pins are where the logic would connect.
+* The SAR logic is not joined to the analog block (above); the block's SEL/SAMP/CMPCLK/CMP
+  pins are where it would connect.
 * The strip is one long row (315 um): folding it into two strips beside the core would about
   halve the bounding box; the DAC + comparator area row does not depend on it.
 * No density fill (not a finished tile).
