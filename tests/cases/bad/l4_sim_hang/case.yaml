@@ -2,4 +2,4 @@
 lab: 4
 check: 'RTL simulation'
 reason: 'did not finish|timeout'
-args: ['--corners', 'none', '--timeout', '15']
+args: ['--corners', 'none', '--timeout', '8']
