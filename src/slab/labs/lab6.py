@@ -38,7 +38,8 @@ OWN_CELLS = ("ls_up.spice", "ls_down.spice", "samp_switch.spice", "sar4_analog.s
 # where the lab's own design files come from: the reference, or a student folder (use_folder);
 # "analog": a netlist defining sar4_analog that replaces the schematic one (post-layout, see
 # use_analog); "analog_kind": how it is named in results ("schematic", "partial_pex", "pex")
-SRC = {"cells": CELL, "rtl": RTL / "sar4.v", "analog": None, "analog_kind": "schematic", "analog_source": ""}
+SRC = {"cells": CELL, "rtl": RTL / "sar4.v", "analog": None, "analog_kind": "schematic", "analog_source": "",
+       "run": ""}   # run: a folder of its own for one command-line run (its decks clash with no other)
 
 
 def use_folder(folder: Path | None) -> None:
@@ -97,11 +98,22 @@ def suffix() -> str:
     return "" if k == "schematic" else f"_{k}"
 
 
+def _source_tag() -> str:
+    """'ref' for the reference design, 'student_<hash>' for a folder (use_folder)."""
+    if SRC["cells"] == CELL:
+        return "ref"
+    import hashlib
+    return "student_" + hashlib.sha1(str(SRC["cells"]).encode()).hexdigest()[:10]
+
+
 def _group(*parts: str) -> str:
-    """Deck folder under build/: sar4/<bench>/... for the schematic view, sar4/<view>/<bench>/...
-    for an extracted one (all inside build/sar4, the grader's writable folder)."""
+    """Deck folder under build/: sar4/<bench>/... for the reference's schematic view,
+    sar4/<view>/<bench>/... for an extracted one, sar4/student_<hash>/... for a student's folder
+    (all inside build/sar4, the grader's writable folder)."""
     k = SRC["analog_kind"]
-    return "/".join(("sar4",) + (() if k == "schematic" else (k,)) + parts)
+    tag = _source_tag()
+    return "/".join(("sar4",) + (() if tag == "ref" else (tag,)) + ((SRC["run"],) if SRC["run"] else ())
+                    + (() if k == "schematic" else (k,)) + parts)
 
 
 def probe_nets() -> tuple[str | None, str | None]:
@@ -138,11 +150,16 @@ def build_logic(check: bool = True) -> Logic:
     """Synthesise rtl/sar4.v, check it in Icarus (RTL and gates), write the SPICE subcircuit."""
     from slab.logic.netlist import to_spice
     from slab.logic.yosys import synthesise
-    out = build_dir("sar4", "logic")
+    # one folder per design source: a student's folder graded beside a reference run must not
+    # overwrite the reference's gate netlist that the reference's decks include (it did: a planted
+    # stuck bit showed up in a concurrent reference run)
+    out = build_dir("sar4", "logic", _source_tag())
     syn = synthesise(SRC["rtl"], "sar4", out)
     if syn.latches or syn.loops:
         raise SlabError(f"sar4 synthesis: latches {syn.latches} loops {syn.loops}")
-    spice = out / "sar4_logic.spice"
+    # and one gate netlist per process: the decks of this run read exactly this one
+    import os
+    spice = out / f"sar4_logic_{os.getpid()}.spice"
     to_spice(syn.netlist_json, "sar4", spice, subckt="sar4_logic")
     ntr = _count_transistors(syn.cells)
     rtl_log = gate_log = ""
@@ -378,7 +395,7 @@ def calibrate(corner, logic: Logic) -> dict:
     c = get_corner(corner)
     lsb0 = c.vdd / 2 ** N_BITS
     d = quantizer_deck(f"{c.name}_cal", c, logic.spice, [c.vdd / 2 + 0.5 * lsb0],
-                       group=f"sar4/codes/{c.name}")
+                       group=_group("codes", c.name))
     r = run_all([d], desc=f"calibration {c.name}")[0]
     step = r["v_top0"] - r["v_top1"]
     if not (0.5 * 4 * lsb0 < step < 1.2 * 4 * lsb0):
@@ -729,7 +746,7 @@ def build_cosim() -> Path:
     import shutil
     import subprocess
     from slab.paths import kit_env
-    out = build_dir("sar4", "cosim")
+    out = build_dir("sar4", "cosim", _source_tag())
     so = out / "sar4_cosim.so"
     srcs = [RTL / "sar4_cosim.v", SRC["rtl"]]
     stamp = out / "sources.txt"
@@ -900,7 +917,7 @@ meas tran i_static_lo avg i(vh) from=70n to=90n
 .endc
 .end
 """
-    return Deck(f"ls_{c.name}", text, group="sar4/cells")
+    return Deck(f"ls_{c.name}", text, group=_group("cells"))
 
 
 def switch_deck(corner) -> Deck:
@@ -923,7 +940,7 @@ meas dc ron_min min ron
 .endc
 .end
 """
-    return Deck(f"sw_{c.name}", text, group="sar4/cells")
+    return Deck(f"sw_{c.name}", text, group=_group("cells"))
 
 
 def run_cells(corners=None, out_dir: Path | None = None) -> dict:
@@ -1240,10 +1257,13 @@ def cli(folder, ref, long_form, benches, corners, which, tol, fft_n, fft_cycles,
         click.echo(f"analog view: {SRC['analog_kind']} ({SRC['analog']})")
     out_dir = json_dir or (build_dir(PEX_DIR, "results") if SRC["analog"] is not None
                            else build_dir("sar4", "results"))
+    import os
+    SRC["run"] = f"run{os.getpid()}"
     try:
         res = run_lab(bl, cs, which, tol, fft_n, fft_cycles, out_dir)
     finally:
         use_analog(None)
+        SRC["run"] = ""
     table = summary_table(res)
     (Path(out_dir) / f"lab6{suffix_of(res)}_summary.txt").write_text(table + "\n")
     click.echo(table)

@@ -92,13 +92,42 @@ pulse's breakpoints, and 6 x 83.2 ns still gives 2.003 MS/s.
 ## Benches (`slab lab 6`, src/slab/labs/lab6.py)
 
 * `logic`: Yosys + Icarus (RTL and gates): 194 cells, 2613 um2, 1660 transistors.
-* `cells`: `ls_up` / `ls_down` delays and static current at the CI corners.
+* `cells`: `ls_up` / `ls_down` delays and static current, sampling-switch Ron, at the CI corners.
 * `codes`: the whole quantizer at transistor level (stdcell logic included), one conversion per
   deck from reset (the DC operating point has TOP = VIN), 16 code centres and both sides of the 15
-  transitions at +-0.25 LSB: 46 decks, about 20-40 s each.
+  transitions at +-0.25 LSB: 46 decks, about 30-70 s each. The same decks probe the top plate and
+  the replica 3 ns before each strobe: the bit cycle that tries code t places transition t at
+  `VIN - (V(TOP) - V(REFN))`, so every conversion measures the transitions its SAR tried (the 16
+  centres alone place all 15); reported as transition error in LSB (VREF/16), and as INL after
+  an end-point fit (gain and offset out).
+* `supply`: five conversions back to back (DWA pointer walking), VDDH + VDDL + VREF averaged over
+  the last four whole conversions: the supply current at 2 MS/s; each code is checked.
+* `block`: `sar4_analog` alone with ideal 1.2 V controls: decision time at 10 mV overdrive
+  (CMPCLK to CMP, through the up-shifter, comparator, down-shifter and latch: an upper bound for
+  the comparator's own), systematic offset in place (VIN ramped +-12 mV over 48 strobes, 0.5 mV
+  steps), DAC settling (full-scale step of all 15 units on the top plate, residual at T/2 from the
+  1.2 V control edge, in LSB = settled step / 16).
 * `fft`: coherent record (64 conversions, 7 cycles, -0.5 dBFS) with the analog part at transistor
-  level and the SAR RTL co-simulated in Icarus (`d_cosim`, `ivlng`).
-* supply current: average VDDH + VDDL + VREF over the conversion decks.
+  level and the SAR RTL co-simulated (Verilator via ngspice `d_cosim`).
+
+`slab lab 6 --ref --long` runs all of these at tt_27_3v3, ss_125_3v0 and ff_m40_3v6 (about 1.5 h
+on 2 cores), corner by corner; each bench's JSON (`build/sar4/results/sar4_<bench>_<corner>.json`,
+for `slab spec check`) and the summary (`lab6_summary.json`, `.txt`) are written as each bench
+finishes, a failing bench is recorded and the run goes on (exit 1 at the end).
+
+Post-layout: `--post-layout full` swaps `sar4_analog` for the Magic extraction of the whole block
+(`slab.signoff.block.extract()`, build/sar4_block/pex/sar4_analog_pex.spice, same pins, internal
+nets TOP/REFN named); `--post-layout partial` for the schematic with only the comparator extracted
+(slab.signoff.comparator_pex); `--analog-netlist PATH` for any netlist with `.subckt sar4_analog`.
+The run reads a snapshot of the netlist (build/sar4/<view>/) and writes `sar4_<bench>_pex_<corner>`
+files under build/sar4_pex/results. `slab grade 6 --post-layout full` adds the same checks on the
+reference's extraction. `slab lab 6 --readme` regenerates the tables below from the JSON files.
+
+CI (tests/test_sar4.py, tests/test_lab6.py, short forms): the 16 centres at tt (transition errors
+from their probes), four transition sides at ss and ff (t08 both sides, t01hi, t15lo), the
+post-layout short form at tt (c01, c14, t08 both sides, block benches, held against the spec),
+the grader's planted stuck bit. Long forms (`--long`): all 46 points at each corner, post-layout
+all points at each corner, supply, block and FFT at all three corners.
 
 ## Measured (December 2026, this machine, shared with other runs)
 
