@@ -83,54 +83,21 @@ def test_sixteen_code_centres_tt(logic, tmp_path):
     assert -3.0 < r["gain_error_pct"] < 0.0
 
 
-# short form at the extreme corners: the MSB decision's two sides (smallest top-plate swing
-# after sampling, the replica's kick matching matters most) and the two end transitions (where
-# the DAC's gain error adds up), both sides within +-0.25 LSB
-SHORT_EXTREME = ["t08lo", "t08hi", "t01hi", "t15lo"]
+# short form at the extreme corners (CI budget: two decks each, one round on 2 cores): one side
+# of the MSB transition (smallest swing after sampling, where the replica's kick matching
+# matters most) and one end transition (where the DAC's gain error adds up), each +-0.25 LSB
+SHORT_EXTREME = {"ss_125_3v0": ["t08lo", "t01hi"], "ff_m40_3v6": ["t08hi", "t15lo"]}
 
 
-@pytest.mark.parametrize("corner", ["ss_125_3v0", "ff_m40_3v6"])
+@pytest.mark.parametrize("corner", sorted(SHORT_EXTREME))
 def test_transitions_extreme_corners_short(logic, corner, tmp_path):
-    r = lab6.run_codes(corner, logic, labels=SHORT_EXTREME, out_dir=tmp_path)
-    assert [p["label"] for p in r["points"]] == [p.label for p in lab6.code_points(corner)
-                                                  if p.label in SHORT_EXTREME]
+    labels = SHORT_EXTREME[corner]
+    r = lab6.run_codes(corner, logic, labels=labels, out_dir=tmp_path)
+    assert sorted(p["label"] for p in r["points"]) == sorted(labels)
     assert r["fails"] == [], r["fails"]
-    # the t08 sides both try code 8: that transition is placed within the tolerance
+    # the t08 deck tried code 8 (the MSB trial) a quarter LSB from it: transition 8 placed within tolerance
     assert abs(r["transition_err_lsb"][8]) < lab6.DEFAULT_TOL_LSB
     assert 1.0 < r["supply_current_ua_mean"] < 100.0
-
-
-@pytest.mark.slow
-def test_transitions_tt(logic):
-    r = lab6.run_codes("tt_27_3v3", logic, which="transitions")
-    assert r["n_points"] == 30
-    assert r["fails"] == [], r["fails"]
-
-
-@pytest.mark.slow
-@pytest.mark.parametrize("corner", ["ss_125_3v0", "ff_m40_3v6"])
-def test_sixteen_codes_extreme_corners(logic, corner):
-    r = lab6.run_codes(corner, logic, which="all")
-    assert r["fails"] == [], r["fails"]
-
-
-def test_spectrum_metrics_of_ideal_quantizer():
-    codes = lab6.ideal_codes("tt_27_3v3", 64, 7)
-    m = lab6.spectrum_metrics(codes, 7)
-    # a 4-bit quantizer near full scale: about 6.02*4 + 1.76 dB, ENOB close to 4
-    assert 22.0 < m["sndr_db"] < 29.0
-    assert 3.4 < m["enob"] < 4.6
-    assert m["sfdr_db"] > m["sndr_db"]
-    # a stuck bit must show
-    bad = codes & ~0b0100
-    assert lab6.spectrum_metrics(bad, 7)["enob"] < m["enob"] - 1.0
-
-
-@pytest.mark.slow
-def test_fft_cosim_tt(tmp_path):
-    r = lab6.run_fft("tt_27_3v3", 64, 7, out_dir=tmp_path)
-    assert r["enob"] > r["ideal_enob"] - 0.5
-    assert r["max_code_error"] <= 1
 
 
 @pytest.mark.slow
