@@ -122,8 +122,10 @@ def core_layout(sizes):
     return core.build(sizes), labels
 
 
-def build(sizes, info=None):
-    """The block's layout; `info` (a dict) receives the strip object and the core's offset."""
+def build(sizes, info=None, extra_ports=(), pins=None):
+    """The block's layout; `info` (a dict) receives the strip object and the core's offset.
+    extra_ports: [(net, x)] more Metal4 columns out of the strip's top (sar4_top: the logic's
+    nets); pins: the nets labelled as pins (default PINS)."""
     core_ly, cmp_labels = core_layout(sizes)
     ly = db.Layout()
     ly.dbu = 0.001
@@ -173,9 +175,9 @@ def build(sizes, info=None):
     ports += [(net, x + dx) for (_, net), x in zip(CMP_NETS, x_cmp_cols)]
     x_br = R.snap(cap_x1 + cap_m5 / 2 + dx)                 # under the cap: BR from its bottom tab
     x_refn = R.snap(cap_x1 + cap_m5 + COL_GAP + dx)         # right of the cap: REFN from the top plate tab
-    ports += [("BR", x_br), ("REFN", x_refn)]
+    ports += [("BR", x_br), ("REFN", x_refn)] + list(extra_ports)
     strip = ly.create_cell("sar4_strip")
-    st = Strip(ly, strip, strip_slices, PINS, ports).build()
+    st = Strip(ly, strip, strip_slices, PINS if pins is None else pins, ports).build()
     for (net, want), got in zip(ports, st.port_x):
         if abs(want - got) > 1e-6:
             raise SystemExit(f"sar4_analog: port {net} moved from x={want:.2f} to {got:.2f}")
@@ -205,7 +207,7 @@ def build(sizes, info=None):
     # replica cap, bottom aligned with the core
     replica(d, cap_x1 + dx, cb.bottom + dy, x_br, x_refn, y0)
     if info is not None:
-        info.update(strip=st, core_offset=(dx, dy))
+        info.update(strip=st, core_offset=(dx, dy), ports=ports)
     return ly
 
 

@@ -10,3 +10,6 @@ export SDC_FILE      = $(SLAB_ROOT)/cells/sar4_block/orfs/constraint.sdc
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.65
 export USE_FILL         = 1
+
+# every pin on the bottom edge (it faces the analog block's strip in sar4_top), 2 um apart
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:* -exclude top:* -min_distance 2

@@ -308,12 +308,19 @@ def main(argv: list[str]) -> int:
     import click
     rc = 0
     steps = ("gds", "drc", "lvs", "pex", "netgen", "area", "rules")
-    if len(argv) != 1 or argv[0] not in steps + ("all", "faults", "leaves", "logic"):
-        raise SlabError("usage: python -m slab.signoff.block gds|drc|lvs|pex|netgen|area|rules|leaves|faults|logic|all")
+    if len(argv) != 1 or argv[0] not in steps + ("all", "faults", "leaves", "logic", "top"):
+        raise SlabError("usage: python -m slab.signoff.block gds|drc|lvs|pex|netgen|area|rules|leaves|faults|logic|top|all")
     if argv[0] == "logic":
         rd, rl, (w, h) = logic_signoff()
         click.echo(f"sar4 logic (ORFS): {w:.2f} x {h:.2f} um = {w * h * 1e-6:.5f} mm2; drc {rd.summary()} "
                    f"({rd.seconds:.1f} s); lvs {rl.summary()}, {rl.devices} devices ({rl.seconds:.1f} s)")
+        for p in rl.problems[:20]:
+            click.echo(f"  {p}")
+        return int(rd.total != 0 or not rl.clean)
+    if argv[0] == "top":
+        gds, rd, rl, (w, h) = top_signoff()
+        click.echo(f"{TOP_CELL}: {w:.2f} x {h:.2f} um = {w * h * 1e-6:.5f} mm2; drc {rd.summary()} "
+                   f"({rd.seconds:.1f} s); lvs {rl.summary()}, {rl.devices} devices ({rl.seconds:.1f} s) {gds}")
         for p in rl.problems[:20]:
             click.echo(f"  {p}")
         return int(rd.total != 0 or not rl.clean)
@@ -621,6 +628,93 @@ def logic_signoff(out: Path | None = None, drc_too: bool = True):
     rl = lvs.run_lvs(lay, cdl, d / "lvs", topcell="sar4")
     b = top.dbbox()
     return rd, rl, (b.width(), b.height())
+
+
+# ---------------------------------------------------------------- logic joined to the block
+
+TOP_SCRIPT = CELLS / "sar4_block" / "sar4_top_layout.py"
+TOP_CELL = "sar4_top"
+TOP_PINS = ("clk", "rst_n", "dout_0", "dout_1", "dout_2", "dout_3", "valid",
+            "VIN", "VCM", "VDDH", "VDDL", "VREF", "VSS")
+
+
+def _logic_gates(d: Path) -> tuple[list[str], list[str]]:
+    """The ORFS gate netlist as SPICE: (pins of .subckt sar4, body lines incl. the decaps)."""
+    import klayout.db as db
+    from slab.logic.netlist import to_spice
+    g = logic_gds()
+    if not g.is_file():
+        raise SlabError(f"no routed SAR logic {g}: run `make sar4_block-logic` first")
+    v = re.sub(r"(sg13g2_inv_\d+ (clkload\d+) \()(\.A\([^)]*\))\);", r"\1\3, .Y(\2_y));",
+               (g.parent / "6_final.v").read_text())
+    (d / "6_final.v").write_text(v)
+    pins = to_spice(d / "6_final.v", "sar4", d / "sar4_gates.spice", subckt="sar4")
+    body = []
+    for ln in (d / "sar4_gates.spice").read_text().splitlines():
+        t = ln.split()
+        if t and t[0][0] in "Xx":
+            body.append(ln)
+    ly = db.Layout()
+    ly.read(str(g))
+    body += [f"XDC{k} VDD VSS {i.cell.name}" for k, i in enumerate(ly.top_cell().each_inst())
+             if "decap" in i.cell.name]
+    return pins, body
+
+
+def top_schematic(out: Path) -> Path:
+    """Flat CDL of sar4_top: the ORFS gates (stdcell instances, nets renamed to the block's:
+    sel_k -> SELk, samp -> SAMP, cmp_clk -> CMPCLK, cmp -> CMP, VDD -> VDDL; internal nets
+    prefixed L.) and the analog block's devices, with the kit's stdcell subcircuits in front."""
+    from slab.logic.netlist import STDCELL_SPICE as STD
+    from slab.signoff.cell import lvs_netlist
+    d = out.parent
+    pins, body = _logic_gates(d)
+    ren = {f"sel_{k}": f"SEL{k}" for k in range(15)}
+    ren.update({"samp": "SAMP", "cmp_clk": "CMPCLK", "cmp": "CMP", "VDD": "VDDL", "VSS": "VSS"})
+    keep = {"clk", "rst_n", "dout_0", "dout_1", "dout_2", "dout_3", "valid"}
+
+    def node(n):
+        if n in ren:
+            return ren[n]
+        if n in keep:
+            return n
+        return "L." + n
+    lines = [f".SUBCKT {TOP_CELL} {' '.join(TOP_PINS)}"]
+    for ln in body:
+        t = ln.split()
+        lines.append(" ".join([t[0]] + [node(n) for n in t[1:-1]] + [t[-1]]))
+    ana = schematic_cdl(d / "sar4_analog_flat.cdl").read_text().splitlines()
+    lines += [ln for ln in ana if ln[:1] in "MC"]
+    lines.append(f".ENDS {TOP_CELL}")
+    cells = lvs_netlist(STD, d / "stdcells.cdl")
+    out.write_text(cells.read_text() + "\n".join(lines) + "\n")
+    return out
+
+
+def top_signoff(out: Path | None = None, drc_too: bool = True):
+    """sar4_top (ORFS logic joined to sar4_analog): GDS, kit DRC, kit LVS against top_schematic.
+    Returns (gds, drc or None, lvs, (w, h))."""
+    import subprocess
+    import klayout.db as db
+    from slab.signoff import drc, lvs
+    d = Path(out) if out else out_dir("top")
+    d.mkdir(parents=True, exist_ok=True)
+    gds = d / f"{TOP_CELL}.gds"
+    p = subprocess.run([sys.executable, str(TOP_SCRIPT), str(logic_gds()), str(gds)], cwd=ROOT,
+                       capture_output=True, text=True)
+    if p.returncode != 0 or not gds.is_file():
+        raise SlabError(f"{TOP_SCRIPT.name} failed: {(p.stderr or p.stdout).strip().splitlines()[-1:]}")
+    (d / "lvs").mkdir(exist_ok=True)
+    cdl = top_schematic(d / "lvs" / f"{TOP_CELL}.cdl")
+    rd = None
+    if drc_too:
+        (d / "drc").mkdir(exist_ok=True)
+        rd = drc.run_drc(gds, d / "drc", topcell=TOP_CELL)
+    rl = lvs.run_lvs(gds, cdl, d / "lvs", topcell=TOP_CELL)
+    ly = db.Layout()
+    ly.read(str(gds))
+    b = ly.cell(TOP_CELL).dbbox()
+    return gds, rd, rl, (b.width(), b.height())
 
 
 if __name__ == "__main__":
