@@ -1,7 +1,7 @@
 # The quantizer's whole analog block sar4_analog laid out (issue 6): layout, kit DRC, kit LVS
 # against cells/sar4/sar4_analog.spice, Magic extraction for the post-layout benches, the array's
 # project rules inside the block, the area, the planted faults. Outputs under build/sar4_block/.
-.PHONY: sar4_block-logic sar4_block-gds sar4_block-drc sar4_block-lvs sar4_block-pex sar4_block-rules sar4_block-area \
+.PHONY: sar4_block-logic sar4_block-top sar4_block-gds sar4_block-drc sar4_block-lvs sar4_block-pex sar4_block-rules sar4_block-area \
         sar4_block-leaves sar4_block-faults sar4_block-netgen sar4_block-ref sar4_block-test sar4_block-test-long
 
 SAR4_BLOCK_GDS := build/sar4_block/sar4_analog.gds
@@ -63,3 +63,7 @@ sar4_block-logic: $(STAMP)
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/cells/sar4_block/orfs/config.mk \
 	    WORK_HOME=$(SAR4_ORFS_WORK) SLAB_ROOT=$(CURDIR) NUM_CORES=2
 	$(PY) -m slab.signoff.block logic
+
+# the logic joined to sar4_analog: build/sar4_block/top/sar4_top.gds, kit DRC and LVS (about 2 min)
+sar4_block-top: $(STAMP)
+	$(PY) -m slab.signoff.block top

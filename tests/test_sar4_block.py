@@ -173,3 +173,14 @@ def test_orfs_logic_block_drc_lvs_clean(work):
     assert rd.total == 0, rd.summary()
     assert rl.clean, rl.summary()
     assert rl.devices > 1600          # 194 stdcells, about 1660 transistors, plus the flow's decaps
+
+
+@pytest.mark.slow
+def test_logic_joined_to_the_block_drc_lvs_clean(work):
+    """sar4_top: the ORFS logic wired to sar4_analog; kit DRC and LVS of the whole (about 2 min)."""
+    if not block.logic_gds().is_file():
+        pytest.skip("run `make sar4_block-logic` first (OpenROAD-flow-scripts)")
+    gds, rd, rl, _ = block.top_signoff(work / "top")
+    assert rd.total == 0, rd.summary()
+    assert rl.clean, rl.summary()
+    assert rl.devices > 2200           # the block's 248 and the logic's about 2040

@@ -15,6 +15,7 @@ array, in one layout drawn by klayout.db scripts. The SAR logic (`sar4_logic`) i
 | `mk/sar4_block.mk` | `make sar4_block-gds/-drc/-lvs/-pex/-rules/-area/-leaves/-faults/-ref/-test` |
 | `tests/test_sar4_block.py` | CI: DRC, LVS, extraction, Netgen, array rules, leaves' LVS, planted faults |
 | `cells/sar4_block/orfs/` | ORFS configuration of the SAR logic as its own block (`make sar4_block-logic`) |
+| `cells/sar4_block/sar4_top_layout.py` | the logic joined to sar4_analog (`make sar4_block-top`) |
 
 ## Floorplan
 
@@ -91,26 +92,40 @@ unchanged).
 | `missing_switch`, extracted by Magic | Netgen (no unique match) |
 
 ## Tests (`tests/test_sar4_block.py`)
-CI form 15 tests, 94 s here (block DRC, block LVS with device count, extraction pins and total
+CI form 15 tests, 70-94 s here (block DRC, block LVS with device count, extraction pins and total
 W per model and cap area against the schematic, Netgen on the extraction and on a planted missing
 switch, array rules, leaves' LVS, 3 faults, missing-layout error). `--long` adds the leaves' own
-DRC (3 x about 25 s) and the ORFS logic block's DRC/LVS.
+DRC (3 x about 25 s), the ORFS logic block's DRC/LVS and sar4_top's DRC/LVS.
 
-## SAR logic by OpenROAD-flow-scripts (own block, not joined)
+## SAR logic by OpenROAD-flow-scripts, joined at the top (`sar4_top`)
 
-`make sar4_block-logic` runs ORFS (ihp-sg13g2, `cells/sar4_block/orfs/config.mk`, clock 83.2 ns,
-core utilisation 40 %) on `rtl/sar4.v` in build/sar4_block/orfs (6 min 15 s on 2 cores), then
-`python -m slab.signoff.block logic`: 122.61 x 122.61 um = 0.01503 mm2, kit DRC 0 violations
-(73 s), kit LVS against the flow's own gate netlist `6_final.v` (as SPICE with the kit pin order,
-the placed decaps added; the flow's three clock-load inverters get an output net each) clean,
-2046 devices (10 s). Long-form test only (`--long`, skipped when the flow has not been run).
-It is not joined to sar4_analog: that needs the logic pins on the edge facing the strip, ports
-for SEL/SAMP/CMPCLK/CMP out of the strip, and a supply connection from the flow's TopMetal1/2
-ring to VDDL/VSS; the LVS reference would then be the ORFS gate netlist plus sar4_analog.
+`make sar4_block-logic` runs ORFS (ihp-sg13g2, `cells/sar4_block/orfs/config.mk`: clock 83.2 ns,
+core utilisation 40 %, every pin on the bottom edge 2 um apart) on `rtl/sar4.v` in
+build/sar4_block/orfs (6-7 min on 2 cores), then `python -m slab.signoff.block logic`:
+122.61 x 122.61 um = 0.01503 mm2, kit DRC 0 violations (73 s), kit LVS against the flow's own
+gate netlist `6_final.v` (as SPICE with the kit pin order, the placed decaps added, the flow's
+clock-load inverters given an output net each) clean, 2038 devices (8 s).
+
+`make sar4_block-top` (`cells/sar4_block/sar4_top_layout.py LOGIC.gds OUT.gds`) joins it to
+sar4_analog: the logic die above the left part of the strip; SEL0..14, SAMP, CMPCLK and CMP
+leave the strip as Metal4 columns straight under the logic pins (Metal2 pin extension, Via2/Via3
+stack); the flow's outer ring (VDD) comes down on TopMetal2 and its inner ring (VSS) on
+TopMetal1 onto TopVia1/Via4 stacks and Metal4 columns to the strip's VDDL and VSS. Pins: clk
+rst_n dout_0..3 valid VIN VCM VDDH VDDL VREF VSS.
+
+| sar4_top | result | time |
+|---|---|---|
+| size | 314.89 x 160.66 um = 0.05059 mm2 (bounding box; the logic die is mostly its PDN rings and margin) | |
+| kit DRC, no density | 0 violations | 99 s |
+| kit LVS against ORFS gates (nets renamed to the block's) + sar4_analog flattened + kit stdcell netlists, pin check | netlists match, 2286 devices | 9 s |
+
+The LVS reference is the ORFS gate netlist, not `cells/sar4/sar4.spice`'s Yosys netlist (the
+flow synthesises and buffers on its own); both come from `rtl/sar4.v`. Long-form tests only
+(`--long`; skipped when the flow has not been run). Not extracted by Magic (the benches use
+sar4_analog's extraction with the logic as RTL or Yosys gates).
 
 ## Not done
-* The SAR logic is not joined to the analog block (above); the block's SEL/SAMP/CMPCLK/CMP
-  pins are where it would connect.
+* sar4_top is not compact (0.0506 mm2 bounding box, much of it empty) and not extracted.
 * The strip is one long row (315 um): folding it into two strips beside the core would about
   halve the bounding box; the DAC + comparator area row does not depend on it.
 * No density fill (not a finished tile).
