@@ -40,6 +40,7 @@ sar4_block-rules: $(SAR4_BLOCK_GDS)
 # whole-block area and the DAC + comparator part -> build/sar4_block/results/layout_area_block.json
 sar4_block-area: $(SAR4_BLOCK_GDS)
 	$(PY) -m slab.signoff.block area
+	$(SLAB) spec check build/sar4_block/results/layout_area_block.json
 
 sar4_block-leaves: $(STAMP)
 	$(PY) -m slab.signoff.block leaves
