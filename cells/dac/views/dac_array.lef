@@ -10,7 +10,7 @@ MACRO dac_array
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN dac_array 0 0 ;
-  SIZE 33.270 BY 48.810 ;
+  SIZE 33.185 BY 48.600 ;
   SYMMETRY X Y ;
   PIN B0
     DIRECTION INOUT ;
@@ -137,7 +137,7 @@ MACRO dac_array
     USE SIGNAL ;
     PORT
       LAYER TopMetal1 ;
-        RECT 16.300 27.350 17.940 28.990 ;
+        RECT 16.260 27.245 17.900 28.885 ;
     END
   END TOP
   PIN VSS
@@ -150,112 +150,112 @@ MACRO dac_array
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.000 0.410 1.380 48.400 ;
-      RECT 1.000 48.400 33.240 48.780 ;
-      RECT 1.380 0.030 33.240 0.410 ;
-      RECT 32.860 0.410 33.240 48.400 ;
+      RECT 1.000 0.410 1.380 48.190 ;
+      RECT 1.000 48.190 33.155 48.570 ;
+      RECT 1.380 0.030 33.155 0.410 ;
+      RECT 32.775 0.410 33.155 48.190 ;
     LAYER Metal2 ;
-      RECT 1.000 27.980 1.380 28.360 ;
-      RECT 32.860 27.980 33.240 28.360 ;
+      RECT 1.000 27.875 1.380 28.255 ;
+      RECT 32.775 27.875 33.155 28.255 ;
     LAYER Metal3 ;
-      RECT 0.790 1.410 19.040 1.700 ;
-      RECT 0.790 1.910 25.640 2.200 ;
-      RECT 0.790 2.410 19.540 2.700 ;
-      RECT 0.790 2.910 25.140 3.200 ;
-      RECT 0.790 3.410 20.040 3.700 ;
-      RECT 0.790 3.910 22.590 4.200 ;
-      RECT 0.790 4.410 22.090 4.700 ;
-      RECT 0.790 4.910 23.090 5.200 ;
-      RECT 0.790 5.410 21.590 5.700 ;
-      RECT 0.790 5.910 23.590 6.200 ;
-      RECT 0.790 6.410 26.140 6.700 ;
-      RECT 0.790 6.910 18.540 7.200 ;
-      RECT 0.790 7.410 26.640 7.700 ;
-      RECT 0.790 7.910 18.040 8.200 ;
-      RECT 0.790 8.410 27.140 8.700 ;
-      RECT 1.000 27.980 1.380 28.360 ;
-      RECT 32.860 27.980 33.240 28.360 ;
+      RECT 0.790 1.410 18.995 1.700 ;
+      RECT 0.790 1.910 25.575 2.200 ;
+      RECT 0.790 2.410 19.495 2.700 ;
+      RECT 0.790 2.910 25.075 3.200 ;
+      RECT 0.790 3.410 19.995 3.700 ;
+      RECT 0.790 3.910 22.535 4.200 ;
+      RECT 0.790 4.410 22.035 4.700 ;
+      RECT 0.790 4.910 23.035 5.200 ;
+      RECT 0.790 5.410 21.535 5.700 ;
+      RECT 0.790 5.910 23.535 6.200 ;
+      RECT 0.790 6.410 26.075 6.700 ;
+      RECT 0.790 6.910 18.495 7.200 ;
+      RECT 0.790 7.410 26.575 7.700 ;
+      RECT 0.790 7.910 17.995 8.200 ;
+      RECT 0.790 8.410 27.075 8.700 ;
+      RECT 1.000 27.875 1.380 28.255 ;
+      RECT 32.775 27.875 33.155 28.255 ;
     LAYER Metal4 ;
-      RECT 1.000 27.980 1.380 28.360 ;
-      RECT 7.100 8.410 7.390 17.635 ;
-      RECT 7.600 7.410 7.890 22.975 ;
-      RECT 8.100 6.410 8.390 28.315 ;
-      RECT 8.600 1.910 8.890 33.655 ;
-      RECT 9.100 2.910 9.390 38.995 ;
-      RECT 10.650 5.910 10.940 17.635 ;
-      RECT 11.150 4.910 11.440 22.975 ;
-      RECT 11.650 3.910 11.940 28.315 ;
-      RECT 12.150 4.410 12.440 33.655 ;
-      RECT 12.650 5.410 12.940 38.995 ;
-      RECT 14.200 3.410 14.490 17.635 ;
-      RECT 14.700 2.410 14.990 22.975 ;
-      RECT 15.200 1.410 15.490 28.315 ;
-      RECT 15.700 6.910 15.990 33.655 ;
-      RECT 16.200 7.910 16.490 38.995 ;
-      RECT 17.750 7.910 18.040 17.635 ;
-      RECT 18.250 6.910 18.540 22.975 ;
-      RECT 18.750 1.410 19.040 28.315 ;
-      RECT 19.250 2.410 19.540 33.655 ;
-      RECT 19.750 3.410 20.040 38.995 ;
-      RECT 21.300 5.410 21.590 17.635 ;
-      RECT 21.800 4.410 22.090 22.975 ;
-      RECT 22.300 3.910 22.590 28.315 ;
-      RECT 22.800 4.910 23.090 33.655 ;
-      RECT 23.300 5.910 23.590 38.995 ;
-      RECT 24.850 2.910 25.140 17.635 ;
-      RECT 25.350 1.910 25.640 22.975 ;
-      RECT 25.850 6.410 26.140 28.315 ;
-      RECT 26.350 7.410 26.640 33.655 ;
-      RECT 26.850 8.410 27.140 38.995 ;
-      RECT 32.860 27.980 33.240 28.360 ;
+      RECT 1.000 27.875 1.380 28.255 ;
+      RECT 7.085 8.410 7.375 17.590 ;
+      RECT 7.585 7.410 7.875 22.900 ;
+      RECT 8.085 6.410 8.375 28.210 ;
+      RECT 8.585 1.910 8.875 33.520 ;
+      RECT 9.085 2.910 9.375 38.830 ;
+      RECT 10.625 5.910 10.915 17.590 ;
+      RECT 11.125 4.910 11.415 22.900 ;
+      RECT 11.625 3.910 11.915 28.210 ;
+      RECT 12.125 4.410 12.415 33.520 ;
+      RECT 12.625 5.410 12.915 38.830 ;
+      RECT 14.165 3.410 14.455 17.590 ;
+      RECT 14.665 2.410 14.955 22.900 ;
+      RECT 15.165 1.410 15.455 28.210 ;
+      RECT 15.665 6.910 15.955 33.520 ;
+      RECT 16.165 7.910 16.455 38.830 ;
+      RECT 17.705 7.910 17.995 17.590 ;
+      RECT 18.205 6.910 18.495 22.900 ;
+      RECT 18.705 1.410 18.995 28.210 ;
+      RECT 19.205 2.410 19.495 33.520 ;
+      RECT 19.705 3.410 19.995 38.830 ;
+      RECT 21.245 5.410 21.535 17.590 ;
+      RECT 21.745 4.410 22.035 22.900 ;
+      RECT 22.245 3.910 22.535 28.210 ;
+      RECT 22.745 4.910 23.035 33.520 ;
+      RECT 23.245 5.910 23.535 38.830 ;
+      RECT 24.785 2.910 25.075 17.590 ;
+      RECT 25.285 1.910 25.575 22.900 ;
+      RECT 25.785 6.410 26.075 28.210 ;
+      RECT 26.285 7.410 26.575 33.520 ;
+      RECT 26.785 8.410 27.075 38.830 ;
+      RECT 32.775 27.875 33.155 28.255 ;
     LAYER Metal5 ;
-      RECT 1.000 27.980 5.370 28.360 ;
-      RECT 2.380 8.940 31.860 13.720 ;
-      RECT 2.380 13.720 5.370 27.980 ;
-      RECT 2.380 28.360 5.370 42.620 ;
-      RECT 2.380 42.620 31.860 47.400 ;
-      RECT 6.750 15.100 9.740 19.880 ;
-      RECT 6.750 20.440 9.740 25.220 ;
-      RECT 6.750 25.780 9.740 30.560 ;
-      RECT 6.750 31.120 9.740 35.900 ;
-      RECT 6.750 36.460 9.740 41.240 ;
-      RECT 10.300 15.100 13.290 19.880 ;
-      RECT 10.300 20.440 13.290 25.220 ;
-      RECT 10.300 25.780 13.290 30.560 ;
-      RECT 10.300 31.120 13.290 35.900 ;
-      RECT 10.300 36.460 13.290 41.240 ;
-      RECT 13.850 15.100 16.840 19.880 ;
-      RECT 13.850 20.440 16.840 25.220 ;
-      RECT 13.850 25.780 16.840 30.560 ;
-      RECT 13.850 31.120 16.840 35.900 ;
-      RECT 13.850 36.460 16.840 41.240 ;
-      RECT 17.400 15.100 20.390 19.880 ;
-      RECT 17.400 20.440 20.390 25.220 ;
-      RECT 17.400 25.780 20.390 30.560 ;
-      RECT 17.400 31.120 20.390 35.900 ;
-      RECT 17.400 36.460 20.390 41.240 ;
-      RECT 20.950 15.100 23.940 19.880 ;
-      RECT 20.950 20.440 23.940 25.220 ;
-      RECT 20.950 25.780 23.940 30.560 ;
-      RECT 20.950 31.120 23.940 35.900 ;
-      RECT 20.950 36.460 23.940 41.240 ;
-      RECT 24.500 15.100 27.490 19.880 ;
-      RECT 24.500 20.440 27.490 25.220 ;
-      RECT 24.500 25.780 27.490 30.560 ;
-      RECT 24.500 31.120 27.490 35.900 ;
-      RECT 24.500 36.460 27.490 41.240 ;
-      RECT 28.870 13.720 31.860 27.980 ;
-      RECT 28.870 27.980 33.240 28.360 ;
-      RECT 28.870 28.360 31.860 42.620 ;
+      RECT 1.000 27.875 5.355 28.255 ;
+      RECT 2.380 8.940 31.775 13.690 ;
+      RECT 2.380 13.690 5.355 27.875 ;
+      RECT 2.380 28.255 5.355 42.440 ;
+      RECT 2.380 42.440 31.775 47.190 ;
+      RECT 6.740 15.070 9.715 19.820 ;
+      RECT 6.740 20.380 9.715 25.130 ;
+      RECT 6.740 25.690 9.715 30.440 ;
+      RECT 6.740 31.000 9.715 35.750 ;
+      RECT 6.740 36.310 9.715 41.060 ;
+      RECT 10.280 15.070 13.255 19.820 ;
+      RECT 10.280 20.380 13.255 25.130 ;
+      RECT 10.280 25.690 13.255 30.440 ;
+      RECT 10.280 31.000 13.255 35.750 ;
+      RECT 10.280 36.310 13.255 41.060 ;
+      RECT 13.820 15.070 16.795 19.820 ;
+      RECT 13.820 20.380 16.795 25.130 ;
+      RECT 13.820 25.690 16.795 30.440 ;
+      RECT 13.820 31.000 16.795 35.750 ;
+      RECT 13.820 36.310 16.795 41.060 ;
+      RECT 17.360 15.070 20.335 19.820 ;
+      RECT 17.360 20.380 20.335 25.130 ;
+      RECT 17.360 25.690 20.335 30.440 ;
+      RECT 17.360 31.000 20.335 35.750 ;
+      RECT 17.360 36.310 20.335 41.060 ;
+      RECT 20.900 15.070 23.875 19.820 ;
+      RECT 20.900 20.380 23.875 25.130 ;
+      RECT 20.900 25.690 23.875 30.440 ;
+      RECT 20.900 31.000 23.875 35.750 ;
+      RECT 20.900 36.310 23.875 41.060 ;
+      RECT 24.440 15.070 27.415 19.820 ;
+      RECT 24.440 20.380 27.415 25.130 ;
+      RECT 24.440 25.690 27.415 30.440 ;
+      RECT 24.440 31.000 27.415 35.750 ;
+      RECT 24.440 36.310 27.415 41.060 ;
+      RECT 28.800 13.690 31.775 27.875 ;
+      RECT 28.800 27.875 33.155 28.255 ;
+      RECT 28.800 28.255 31.775 42.440 ;
     LAYER TopMetal1 ;
-      RECT 2.920 9.480 31.320 13.180 ;
-      RECT 2.920 13.180 4.830 43.160 ;
-      RECT 2.920 43.160 31.320 46.860 ;
-      RECT 6.470 14.820 27.770 27.350 ;
-      RECT 6.470 27.350 16.300 28.990 ;
-      RECT 6.470 28.990 27.770 41.520 ;
-      RECT 17.940 27.350 27.770 28.990 ;
-      RECT 29.410 13.180 31.320 43.160 ;
+      RECT 2.920 9.480 31.235 13.150 ;
+      RECT 2.920 13.150 4.815 42.980 ;
+      RECT 2.920 42.980 31.235 46.650 ;
+      RECT 6.460 14.790 27.700 27.245 ;
+      RECT 6.460 27.245 16.260 28.885 ;
+      RECT 6.460 28.885 27.700 41.340 ;
+      RECT 17.900 27.245 27.700 28.885 ;
+      RECT 29.340 13.150 31.235 42.980 ;
   END
 END dac_array
 

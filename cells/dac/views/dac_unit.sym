@@ -4,7 +4,7 @@ v {xschem version=3.4.7 file_version=1.2
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname cw=@cw cl=@cl nw=@nw nl=@nl pw=@pw pl=@pl"
-template="name=x1 cw=3.58u cl=3.58u nw=0.65u nl=0.45u pw=0.45u pl=0.4u"
+template="name=x1 cw=3.55u cl=3.55u nw=0.3u nl=0.45u pw=0.3u pl=0.4u"
 }
 V {}
 S {}

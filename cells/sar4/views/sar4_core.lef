@@ -10,7 +10,7 @@ MACRO sar4_core
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN sar4_core 0 0 ;
-  SIZE 71.170 BY 48.810 ;
+  SIZE 71.085 BY 48.600 ;
   SYMMETRY X Y ;
   PIN B0
     DIRECTION INOUT ;
@@ -137,7 +137,7 @@ MACRO sar4_core
     USE SIGNAL ;
     PORT
       LAYER TopMetal1 ;
-        RECT 16.300 27.350 17.940 28.990 ;
+        RECT 16.260 27.245 17.900 28.885 ;
     END
   END TOP
   PIN VSS
@@ -153,7 +153,7 @@ MACRO sar4_core
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 39.125 2.070 39.705 2.360 ;
+        RECT 39.040 2.070 39.620 2.360 ;
     END
   END clk
   PIN inn
@@ -161,7 +161,7 @@ MACRO sar4_core
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 39.125 1.070 39.705 1.360 ;
+        RECT 39.040 1.070 39.620 1.360 ;
     END
   END inn
   PIN outn
@@ -169,7 +169,7 @@ MACRO sar4_core
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 39.125 13.840 39.705 14.130 ;
+        RECT 39.040 13.840 39.620 14.130 ;
     END
   END outn
   PIN outp
@@ -177,7 +177,7 @@ MACRO sar4_core
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 39.125 10.840 39.705 11.130 ;
+        RECT 39.040 10.840 39.620 11.130 ;
     END
   END outp
   PIN vdd
@@ -185,307 +185,307 @@ MACRO sar4_core
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 39.125 14.840 39.705 15.130 ;
+        RECT 39.040 14.840 39.620 15.130 ;
     END
   END vdd
   OBS
     LAYER Metal1 ;
-      RECT 1.000 0.410 1.380 48.400 ;
-      RECT 1.000 48.400 33.240 48.780 ;
-      RECT 1.380 0.030 70.550 0.410 ;
-      RECT 32.860 0.410 70.550 0.470 ;
-      RECT 32.860 0.470 33.240 48.400 ;
-      RECT 38.890 25.000 70.550 25.440 ;
-      RECT 42.770 9.440 43.070 9.740 ;
-      RECT 42.840 7.440 43.000 9.440 ;
-      RECT 43.185 6.960 43.485 7.260 ;
-      RECT 43.600 9.440 43.900 9.740 ;
-      RECT 43.670 7.440 43.830 9.440 ;
-      RECT 44.900 9.440 45.200 9.740 ;
-      RECT 44.970 8.440 45.130 9.440 ;
-      RECT 45.315 7.960 45.615 8.260 ;
-      RECT 45.730 9.440 46.030 9.740 ;
-      RECT 45.800 8.440 45.960 9.440 ;
-      RECT 47.030 9.440 47.330 9.740 ;
-      RECT 47.100 7.440 47.260 9.440 ;
-      RECT 47.445 6.960 47.745 7.260 ;
-      RECT 47.550 19.230 47.850 19.530 ;
-      RECT 47.620 19.530 47.780 21.530 ;
-      RECT 47.860 9.440 48.160 9.740 ;
-      RECT 47.930 7.440 48.090 9.440 ;
-      RECT 47.940 21.710 48.240 22.010 ;
-      RECT 48.330 19.230 48.630 19.530 ;
-      RECT 48.400 19.530 48.560 21.530 ;
-      RECT 49.160 9.440 49.460 9.740 ;
-      RECT 49.230 4.440 49.390 9.440 ;
-      RECT 49.630 19.230 49.930 19.530 ;
-      RECT 49.700 19.530 49.860 20.530 ;
-      RECT 50.020 20.710 50.320 21.010 ;
-      RECT 50.350 3.960 50.650 4.260 ;
-      RECT 50.410 19.230 50.710 19.530 ;
-      RECT 50.480 19.530 50.640 20.530 ;
-      RECT 51.540 9.440 51.840 9.740 ;
-      RECT 51.610 4.440 51.770 9.440 ;
-      RECT 51.710 19.230 52.010 19.530 ;
-      RECT 51.780 19.530 51.940 20.530 ;
-      RECT 52.100 20.710 52.400 21.010 ;
-      RECT 52.490 19.230 52.790 19.530 ;
-      RECT 52.560 19.530 52.720 20.530 ;
-      RECT 52.730 3.960 53.030 4.260 ;
-      RECT 53.790 19.230 54.090 19.530 ;
-      RECT 53.860 19.530 54.020 21.530 ;
-      RECT 53.920 9.440 54.220 9.740 ;
-      RECT 53.990 4.440 54.150 9.440 ;
-      RECT 54.180 21.710 54.480 22.010 ;
-      RECT 54.570 19.230 54.870 19.530 ;
-      RECT 54.640 19.530 54.800 21.530 ;
-      RECT 54.960 21.710 55.260 22.010 ;
-      RECT 55.220 9.440 55.520 9.740 ;
-      RECT 55.290 4.440 55.450 9.440 ;
-      RECT 55.350 19.230 55.650 19.530 ;
-      RECT 55.420 19.530 55.580 21.530 ;
-      RECT 56.410 3.960 56.710 4.260 ;
-      RECT 56.650 19.230 56.950 19.530 ;
-      RECT 56.720 19.530 56.880 20.530 ;
-      RECT 57.040 20.710 57.340 21.010 ;
-      RECT 57.430 19.230 57.730 19.530 ;
-      RECT 57.500 19.530 57.660 20.530 ;
-      RECT 57.600 9.440 57.900 9.740 ;
-      RECT 57.670 4.440 57.830 9.440 ;
-      RECT 58.730 19.230 59.030 19.530 ;
-      RECT 58.790 3.960 59.090 4.260 ;
-      RECT 58.800 19.530 58.960 20.530 ;
-      RECT 59.120 20.710 59.420 21.010 ;
-      RECT 59.510 19.230 59.810 19.530 ;
-      RECT 59.580 19.530 59.740 20.530 ;
-      RECT 59.980 9.440 60.280 9.740 ;
-      RECT 60.050 4.440 60.210 9.440 ;
-      RECT 60.810 19.230 61.110 19.530 ;
-      RECT 60.880 19.530 61.040 21.530 ;
-      RECT 61.200 21.710 61.500 22.010 ;
-      RECT 61.280 9.440 61.580 9.740 ;
-      RECT 61.350 7.440 61.510 9.440 ;
-      RECT 61.590 19.230 61.890 19.530 ;
-      RECT 61.660 19.530 61.820 21.530 ;
-      RECT 61.695 6.960 61.995 7.260 ;
-      RECT 62.110 9.440 62.410 9.740 ;
-      RECT 62.180 7.440 62.340 9.440 ;
-      RECT 63.410 9.440 63.710 9.740 ;
-      RECT 63.480 8.440 63.640 9.440 ;
-      RECT 63.825 7.960 64.125 8.260 ;
-      RECT 64.240 9.440 64.540 9.740 ;
-      RECT 64.310 8.440 64.470 9.440 ;
-      RECT 65.540 9.440 65.840 9.740 ;
-      RECT 65.610 7.440 65.770 9.440 ;
-      RECT 65.955 6.960 66.255 7.260 ;
-      RECT 66.370 9.440 66.670 9.740 ;
-      RECT 66.440 7.440 66.600 9.440 ;
+      RECT 1.000 0.410 1.380 48.190 ;
+      RECT 1.000 48.190 33.155 48.570 ;
+      RECT 1.380 0.030 70.465 0.410 ;
+      RECT 32.775 0.410 70.465 0.470 ;
+      RECT 32.775 0.470 33.155 48.190 ;
+      RECT 38.805 25.000 70.465 25.440 ;
+      RECT 42.685 9.440 42.985 9.740 ;
+      RECT 42.755 7.440 42.915 9.440 ;
+      RECT 43.100 6.960 43.400 7.260 ;
+      RECT 43.515 9.440 43.815 9.740 ;
+      RECT 43.585 7.440 43.745 9.440 ;
+      RECT 44.815 9.440 45.115 9.740 ;
+      RECT 44.885 8.440 45.045 9.440 ;
+      RECT 45.230 7.960 45.530 8.260 ;
+      RECT 45.645 9.440 45.945 9.740 ;
+      RECT 45.715 8.440 45.875 9.440 ;
+      RECT 46.945 9.440 47.245 9.740 ;
+      RECT 47.015 7.440 47.175 9.440 ;
+      RECT 47.360 6.960 47.660 7.260 ;
+      RECT 47.465 19.230 47.765 19.530 ;
+      RECT 47.535 19.530 47.695 21.530 ;
+      RECT 47.775 9.440 48.075 9.740 ;
+      RECT 47.845 7.440 48.005 9.440 ;
+      RECT 47.855 21.710 48.155 22.010 ;
+      RECT 48.245 19.230 48.545 19.530 ;
+      RECT 48.315 19.530 48.475 21.530 ;
+      RECT 49.075 9.440 49.375 9.740 ;
+      RECT 49.145 4.440 49.305 9.440 ;
+      RECT 49.545 19.230 49.845 19.530 ;
+      RECT 49.615 19.530 49.775 20.530 ;
+      RECT 49.935 20.710 50.235 21.010 ;
+      RECT 50.265 3.960 50.565 4.260 ;
+      RECT 50.325 19.230 50.625 19.530 ;
+      RECT 50.395 19.530 50.555 20.530 ;
+      RECT 51.455 9.440 51.755 9.740 ;
+      RECT 51.525 4.440 51.685 9.440 ;
+      RECT 51.625 19.230 51.925 19.530 ;
+      RECT 51.695 19.530 51.855 20.530 ;
+      RECT 52.015 20.710 52.315 21.010 ;
+      RECT 52.405 19.230 52.705 19.530 ;
+      RECT 52.475 19.530 52.635 20.530 ;
+      RECT 52.645 3.960 52.945 4.260 ;
+      RECT 53.705 19.230 54.005 19.530 ;
+      RECT 53.775 19.530 53.935 21.530 ;
+      RECT 53.835 9.440 54.135 9.740 ;
+      RECT 53.905 4.440 54.065 9.440 ;
+      RECT 54.095 21.710 54.395 22.010 ;
+      RECT 54.485 19.230 54.785 19.530 ;
+      RECT 54.555 19.530 54.715 21.530 ;
+      RECT 54.875 21.710 55.175 22.010 ;
+      RECT 55.135 9.440 55.435 9.740 ;
+      RECT 55.205 4.440 55.365 9.440 ;
+      RECT 55.265 19.230 55.565 19.530 ;
+      RECT 55.335 19.530 55.495 21.530 ;
+      RECT 56.325 3.960 56.625 4.260 ;
+      RECT 56.565 19.230 56.865 19.530 ;
+      RECT 56.635 19.530 56.795 20.530 ;
+      RECT 56.955 20.710 57.255 21.010 ;
+      RECT 57.345 19.230 57.645 19.530 ;
+      RECT 57.415 19.530 57.575 20.530 ;
+      RECT 57.515 9.440 57.815 9.740 ;
+      RECT 57.585 4.440 57.745 9.440 ;
+      RECT 58.645 19.230 58.945 19.530 ;
+      RECT 58.705 3.960 59.005 4.260 ;
+      RECT 58.715 19.530 58.875 20.530 ;
+      RECT 59.035 20.710 59.335 21.010 ;
+      RECT 59.425 19.230 59.725 19.530 ;
+      RECT 59.495 19.530 59.655 20.530 ;
+      RECT 59.895 9.440 60.195 9.740 ;
+      RECT 59.965 4.440 60.125 9.440 ;
+      RECT 60.725 19.230 61.025 19.530 ;
+      RECT 60.795 19.530 60.955 21.530 ;
+      RECT 61.115 21.710 61.415 22.010 ;
+      RECT 61.195 9.440 61.495 9.740 ;
+      RECT 61.265 7.440 61.425 9.440 ;
+      RECT 61.505 19.230 61.805 19.530 ;
+      RECT 61.575 19.530 61.735 21.530 ;
+      RECT 61.610 6.960 61.910 7.260 ;
+      RECT 62.025 9.440 62.325 9.740 ;
+      RECT 62.095 7.440 62.255 9.440 ;
+      RECT 63.325 9.440 63.625 9.740 ;
+      RECT 63.395 8.440 63.555 9.440 ;
+      RECT 63.740 7.960 64.040 8.260 ;
+      RECT 64.155 9.440 64.455 9.740 ;
+      RECT 64.225 8.440 64.385 9.440 ;
+      RECT 65.455 9.440 65.755 9.740 ;
+      RECT 65.525 7.440 65.685 9.440 ;
+      RECT 65.870 6.960 66.170 7.260 ;
+      RECT 66.285 9.440 66.585 9.740 ;
+      RECT 66.355 7.440 66.515 9.440 ;
     LAYER Metal2 ;
-      RECT 1.000 27.980 1.380 28.360 ;
-      RECT 32.860 27.980 33.240 28.360 ;
-      RECT 39.080 25.030 39.460 25.410 ;
-      RECT 39.580 0.060 39.960 0.440 ;
-      RECT 42.775 9.445 43.065 14.630 ;
-      RECT 43.190 1.070 43.480 7.255 ;
-      RECT 43.605 9.445 43.895 14.630 ;
-      RECT 44.905 9.445 45.195 14.630 ;
-      RECT 45.320 1.070 45.610 8.255 ;
-      RECT 45.735 9.445 46.025 14.630 ;
-      RECT 47.035 9.445 47.325 14.630 ;
-      RECT 47.450 1.070 47.740 7.255 ;
-      RECT 47.555 14.840 47.845 19.525 ;
-      RECT 47.865 9.445 48.155 14.630 ;
-      RECT 47.945 21.715 48.235 24.400 ;
-      RECT 48.335 14.840 48.625 19.525 ;
-      RECT 49.165 9.445 49.455 14.630 ;
-      RECT 49.635 14.840 49.925 19.525 ;
-      RECT 50.025 20.715 50.315 24.400 ;
-      RECT 50.355 1.070 50.645 4.255 ;
-      RECT 50.415 14.840 50.705 19.525 ;
-      RECT 51.545 9.445 51.835 14.630 ;
-      RECT 51.715 14.840 52.005 19.525 ;
-      RECT 52.105 20.715 52.395 24.400 ;
-      RECT 52.495 14.840 52.785 19.525 ;
-      RECT 52.735 1.070 53.025 4.255 ;
-      RECT 53.795 14.840 54.085 19.525 ;
-      RECT 53.925 9.445 54.215 14.630 ;
-      RECT 54.185 21.715 54.475 24.400 ;
-      RECT 54.575 14.840 54.865 19.525 ;
-      RECT 54.965 21.715 55.255 24.400 ;
-      RECT 55.225 9.445 55.515 14.630 ;
-      RECT 55.355 14.840 55.645 19.525 ;
-      RECT 56.415 1.070 56.705 4.255 ;
-      RECT 56.655 14.840 56.945 19.525 ;
-      RECT 57.045 20.715 57.335 24.400 ;
-      RECT 57.435 14.840 57.725 19.525 ;
-      RECT 57.605 9.445 57.895 14.630 ;
-      RECT 58.735 14.840 59.025 19.525 ;
-      RECT 58.795 1.070 59.085 4.255 ;
-      RECT 59.125 20.715 59.415 24.400 ;
-      RECT 59.515 14.840 59.805 19.525 ;
-      RECT 59.985 9.445 60.275 14.630 ;
-      RECT 60.815 14.840 61.105 19.525 ;
-      RECT 61.205 21.715 61.495 24.400 ;
-      RECT 61.285 9.445 61.575 14.630 ;
-      RECT 61.595 14.840 61.885 19.525 ;
-      RECT 61.700 1.070 61.990 7.255 ;
-      RECT 62.115 9.445 62.405 14.630 ;
-      RECT 63.415 9.445 63.705 14.630 ;
-      RECT 63.830 1.070 64.120 8.255 ;
-      RECT 64.245 9.445 64.535 14.630 ;
-      RECT 65.545 9.445 65.835 14.630 ;
-      RECT 65.960 1.070 66.250 7.255 ;
-      RECT 66.375 9.445 66.665 14.630 ;
-      RECT 69.480 0.060 69.860 0.440 ;
-      RECT 69.980 25.030 70.360 25.410 ;
+      RECT 1.000 27.875 1.380 28.255 ;
+      RECT 32.775 27.875 33.155 28.255 ;
+      RECT 38.995 25.030 39.375 25.410 ;
+      RECT 39.495 0.060 39.875 0.440 ;
+      RECT 42.690 9.445 42.980 14.630 ;
+      RECT 43.105 1.070 43.395 7.255 ;
+      RECT 43.520 9.445 43.810 14.630 ;
+      RECT 44.820 9.445 45.110 14.630 ;
+      RECT 45.235 1.070 45.525 8.255 ;
+      RECT 45.650 9.445 45.940 14.630 ;
+      RECT 46.950 9.445 47.240 14.630 ;
+      RECT 47.365 1.070 47.655 7.255 ;
+      RECT 47.470 14.840 47.760 19.525 ;
+      RECT 47.780 9.445 48.070 14.630 ;
+      RECT 47.860 21.715 48.150 24.400 ;
+      RECT 48.250 14.840 48.540 19.525 ;
+      RECT 49.080 9.445 49.370 14.630 ;
+      RECT 49.550 14.840 49.840 19.525 ;
+      RECT 49.940 20.715 50.230 24.400 ;
+      RECT 50.270 1.070 50.560 4.255 ;
+      RECT 50.330 14.840 50.620 19.525 ;
+      RECT 51.460 9.445 51.750 14.630 ;
+      RECT 51.630 14.840 51.920 19.525 ;
+      RECT 52.020 20.715 52.310 24.400 ;
+      RECT 52.410 14.840 52.700 19.525 ;
+      RECT 52.650 1.070 52.940 4.255 ;
+      RECT 53.710 14.840 54.000 19.525 ;
+      RECT 53.840 9.445 54.130 14.630 ;
+      RECT 54.100 21.715 54.390 24.400 ;
+      RECT 54.490 14.840 54.780 19.525 ;
+      RECT 54.880 21.715 55.170 24.400 ;
+      RECT 55.140 9.445 55.430 14.630 ;
+      RECT 55.270 14.840 55.560 19.525 ;
+      RECT 56.330 1.070 56.620 4.255 ;
+      RECT 56.570 14.840 56.860 19.525 ;
+      RECT 56.960 20.715 57.250 24.400 ;
+      RECT 57.350 14.840 57.640 19.525 ;
+      RECT 57.520 9.445 57.810 14.630 ;
+      RECT 58.650 14.840 58.940 19.525 ;
+      RECT 58.710 1.070 59.000 4.255 ;
+      RECT 59.040 20.715 59.330 24.400 ;
+      RECT 59.430 14.840 59.720 19.525 ;
+      RECT 59.900 9.445 60.190 14.630 ;
+      RECT 60.730 14.840 61.020 19.525 ;
+      RECT 61.120 21.715 61.410 24.400 ;
+      RECT 61.200 9.445 61.490 14.630 ;
+      RECT 61.510 14.840 61.800 19.525 ;
+      RECT 61.615 1.070 61.905 7.255 ;
+      RECT 62.030 9.445 62.320 14.630 ;
+      RECT 63.330 9.445 63.620 14.630 ;
+      RECT 63.745 1.070 64.035 8.255 ;
+      RECT 64.160 9.445 64.450 14.630 ;
+      RECT 65.460 9.445 65.750 14.630 ;
+      RECT 65.875 1.070 66.165 7.255 ;
+      RECT 66.290 9.445 66.580 14.630 ;
+      RECT 69.395 0.060 69.775 0.440 ;
+      RECT 69.895 25.030 70.275 25.410 ;
     LAYER Metal3 ;
-      RECT 0.790 1.410 19.040 1.700 ;
-      RECT 0.790 1.910 25.640 2.200 ;
-      RECT 0.790 2.410 19.540 2.700 ;
-      RECT 0.790 2.910 25.140 3.200 ;
-      RECT 0.790 3.410 20.040 3.700 ;
-      RECT 0.790 3.910 22.590 4.200 ;
-      RECT 0.790 4.410 22.090 4.700 ;
-      RECT 0.790 4.910 23.090 5.200 ;
-      RECT 0.790 5.410 21.590 5.700 ;
-      RECT 0.790 5.910 23.590 6.200 ;
-      RECT 0.790 6.410 26.140 6.700 ;
-      RECT 0.790 6.910 18.540 7.200 ;
-      RECT 0.790 7.410 26.640 7.700 ;
-      RECT 0.790 7.910 18.040 8.200 ;
-      RECT 0.790 8.410 27.140 8.700 ;
-      RECT 1.000 27.980 1.380 28.360 ;
-      RECT 32.860 27.980 33.240 28.360 ;
-      RECT 35.080 27.980 35.460 28.360 ;
-      RECT 35.125 3.070 70.315 3.360 ;
-      RECT 35.125 3.360 35.415 27.980 ;
-      RECT 39.080 25.030 39.460 25.410 ;
-      RECT 39.125 1.570 70.315 1.860 ;
-      RECT 39.125 2.570 70.315 2.860 ;
-      RECT 39.125 10.340 70.315 10.630 ;
-      RECT 39.125 11.340 70.315 11.630 ;
-      RECT 39.125 11.840 70.315 12.130 ;
-      RECT 39.125 12.340 70.315 12.630 ;
-      RECT 39.125 12.840 70.315 13.130 ;
-      RECT 39.125 13.340 70.315 13.630 ;
-      RECT 39.125 14.340 70.315 14.630 ;
-      RECT 39.125 15.340 70.315 15.630 ;
-      RECT 39.125 15.840 70.315 16.130 ;
-      RECT 39.125 16.340 70.315 16.630 ;
-      RECT 39.125 16.840 70.315 17.130 ;
-      RECT 39.125 17.340 70.315 17.630 ;
-      RECT 39.125 17.840 70.315 18.130 ;
-      RECT 39.125 18.340 70.315 18.630 ;
-      RECT 39.125 22.610 70.315 22.900 ;
-      RECT 39.125 23.110 70.315 23.400 ;
-      RECT 39.125 23.610 70.315 23.900 ;
-      RECT 39.125 24.110 70.315 24.400 ;
-      RECT 39.580 0.060 39.960 0.440 ;
-      RECT 39.705 1.070 70.315 1.360 ;
-      RECT 39.705 2.070 70.315 2.360 ;
-      RECT 39.705 10.840 70.315 11.130 ;
-      RECT 39.705 13.840 70.315 14.130 ;
-      RECT 39.705 14.840 70.315 15.130 ;
-      RECT 69.480 0.060 69.860 0.440 ;
-      RECT 69.980 25.030 70.360 25.410 ;
+      RECT 0.790 1.410 18.995 1.700 ;
+      RECT 0.790 1.910 25.575 2.200 ;
+      RECT 0.790 2.410 19.495 2.700 ;
+      RECT 0.790 2.910 25.075 3.200 ;
+      RECT 0.790 3.410 19.995 3.700 ;
+      RECT 0.790 3.910 22.535 4.200 ;
+      RECT 0.790 4.410 22.035 4.700 ;
+      RECT 0.790 4.910 23.035 5.200 ;
+      RECT 0.790 5.410 21.535 5.700 ;
+      RECT 0.790 5.910 23.535 6.200 ;
+      RECT 0.790 6.410 26.075 6.700 ;
+      RECT 0.790 6.910 18.495 7.200 ;
+      RECT 0.790 7.410 26.575 7.700 ;
+      RECT 0.790 7.910 17.995 8.200 ;
+      RECT 0.790 8.410 27.075 8.700 ;
+      RECT 1.000 27.875 1.380 28.255 ;
+      RECT 32.775 27.875 33.155 28.255 ;
+      RECT 34.995 27.875 35.375 28.255 ;
+      RECT 35.040 3.070 70.230 3.360 ;
+      RECT 35.040 3.360 35.330 27.875 ;
+      RECT 38.995 25.030 39.375 25.410 ;
+      RECT 39.040 1.570 70.230 1.860 ;
+      RECT 39.040 2.570 70.230 2.860 ;
+      RECT 39.040 10.340 70.230 10.630 ;
+      RECT 39.040 11.340 70.230 11.630 ;
+      RECT 39.040 11.840 70.230 12.130 ;
+      RECT 39.040 12.340 70.230 12.630 ;
+      RECT 39.040 12.840 70.230 13.130 ;
+      RECT 39.040 13.340 70.230 13.630 ;
+      RECT 39.040 14.340 70.230 14.630 ;
+      RECT 39.040 15.340 70.230 15.630 ;
+      RECT 39.040 15.840 70.230 16.130 ;
+      RECT 39.040 16.340 70.230 16.630 ;
+      RECT 39.040 16.840 70.230 17.130 ;
+      RECT 39.040 17.340 70.230 17.630 ;
+      RECT 39.040 17.840 70.230 18.130 ;
+      RECT 39.040 18.340 70.230 18.630 ;
+      RECT 39.040 22.610 70.230 22.900 ;
+      RECT 39.040 23.110 70.230 23.400 ;
+      RECT 39.040 23.610 70.230 23.900 ;
+      RECT 39.040 24.110 70.230 24.400 ;
+      RECT 39.495 0.060 39.875 0.440 ;
+      RECT 39.620 1.070 70.230 1.360 ;
+      RECT 39.620 2.070 70.230 2.360 ;
+      RECT 39.620 10.840 70.230 11.130 ;
+      RECT 39.620 13.840 70.230 14.130 ;
+      RECT 39.620 14.840 70.230 15.130 ;
+      RECT 69.395 0.060 69.775 0.440 ;
+      RECT 69.895 25.030 70.275 25.410 ;
     LAYER Metal4 ;
-      RECT 1.000 27.980 1.380 28.360 ;
-      RECT 7.100 8.410 7.390 17.635 ;
-      RECT 7.600 7.410 7.890 22.975 ;
-      RECT 8.100 6.410 8.390 28.315 ;
-      RECT 8.600 1.910 8.890 33.655 ;
-      RECT 9.100 2.910 9.390 38.995 ;
-      RECT 10.650 5.910 10.940 17.635 ;
-      RECT 11.150 4.910 11.440 22.975 ;
-      RECT 11.650 3.910 11.940 28.315 ;
-      RECT 12.150 4.410 12.440 33.655 ;
-      RECT 12.650 5.410 12.940 38.995 ;
-      RECT 14.200 3.410 14.490 17.635 ;
-      RECT 14.700 2.410 14.990 22.975 ;
-      RECT 15.200 1.410 15.490 28.315 ;
-      RECT 15.700 6.910 15.990 33.655 ;
-      RECT 16.200 7.910 16.490 38.995 ;
-      RECT 17.750 7.910 18.040 17.635 ;
-      RECT 18.250 6.910 18.540 22.975 ;
-      RECT 18.750 1.410 19.040 28.315 ;
-      RECT 19.250 2.410 19.540 33.655 ;
-      RECT 19.750 3.410 20.040 38.995 ;
-      RECT 21.300 5.410 21.590 17.635 ;
-      RECT 21.800 4.410 22.090 22.975 ;
-      RECT 22.300 3.910 22.590 28.315 ;
-      RECT 22.800 4.910 23.090 33.655 ;
-      RECT 23.300 5.910 23.590 38.995 ;
-      RECT 24.850 2.910 25.140 17.635 ;
-      RECT 25.350 1.910 25.640 22.975 ;
-      RECT 25.850 6.410 26.140 28.315 ;
-      RECT 26.350 7.410 26.640 33.655 ;
-      RECT 26.850 8.410 27.140 38.995 ;
-      RECT 32.860 27.980 33.240 28.360 ;
-      RECT 35.080 27.980 35.460 28.360 ;
-      RECT 39.125 14.840 39.415 25.365 ;
-      RECT 39.625 0.105 39.915 14.630 ;
-      RECT 40.125 2.070 40.415 24.400 ;
-      RECT 40.625 10.840 40.915 15.630 ;
-      RECT 41.125 11.840 41.415 16.130 ;
-      RECT 41.625 2.570 41.915 23.400 ;
-      RECT 67.525 1.570 67.815 23.900 ;
-      RECT 68.025 12.840 68.315 17.630 ;
-      RECT 68.525 13.840 68.815 18.130 ;
-      RECT 69.025 2.070 69.315 24.400 ;
-      RECT 69.525 0.105 69.815 14.630 ;
-      RECT 70.025 14.840 70.315 25.365 ;
+      RECT 1.000 27.875 1.380 28.255 ;
+      RECT 7.085 8.410 7.375 17.590 ;
+      RECT 7.585 7.410 7.875 22.900 ;
+      RECT 8.085 6.410 8.375 28.210 ;
+      RECT 8.585 1.910 8.875 33.520 ;
+      RECT 9.085 2.910 9.375 38.830 ;
+      RECT 10.625 5.910 10.915 17.590 ;
+      RECT 11.125 4.910 11.415 22.900 ;
+      RECT 11.625 3.910 11.915 28.210 ;
+      RECT 12.125 4.410 12.415 33.520 ;
+      RECT 12.625 5.410 12.915 38.830 ;
+      RECT 14.165 3.410 14.455 17.590 ;
+      RECT 14.665 2.410 14.955 22.900 ;
+      RECT 15.165 1.410 15.455 28.210 ;
+      RECT 15.665 6.910 15.955 33.520 ;
+      RECT 16.165 7.910 16.455 38.830 ;
+      RECT 17.705 7.910 17.995 17.590 ;
+      RECT 18.205 6.910 18.495 22.900 ;
+      RECT 18.705 1.410 18.995 28.210 ;
+      RECT 19.205 2.410 19.495 33.520 ;
+      RECT 19.705 3.410 19.995 38.830 ;
+      RECT 21.245 5.410 21.535 17.590 ;
+      RECT 21.745 4.410 22.035 22.900 ;
+      RECT 22.245 3.910 22.535 28.210 ;
+      RECT 22.745 4.910 23.035 33.520 ;
+      RECT 23.245 5.910 23.535 38.830 ;
+      RECT 24.785 2.910 25.075 17.590 ;
+      RECT 25.285 1.910 25.575 22.900 ;
+      RECT 25.785 6.410 26.075 28.210 ;
+      RECT 26.285 7.410 26.575 33.520 ;
+      RECT 26.785 8.410 27.075 38.830 ;
+      RECT 32.775 27.875 33.155 28.255 ;
+      RECT 34.995 27.875 35.375 28.255 ;
+      RECT 39.040 14.840 39.330 25.365 ;
+      RECT 39.540 0.105 39.830 14.630 ;
+      RECT 40.040 2.070 40.330 24.400 ;
+      RECT 40.540 10.840 40.830 15.630 ;
+      RECT 41.040 11.840 41.330 16.130 ;
+      RECT 41.540 2.570 41.830 23.400 ;
+      RECT 67.440 1.570 67.730 23.900 ;
+      RECT 67.940 12.840 68.230 17.630 ;
+      RECT 68.440 13.840 68.730 18.130 ;
+      RECT 68.940 2.070 69.230 24.400 ;
+      RECT 69.440 0.105 69.730 14.630 ;
+      RECT 69.940 14.840 70.230 25.365 ;
     LAYER Metal5 ;
-      RECT 1.000 27.980 5.370 28.360 ;
-      RECT 2.380 8.940 31.860 13.720 ;
-      RECT 2.380 13.720 5.370 27.980 ;
-      RECT 2.380 28.360 5.370 42.620 ;
-      RECT 2.380 42.620 31.860 47.400 ;
-      RECT 6.750 15.100 9.740 19.880 ;
-      RECT 6.750 20.440 9.740 25.220 ;
-      RECT 6.750 25.780 9.740 30.560 ;
-      RECT 6.750 31.120 9.740 35.900 ;
-      RECT 6.750 36.460 9.740 41.240 ;
-      RECT 10.300 15.100 13.290 19.880 ;
-      RECT 10.300 20.440 13.290 25.220 ;
-      RECT 10.300 25.780 13.290 30.560 ;
-      RECT 10.300 31.120 13.290 35.900 ;
-      RECT 10.300 36.460 13.290 41.240 ;
-      RECT 13.850 15.100 16.840 19.880 ;
-      RECT 13.850 20.440 16.840 25.220 ;
-      RECT 13.850 25.780 16.840 30.560 ;
-      RECT 13.850 31.120 16.840 35.900 ;
-      RECT 13.850 36.460 16.840 41.240 ;
-      RECT 17.400 15.100 20.390 19.880 ;
-      RECT 17.400 20.440 20.390 25.220 ;
-      RECT 17.400 25.780 20.390 30.560 ;
-      RECT 17.400 31.120 20.390 35.900 ;
-      RECT 17.400 36.460 20.390 41.240 ;
-      RECT 20.950 15.100 23.940 19.880 ;
-      RECT 20.950 20.440 23.940 25.220 ;
-      RECT 20.950 25.780 23.940 30.560 ;
-      RECT 20.950 31.120 23.940 35.900 ;
-      RECT 20.950 36.460 23.940 41.240 ;
-      RECT 24.500 15.100 27.490 19.880 ;
-      RECT 24.500 20.440 27.490 25.220 ;
-      RECT 24.500 25.780 27.490 30.560 ;
-      RECT 24.500 31.120 27.490 35.900 ;
-      RECT 24.500 36.460 27.490 41.240 ;
-      RECT 28.870 13.720 31.860 27.980 ;
-      RECT 28.870 27.980 33.240 28.360 ;
-      RECT 28.870 28.360 31.860 42.620 ;
-      RECT 34.960 27.860 35.580 28.480 ;
+      RECT 1.000 27.875 5.355 28.255 ;
+      RECT 2.380 8.940 31.775 13.690 ;
+      RECT 2.380 13.690 5.355 27.875 ;
+      RECT 2.380 28.255 5.355 42.440 ;
+      RECT 2.380 42.440 31.775 47.190 ;
+      RECT 6.740 15.070 9.715 19.820 ;
+      RECT 6.740 20.380 9.715 25.130 ;
+      RECT 6.740 25.690 9.715 30.440 ;
+      RECT 6.740 31.000 9.715 35.750 ;
+      RECT 6.740 36.310 9.715 41.060 ;
+      RECT 10.280 15.070 13.255 19.820 ;
+      RECT 10.280 20.380 13.255 25.130 ;
+      RECT 10.280 25.690 13.255 30.440 ;
+      RECT 10.280 31.000 13.255 35.750 ;
+      RECT 10.280 36.310 13.255 41.060 ;
+      RECT 13.820 15.070 16.795 19.820 ;
+      RECT 13.820 20.380 16.795 25.130 ;
+      RECT 13.820 25.690 16.795 30.440 ;
+      RECT 13.820 31.000 16.795 35.750 ;
+      RECT 13.820 36.310 16.795 41.060 ;
+      RECT 17.360 15.070 20.335 19.820 ;
+      RECT 17.360 20.380 20.335 25.130 ;
+      RECT 17.360 25.690 20.335 30.440 ;
+      RECT 17.360 31.000 20.335 35.750 ;
+      RECT 17.360 36.310 20.335 41.060 ;
+      RECT 20.900 15.070 23.875 19.820 ;
+      RECT 20.900 20.380 23.875 25.130 ;
+      RECT 20.900 25.690 23.875 30.440 ;
+      RECT 20.900 31.000 23.875 35.750 ;
+      RECT 20.900 36.310 23.875 41.060 ;
+      RECT 24.440 15.070 27.415 19.820 ;
+      RECT 24.440 20.380 27.415 25.130 ;
+      RECT 24.440 25.690 27.415 30.440 ;
+      RECT 24.440 31.000 27.415 35.750 ;
+      RECT 24.440 36.310 27.415 41.060 ;
+      RECT 28.800 13.690 31.775 27.875 ;
+      RECT 28.800 27.875 33.155 28.255 ;
+      RECT 28.800 28.255 31.775 42.440 ;
+      RECT 34.875 27.755 35.495 28.375 ;
     LAYER TopMetal1 ;
-      RECT 2.920 9.480 31.320 13.180 ;
-      RECT 2.920 13.180 4.830 43.160 ;
-      RECT 2.920 43.160 31.320 46.860 ;
-      RECT 6.470 14.820 27.770 27.350 ;
-      RECT 6.470 27.350 16.300 28.990 ;
-      RECT 6.470 28.990 27.770 41.520 ;
-      RECT 17.940 27.350 27.770 28.990 ;
-      RECT 29.410 13.180 31.320 43.160 ;
-      RECT 34.320 27.220 36.220 29.120 ;
+      RECT 2.920 9.480 31.235 13.150 ;
+      RECT 2.920 13.150 4.815 42.980 ;
+      RECT 2.920 42.980 31.235 46.650 ;
+      RECT 6.460 14.790 27.700 27.245 ;
+      RECT 6.460 27.245 16.260 28.885 ;
+      RECT 6.460 28.885 27.700 41.340 ;
+      RECT 17.900 27.245 27.700 28.885 ;
+      RECT 29.340 13.150 31.235 42.980 ;
+      RECT 34.235 27.115 36.135 29.015 ;
     LAYER TopMetal2 ;
-      RECT 16.120 27.170 36.270 29.170 ;
+      RECT 16.080 27.065 36.185 29.065 ;
   END
 END sar4_core
 

@@ -828,6 +828,7 @@ def write_report(best: dict, recs: list[dict], corners: list[str], mc_runs: int,
     inf = [r for r in recs if not r["feasible"]]
     irow = "\n".join(f"| {r['trial']} | {r['area']:.1f} | {describe_misses(r)} |" for r in inf)
     bind = min(best["constraints"].items(), key=lambda kv: kv[1]["margin"])
+    off_margin = best["constraints"].get("offset_sigma_upper95@mc", {"margin": math.nan})["margin"]
     text = f"""# DAC and comparator-pair sizing (`slab size dac --goal area --trials {len(recs)}`)
 
 Written by `slab.size.dac` on {_dt.datetime.now(_dt.timezone.utc).strftime('%Y-%m-%d %H:%M UTC')}:
@@ -867,7 +868,7 @@ minimum width and the cap side is the smallest on the grid whose Monte Carlo bou
 
 ## Why the reference comparator keeps {qref[0]:g}u/{qref[1]:g}u
 The optimiser's pair ({s.qw:g}/{s.ql:g} um) meets the 10 mV offset row on its own, at a margin of
-{best['constraints'].get('offset_sigma_upper95@mc', {{'margin': math.nan}})['margin'] * 100:.2f} % on the
+{off_margin * 100:.2f} % on the
 30-run bound. The reference comparator (cells/comparator, lab 3; used by the quantizer cells/sar4)
 keeps its {qref[0]:g}u/{qref[1]:g}u pair (30-run sigma about 3.1 mV) because the quantizer needs
 the rest of that budget for what this sizing does not model: the comparator's kick of 0.1-0.2 V on
