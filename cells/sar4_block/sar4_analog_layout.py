@@ -14,7 +14,8 @@ Floorplan (y up):
   internal nets of the block).
 * The strip (slab.layout.mosrow) holds every other transistor: the ls_up / ls_down / samp_switch
   devices come from the cells' own layout scripts (cells/sar4/*_layout.py, segments()), the unit
-  bottom-plate switches (dac15 with pw=3.2u: the pmos as two 1.6u fingers), the replica's nmos
+  bottom-plate switches (sizes read from dac15's defaults and sar4_analog's XDAC overrides,
+  pw=3.2u: the pmos as two 1.6u fingers), the replica's nmos
   (9u as five 1.8u fingers) and the decision latch (two NAND2 drawn here as lv transistors with the
   sizes of sg13g2_nand2_1; the kit cell is not copied).
   Slices alternate in mirror order so NWells of one net (VDDL, VDDH, VREF) merge across slices.
@@ -25,6 +26,7 @@ Floorplan (y up):
   TopMetal1 top plate (REFN) with a tab to a TopVia1 / Metal5 / Via4 landing.
 """
 import importlib.util
+import re
 import sys
 from pathlib import Path
 
@@ -39,8 +41,7 @@ from slab.layout.mosrow import PADN, PITCH, WIRE, Seg, Strip  # noqa: E402
 CELL = "sar4_analog"
 N_UNITS = 15
 REPLICA_SIDE = 13.94   # replica cap side (um), from sar4_analog.spice (XCR)
-SW_N = (0.65, 0.45)    # unit switch nmos (W, L), dac15 default
-SW_P_FINGERS = (2, 1.6, 0.4)   # unit switch pmos: pw=3.2u as 2 fingers
+MAX_FINGER = 2.0       # design choice: widest finger in the strip (um); wider devices are split
 MR_FINGERS = (5, 1.8, 0.45)    # replica switch: 9u as 5 fingers
 NAND_N = (0.74, 0.13)  # sg13g2_nand2_1 device sizes (kit netlist)
 NAND_P = (1.12, 0.13)
@@ -73,15 +74,49 @@ def nand2(prefix, y, a, b, flip=False):
     return n, p
 
 
+def _um(v):
+    m = re.fullmatch(r"([0-9.eE+-]+)u?", v.strip())
+    if not m:
+        raise SystemExit(f"sar4_analog: cannot read the size '{v}'")
+    return float(m.group(1))
+
+
+def unit_switch_sizes():
+    """(nw, nl, pw, pl) of the unit bottom-plate switches as the schematic has them: dac15's
+    defaults (cells/dac/dac15.spice, written from cells/dac/sizes.yaml) with the overrides on
+    sar4_analog's XDAC line (pw=3.2u)."""
+    head = [ln for ln in (ROOT / "cells/dac/dac15.spice").read_text().splitlines()
+            if ln.lower().startswith(".subckt dac15")]
+    xdac = [ln for ln in (ROOT / "cells/sar4/sar4_analog.spice").read_text().splitlines()
+            if ln.startswith("XDAC ")]
+    if not head or not xdac:
+        raise SystemExit("sar4_analog: no dac15 subckt line or XDAC instance to read the switch sizes from")
+    par = dict(w.split("=", 1) for w in head[0].split() if "=" in w)
+    par.update(dict(w.split("=", 1) for w in xdac[0].split() if "=" in w))
+    return tuple(_um(par[k]) for k in ("nw", "nl", "pw", "pl"))
+
+
+def fingers(w):
+    """(n, finger width): the fewest equal fingers on the grid, each at most MAX_FINGER."""
+    for n in range(1, 64):
+        f = w / n
+        if f <= MAX_FINGER + 1e-9 and abs(round(f / R.GRID) * R.GRID - f) < 1e-9:
+            return n, round(f, 6)
+    raise SystemExit(f"sar4_analog: no finger split for W={w} um")
+
+
 def slices():
     out = []
     sup = {"VDDL": "VDDL", "VDDH": "VDDH", "VSS": "VSS"}
-    nf, pw, pl = SW_P_FINGERS
+    nw, nl, pw_tot, pl = unit_switch_sizes()
+    nf, pw = fingers(pw_tot)
+    nnf, nwf = fingers(nw)
     for k in range(N_UNITS):
         flip = k % 2 == 1
         n, p = LS_UP.segments(mapper(f"XLS{k}.", {"IN": f"SEL{k}", "OUT": f"DB{k}", "OUTB": f"DBN{k}", **sup}))
         strips = ["VREF" if i % 2 == 0 else f"B{k}" for i in range(nf + 1)]
-        n = n + [Seg(f"swn{k}", SW_N[0], SW_N[1], [f"B{k}", "VSS"], [f"DB{k}"])]
+        nstr = [f"B{k}" if i % 2 == 0 else "VSS" for i in range(nnf + 1)]
+        n = n + [Seg(f"swn{k}", nwf, nl, nstr, [f"DB{k}"] * nnf)]
         p = p + [Seg(f"swp{k}", pw, pl, strips, [f"DB{k}"] * nf, pmos=True, bulk="VREF")]
         if flip:
             n.reverse()
