@@ -42,6 +42,12 @@ array, in one layout drawn by klayout.db scripts. The SAR logic (`sar4_logic`) i
 
 ## Sign-off (measured 16 Dec 2026, machine shared with other runs)
 
+Figures below are with the DAC sizes of 03:30 (unit cap 3.58 um, switch nmos 0.65u). The layout
+reads the sizes (cells/dac/sizes.yaml for the array, dac15.spice + the XDAC overrides for the
+switches), so it follows `slab size dac`: with the 04:18 sizes (3.55 um, nmos 0.30u) the block is
+314.89 x 78.16 um = 0.02461 mm2, DAC + comparator 71.08 x 48.60 um = 0.00345 mm2, DRC 0, LVS
+248 devices, Netgen match, sar4_top DRC 0 / LVS 2286 devices.
+
 | check | result | time |
 |---|---|---|
 | layout size | 314.89 x 78.37 um = 0.02468 mm2 (bounding box) | 0.4 s to draw |
