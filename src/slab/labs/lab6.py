@@ -612,22 +612,28 @@ def block_decks(corner) -> list[Deck]:
     vin_pts, samp_pts, clk_pts = [], [], []
     for k, sgn in enumerate((-1, 1, -1, 1)):
         t = k * rnd
-        vin_pts += [(t + 1e-9, vcm + sgn * od), (t + 2e-9, vcm + sgn * od)]
+        vin_pts += [(t + 0.5e-9, vcm + sgn * od), (t + 99.5e-9, vcm + sgn * od)]   # held
         samp_pts += [(t + 1e-9, vl), (t + 40e-9, vl), (t + 40.2e-9, 0), (t + 99e-9, 0)]
         clk_pts += [(t + 1e-9, 0), (t + 50e-9, 0), (t + 50.2e-9, vl), (t + 90e-9, vl),
                     (t + 90.2e-9, 0), (t + 99e-9, 0)]
     vin, samp, clk = (_pwl([(0, p[0][1])] + p) for p in (vin_pts, samp_pts, clk_pts))
+    # the sampled differential TOP - REFN 1 ns before each strobe (sampling injection, kick of the
+    # previous decision and coupling included): what the comparator is really given
+    top, refn = probe_nets()
+    probe_meas = "".join(f"meas tran vt{k} find v(xa.{top}) at={k * rnd + 49e-9:.6e}\n"
+                         f"meas tran vr{k} find v(xa.{refn}) at={k * rnd + 49e-9:.6e}\n"
+                         for k in range(4)) if top and refn else ""
     text = _block_head(c, "decision time at 10 mV overdrive") + f"""VI vin 0 {vin}
 VS samp 0 {samp}
 VK cmpclk 0 {clk}
 {chr(10).join(sample_state)}
 {_xa(sel)}
 .control
-save v(cmp) v(cmpclk) i(vh) i(vl) i(vr)
+save v(cmp) v(cmpclk) i(vh) i(vl) i(vr){"" if not (top and refn) else f" v(xa.{top}) v(xa.{refn})"}
 tran 0.1n {4 * rnd:.6e}
 meas tran t_dec_up trig v(cmpclk) val={vl / 2} rise=4 targ v(cmp) val={vl / 2} rise=last
 meas tran t_dec_dn trig v(cmpclk) val={vl / 2} rise=3 targ v(cmp) val={vl / 2} fall=last
-meas tran cmp_mid find v(cmp) at={rnd + 85e-9:.6e}
+{probe_meas}meas tran cmp_mid find v(cmp) at={rnd + 85e-9:.6e}
 meas tran cmp_up find v(cmp) at={3 * rnd + 85e-9:.6e}
 meas tran cmp_dn find v(cmp) at={2 * rnd + 85e-9:.6e}
 .endc
@@ -657,6 +663,31 @@ tran 0.1n {t_end:.6e}
 .end
 """
     decks.append(Deck(f"offset_{c.name}", text, group=g))
+    # sampled offset: as the SAR uses it (switches open, TOP and REFN floating, the kick of the
+    # decision on both): VIN - VCM stepped -30 .. +25 mV, one sample + strobe round per step
+    steps = [k * 5e-3 for k in range(-6, 6)]
+    vin_pts, samp_pts, clk_pts, meas = [], [], [], []
+    for k, dv in enumerate(steps):
+        t = k * rnd
+        vin_pts += [(t + 0.5e-9, vcm + dv), (t + 99.5e-9, vcm + dv)]
+        samp_pts += [(t + 1e-9, vl), (t + 40e-9, vl), (t + 40.2e-9, 0), (t + 99e-9, 0)]
+        clk_pts += [(t + 1e-9, 0), (t + 50e-9, 0), (t + 50.2e-9, vl), (t + 90e-9, vl),
+                    (t + 90.2e-9, 0), (t + 99e-9, 0)]
+        meas.append(f"meas tran s{k} find v(cmp) at={t + 85e-9:.6e}")
+    vin, samp, clk = (_pwl([(0, p[0][1])] + p) for p in (vin_pts, samp_pts, clk_pts))
+    text = _block_head(c, "comparator offset as sampled (switches open)") + f"""VI vin 0 {vin}
+VS samp 0 {samp}
+VK cmpclk 0 {clk}
+{chr(10).join(sample_state)}
+{_xa(sel)}
+.control
+save v(cmp)
+tran 0.1n {len(steps) * rnd:.6e}
+{chr(10).join(meas)}
+.endc
+.end
+"""
+    decks.append(Deck(f"soffset_{c.name}", text, group=g))
     top, _ = probe_nets()
     if top:
         t_sw, t_back = 100e-9, 100e-9 + 6 * T_CLK
@@ -671,7 +702,9 @@ VK cmpclk 0 0
 {_xa(sel)}
 .control
 save v(xa.{top})
-tran 0.2n {t_back + 6 * T_CLK:.6e}
+* from zero (uic): the DC operating point of the extracted block with every unit on VREF and
+* VIN = VREF did not converge (gmin and source stepping failed); 60 ns of sampling settle it
+tran 0.2n {t_back + 6 * T_CLK:.6e} uic
 meas tran v_before find v(xa.{top}) at={t_sw - 1e-9:.6e}
 meas tran v_dn_half find v(xa.{top}) at={t_sw + half:.6e}
 meas tran v_dn_end find v(xa.{top}) at={t_back - 1e-9:.6e}
@@ -701,6 +734,8 @@ def run_block(corners: list[str], out_dir: Path | None = None, jobs: int | None 
         r = rs["decide"]
         if "_error" not in r:
             right = r["cmp_mid"] > 0.8 * vl and r["cmp_up"] > 0.8 * vl and r["cmp_dn"] < 0.2 * vl
+            o["sampled_dv_mv"] = [(r.get(f"vt{k}", math.nan) - r.get(f"vr{k}", math.nan)) * 1e3
+                                  for k in range(4)]
             o.update(t_dec_up_ns=r["t_dec_up"] * 1e9, t_dec_dn_ns=r["t_dec_dn"] * 1e9,
                      decisions_right=bool(right),
                      decision_time_ns=max(r["t_dec_up"], r["t_dec_dn"]) * 1e9 if right else math.nan)
@@ -714,6 +749,16 @@ def run_block(corners: list[str], out_dir: Path | None = None, jobs: int | None 
             o["offset_mv"] = (vs[first] - c.vdd / 2) * 1e3 if mono else math.nan
             o["offset_resolution_mv"] = 2 * OFFSET_SPAN / OFFSET_CLOCKS * 1e3
             o["offset_monotone"] = bool(mono)
+        r = rs.get("soffset")
+        if r is not None and "_error" not in r:
+            steps = [k * 5.0 for k in range(-6, 6)]
+            up = [r.get(f"s{k}", math.nan) > vl / 2 for k in range(len(steps))]
+            # the first step (after the start-up round) from which every decision is 'above'
+            first = next((k for k in range(1, len(up)) if all(up[k:])), None)
+            o["sampled_decisions"] = [int(u) for u in up]
+            o["sampled_offset_mv"] = (steps[first] - 2.5 if first and first > 1 else math.nan)
+            o["sampled_offset_note"] = ("offset = trip point, +-2.5 mV (5 mV steps); nan: "
+                                        "outside -25 .. +25 mV")
         r = rs.get("settle")
         if r is None:
             o["settle_note"] = "no net named TOP in the analog netlist: settling not measured"
@@ -1003,7 +1048,7 @@ def _fmt(v, f="{:.2f}"):
 def summary_table(res: dict) -> str:
     """One row per corner: codes right, worst transition error, supply, FFT, block figures."""
     hdr = ["corner", "view", "codes right", "max |trans err| LSB", "DAC step V", "supply uA (2 MS/s)",
-           "supply uA (bit cyc.)", "SNDR dB", "SFDR dB", "ENOB", "t_dec ns", "offset mV",
+           "supply uA (bit cyc.)", "SNDR dB", "SFDR dB", "ENOB", "t_dec ns", "offset mV closed/sampled",
            "settling LSB", "errors"]
     rows = []
     corners = sorted({c for b in ("codes", "supply", "fft", "block") for c in res.get(b, {})})
@@ -1017,7 +1062,7 @@ def summary_table(res: dict) -> str:
                      _fmt(cd.get("transition_err_lsb_max"), "{:.3f}"), _fmt(cd.get("dac_step_v"), "{:.4f}"),
                      _fmt(sp.get("supply_current_ua"), "{:.1f}"), _fmt(cd.get("supply_current_ua_mean"), "{:.1f}"),
                      _fmt(ff.get("sndr_db")), _fmt(ff.get("sfdr_db")), _fmt(ff.get("enob")),
-                     _fmt(bl.get("decision_time_ns")), _fmt(bl.get("offset_mv")),
+                     _fmt(bl.get("decision_time_ns")), f'{_fmt(bl.get("offset_mv"))} / {_fmt(bl.get("sampled_offset_mv"))}',
                      _fmt(bl.get("dac_settling_lsb"), "{:.1e}"), "; ".join(errs) or "-"])
     from slab.spec import render
     return render(hdr, rows) + f"\nconversion rate {conv_rate_hz() / 1e6:.3f} MS/s " \
@@ -1135,7 +1180,7 @@ def markdown_tables(dirs) -> str:
     corners = [c.name for c in ci_corners()]
     out = []
     hdr = ("| view | corner | codes right | max abs transition error (LSB) | INL, end-point fit (LSB) | DAC step (V) | "
-           "supply at 2 MS/s (uA) | bit-cycle supply (uA) | decision (ns) | offset (mV) | "
+           "supply at 2 MS/s (uA) | bit-cycle supply (uA) | decision (ns) | offset closed / sampled (mV) | "
            "DAC settling (LSB) | SNDR / SFDR (dB) | ENOB |\n|" + "---|" * 13)
     out.append(hdr)
     for suf, name in views:
@@ -1157,7 +1202,8 @@ def markdown_tables(dirs) -> str:
                 _fmt(cd.get("dac_step_v"), "{:.4f}"),
                 (_fmt(sp.get("supply_current_ua"), "{:.1f}") + ("" if sp.get("codes_ok", True) else " (codes WRONG)")) if sp else "-",
                 _fmt(cd.get("supply_current_ua_mean"), "{:.1f}"),
-                _fmt(bl.get("decision_time_ns")), _fmt(bl.get("offset_mv"), "{:+.2f}"),
+                _fmt(bl.get("decision_time_ns")) if bl.get("decisions_right", True) else "wrong at 10 mV",
+                f'{_fmt(bl.get("offset_mv"), "{:+.2f}")} / {_fmt(bl.get("sampled_offset_mv"), "{:+.1f}")}' if bl else "-",
                 _fmt(bl.get("dac_settling_lsb"), "{:.1e}"),
                 f"{_fmt(ff.get('sndr_db'))} / {_fmt(ff.get('sfdr_db'))}" if ff else "-",
                 _fmt(ff.get("enob")) if ff else "-"]) + " |")
@@ -1180,7 +1226,8 @@ def markdown_tables(dirs) -> str:
             "whole back-to-back conversions (logic at transistor level included); bit-cycle supply: "
             "the single-conversion decks' average (an upper bound). Decision time through the "
             "up-shifter, comparator, down-shifter and latch (CMPCLK to CMP) at 10 mV; offset: "
-            "systematic, in place (0.5 mV steps). FFT: 64 conversions, 7 cycles, -0.5 dBFS, "
+            "systematic, in place, with the sampling switches closed (VIN ramp, 0.5 mV steps) and "
+            "as the SAR uses it, sampled and floating (5 mV steps, +-2.5 mV). FFT: 64 conversions, 7 cycles, -0.5 dBFS, "
             "analog part at transistor level, SAR RTL via Verilator d_cosim."]
     return "\n".join(out)
 
