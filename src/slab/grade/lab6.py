@@ -132,7 +132,9 @@ def _checks(corners, points, tol, fft, st, post) -> list[Check]:
             return Result(bool(ok), f"{td:.2f} ns, {off:+.2f} mV, {se:.1e} LSB",
                           f"<= {DECISION_MAX_NS:.0f} ns, |offset| <= {OFFSET_MAX_MV:.0f} mV, "
                           f"<= {SETTLING_MAX_LSB} LSB",
-                          "decision at 10 mV / offset / DAC settling in the block"
+                          "decision 10 mV beyond the sampled trip point "
+                          f"({r.get('decision_centre_mv', 0.0):+.1f} mV) / offset, switches closed / "
+                          "DAC settling, in the block"
                           + (f"; errors {r['errors']}" if r.get("errors") else "")
                           + (f"; {r['settle_note']}" if r.get("settle_note") else ""))
         return fn

@@ -585,12 +585,16 @@ def _xa(sel: list[str]) -> str:
     return "XA vin vcm cmp samp cmpclk " + " ".join(sel) + " vddh vddl vref 0 sar4_analog"
 
 
-def block_decks(corner) -> list[Deck]:
+def block_decks(corner, centre_mv: float = 0.0, only: tuple[str, ...] | None = None) -> list[Deck]:
     """Three decks on sar4_analog alone with ideal 1.2 V controls:
-    decide  sample VCM - 10 mV, + 10 mV, - 10 mV, + 10 mV onto TOP in turn (VCM on the
-            replica), each time open the switches and strobe: delay from CMPCLK (1.2 V,
+    decide  sample VCM + c - 10 mV, + 10 mV, - 10 mV, + 10 mV onto TOP in turn (VCM on the
+            replica; c = centre_mv, the trip point found by soffset, so the overdrive is 10 mV
+            beyond it), each time open the switches and strobe: delay from CMPCLK (1.2 V,
             mid-swing) to CMP (mid-swing) of the third (falling) and fourth (rising) decision;
-            the first round only brings the block out of its operating point. This includes the up-shifter,
+            the first round only brings the block out of its operating point.
+    soffset the trip point as the SAR uses the comparator (switches open, TOP and REFN floating,
+            sampling injection and the decision's kick on both): VIN - VCM stepped -30 .. +25 mV
+            in 5 mV, one sample + strobe round per step. This includes the up-shifter,
             the down-shifter and the NAND latch, so it bounds the comparator's own decision time.
     offset  switches closed, VIN ramped over +-16 mV in 64 strobes: offset = VIN - VCM at the
             first strobe that decides 'above' (0.5 mV steps, a strobe every 25 ns; kick and injection of the block
@@ -608,7 +612,7 @@ def block_decks(corner) -> list[Deck]:
     # decide: four sample + strobe rounds (-, +, -, +); the first settles the block from its
     # operating point (level shifters, latch) and is not counted; measured on the third (CMP
     # falls) and the fourth (CMP rises), each checked for the right answer
-    vcm, od, rnd = c.vdd / 2, OVERDRIVE, 100e-9
+    vcm, od, rnd = c.vdd / 2 + centre_mv * 1e-3, OVERDRIVE, 100e-9
     vin_pts, samp_pts, clk_pts = [], [], []
     for k, sgn in enumerate((-1, 1, -1, 1)):
         t = k * rnd
@@ -669,7 +673,7 @@ tran 0.1n {t_end:.6e}
     vin_pts, samp_pts, clk_pts, meas = [], [], [], []
     for k, dv in enumerate(steps):
         t = k * rnd
-        vin_pts += [(t + 0.5e-9, vcm + dv), (t + 99.5e-9, vcm + dv)]
+        vin_pts += [(t + 0.5e-9, c.vdd / 2 + dv), (t + 99.5e-9, c.vdd / 2 + dv)]
         samp_pts += [(t + 1e-9, vl), (t + 40e-9, vl), (t + 40.2e-9, 0), (t + 99e-9, 0)]
         clk_pts += [(t + 1e-9, 0), (t + 50e-9, 0), (t + 50.2e-9, vl), (t + 90e-9, vl),
                     (t + 90.2e-9, 0), (t + 99e-9, 0)]
@@ -689,7 +693,7 @@ tran 0.1n {len(steps) * rnd:.6e}
 """
     decks.append(Deck(f"soffset_{c.name}", text, group=g))
     top, _ = probe_nets()
-    if top:
+    if top and (only is None or "settle" in only):
         t_sw, t_back = 100e-9, 100e-9 + 6 * T_CLK
         samp = _pwl([(0, vl), (60e-9, vl), (60.2e-9, 0)])
         ctl = _pwl([(0, 0), (t_sw, 0), (t_sw + 0.2e-9, vl), (t_back, vl), (t_back + 0.2e-9, 0)])
@@ -714,20 +718,44 @@ meas tran v_up_end find v(xa.{top}) at={t_back + 6 * T_CLK - 1e-9:.6e}
 .end
 """
         decks.append(Deck(f"settle_{c.name}", text, group=g))
+    if only is not None:
+        decks = [d for d in decks if d.name.split("_")[0] in only]
     return decks
+
+
+def _trip_mv(r: dict | None, vl: float) -> float:
+    """Trip point (mV) from the soffset deck: midway between the last 'below' and the first step
+    from which every decision is 'above' (the start-up round 0 not counted); nan outside."""
+    if r is None or "_error" in r:
+        return math.nan
+    steps = [k * 5.0 for k in range(-6, 6)]
+    up = [r.get(f"s{k}", math.nan) > vl / 2 for k in range(len(steps))]
+    first = next((k for k in range(1, len(up)) if all(up[k:])), None)
+    return steps[first] - 2.5 if first and first > 1 else math.nan
 
 
 def run_block(corners: list[str], out_dir: Path | None = None, jobs: int | None = None) -> dict:
     """block_decks() at each corner (all decks of all corners in one pool); per corner:
-    decision time (ns, worst of both directions), offset (mV), DAC settling (LSB)."""
+    decision time (ns, worst of both directions, 10 mV beyond the sampled trip point), offset
+    (mV, switches closed, and as sampled), DAC settling (LSB)."""
     cs = [get_corner(x) for x in corners]
-    per = [block_decks(c) for c in cs]
+    # first the trip points (and the other decks), then the decisions 10 mV either side of them
+    first = ("offset", "soffset", "settle")
+    per = [block_decks(c, only=first) for c in cs]
     flat = [d for ds in per for d in ds]
     res = run_all(flat, desc=f"sar4_analog in-place benches{suffix()}", keep_errors=True, jobs=jobs)
-    out, i = {}, 0
+    got, i = [], 0
     for c, ds in zip(cs, per):
-        rs = dict(zip([d.name.split("_")[0] for d in ds], res[i:i + len(ds)]))
+        got.append(dict(zip([d.name.split("_")[0] for d in ds], res[i:i + len(ds)])))
         i += len(ds)
+    centres = [_trip_mv(rs.get("soffset"), c.vdd_logic) for c, rs in zip(cs, got)]
+    dec = [block_decks(c, 0.0 if not math.isfinite(m) else m, only=("decide",))[0]
+           for c, m in zip(cs, centres)]
+    for rs, r in zip(got, run_all(dec, desc=f"decision time{suffix()}", keep_errors=True, jobs=jobs)):
+        rs["decide"] = r
+    out = {}
+    for c, rs, centre in zip(cs, got, centres):
+        rs = {k: rs[k] for k in ("decide", "offset", "soffset", "settle") if k in rs}
         vl = c.vdd_logic
         o: dict = {"corner": c.name, "analog": SRC["analog_kind"],
                    "errors": {k: r["_error"].splitlines()[0][:200] for k, r in rs.items() if "_error" in r}}
@@ -751,14 +779,11 @@ def run_block(corners: list[str], out_dir: Path | None = None, jobs: int | None 
             o["offset_monotone"] = bool(mono)
         r = rs.get("soffset")
         if r is not None and "_error" not in r:
-            steps = [k * 5.0 for k in range(-6, 6)]
-            up = [r.get(f"s{k}", math.nan) > vl / 2 for k in range(len(steps))]
-            # the first step (after the start-up round) from which every decision is 'above'
-            first = next((k for k in range(1, len(up)) if all(up[k:])), None)
-            o["sampled_decisions"] = [int(u) for u in up]
-            o["sampled_offset_mv"] = (steps[first] - 2.5 if first and first > 1 else math.nan)
+            o["sampled_decisions"] = [int(r.get(f"s{k}", math.nan) > vl / 2) for k in range(12)]
+            o["sampled_offset_mv"] = centre
             o["sampled_offset_note"] = ("offset = trip point, +-2.5 mV (5 mV steps); nan: "
                                         "outside -25 .. +25 mV")
+        o["decision_centre_mv"] = centre if math.isfinite(centre) else 0.0
         r = rs.get("settle")
         if r is None:
             o["settle_note"] = "no net named TOP in the analog netlist: settling not measured"
