@@ -184,7 +184,7 @@ def test_postlayout_block_tt_short(post_tt):
 PEX_GAP = ("open with the block layout (cells/sar4_block), measured {}: ".format("16 Dec 2026 at tt"))
 
 
-@pytest.mark.xfail(strict=True, reason=PEX_GAP + "DAC step 0.185 V (VREF/16 = 0.206 V, -10 %): about "
+@pytest.mark.xfail(strict=True, reason=PEX_GAP + "DAC step 0.184 V (VREF/16 = 0.206 V, -10.7 %): about "
                    "37 fF of extracted top-plate parasitics (21 fF to VSS) compress the transfer towards "
                    "VCM, end transitions 0.83 LSB in; c01 converts to 0 and c14 to 15")
 def test_postlayout_end_codes_tt(post_tt):
