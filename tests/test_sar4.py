@@ -127,9 +127,10 @@ def test_fft_cosim_extreme_corners(corner, tmp_path):
 
 
 # ---- post-layout: the whole analog block's Magic extraction (slab.signoff.block) in place of
-# the schematic sar4_analog; short form at tt: both sides of the MSB transition and the codes next
-# to the ends (c01, c14: where a DAC gain error shows first), plus the in-place block benches
-POST_SHORT = ["c01", "c14", "t08lo", "t08hi"]
+# the schematic sar4_analog. CI short form at tt (two decks, one round on 2 cores): one side of the
+# MSB transition and the code next to the low end (c01: where a DAC gain error shows first); the
+# in-place block benches (decision, offsets, settling) are in the long form
+POST_SHORT = ["c01", "t08lo"]
 
 
 @pytest.fixture(scope="module")
@@ -161,44 +162,54 @@ def post_tt(logic, block_pex, tmp_path_factory):
     try:
         assert lab6.probe_nets() == ("top", "refn")     # the extraction names the top plate
         r = lab6.run_codes("tt_27_3v3", logic, labels=POST_SHORT, out_dir=out)
-        b = lab6.run_block(["tt_27_3v3"], out)["tt_27_3v3"]
     finally:
         lab6.use_analog(None)
-    return r, b, out
+    return r, out
 
 
-def test_postlayout_block_tt_short(post_tt):
-    r, b, out = post_tt
+@pytest.fixture(scope="module")
+def post_block_tt(block_pex, tmp_path_factory):
+    out = tmp_path_factory.mktemp("post_block_tt")
+    lab6.use_analog(block_pex, "pex")
+    try:
+        return lab6.run_block(["tt_27_3v3"], out)["tt_27_3v3"], out
+    finally:
+        lab6.use_analog(None)
+
+
+def test_postlayout_codes_tt_short(post_tt):
+    r, out = post_tt
     assert r["analog"] == "pex" and "sar4_analog_pex" in r["analog_netlist"]
     by = {p["label"]: p for p in r["points"]}
-    assert [by[k]["got"] for k in ("t08lo", "t08hi")] == [7, 8], r["fails"]
+    assert by["t08lo"]["got"] == 7, r["fails"]
     assert abs(r["transition_err_lsb"][8]) < lab6.DEFAULT_TOL_LSB
-    assert not b["errors"], b["errors"]
-    assert abs(b["offset_mv"]) < 10.0                   # switches closed
-    assert math.isfinite(b["sampled_offset_mv"])         # as sampled: within -25 .. +25 mV
-    assert b["dac_settling_lsb"] < 0.1
+    # the top-plate step is measured on the extraction (a unit of VREF * Cu / Ctot, below VREF/16)
+    assert -15.0 < r["gain_error_pct"] < 0.0, r["gain_error_pct"]
     got = _held_against_spec(out)
-    assert ("sar4_codes_pex", "conversion_rate") in got and ("sar4_block_pex", "dac_settling") in got
+    assert ("sar4_codes_pex", "conversion_rate") in got and ("sar4_codes_pex", "supply_current") in got
 
 
-PEX_GAP = ("open with the block layout (cells/sar4_block), measured {}: ".format("16 Dec 2026 at tt"))
+PEX_GAP = "open with the block layout (cells/sar4_block), measured 16 Dec 2026 at tt: "
 
 
 @pytest.mark.xfail(strict=True, reason=PEX_GAP + "DAC step 0.184 V (VREF/16 = 0.206 V, -10.7 %): about "
                    "37 fF of extracted top-plate parasitics (21 fF to VSS) compress the transfer towards "
-                   "VCM, end transitions 0.83 LSB in; c01 converts to 0 and c14 to 15")
-def test_postlayout_end_codes_tt(post_tt):
-    r, _, _ = post_tt
+                   "VCM, end transitions 0.83 LSB in; c01 converts to 0")
+def test_postlayout_end_code_tt(post_tt):
+    r, _ = post_tt
     by = {p["label"]: p for p in r["points"]}
-    assert [by[k]["got"] for k in ("c01", "c14")] == [1, 14], r["fails"]
+    assert by["c01"]["got"] == 1, r["fails"]
 
 
-@pytest.mark.xfail(strict=True, reason=PEX_GAP + "the comparator as sampled (switches open) trips at "
-                   "-12.5 +- 2.5 mV (schematic +7.5 mV), so a -10 mV sample decides 'above' and the "
-                   "decision time at 10 mV overdrive is not measured")
-def test_postlayout_decisions_at_10mv_tt(post_tt):
-    _, b, _ = post_tt
+@pytest.mark.slow
+def test_postlayout_block_tt(post_block_tt):
+    b, out = post_block_tt
+    assert not b["errors"], b["errors"]
+    assert abs(b["offset_mv"]) < 10.0                   # switches closed
+    assert math.isfinite(b["sampled_offset_mv"])         # as sampled: within -25 .. +25 mV
+    assert b["dac_settling_lsb"] < 0.1
     assert b["decisions_right"] and b["decision_time_ns"] < 20.0
+    _held_against_spec(out)
 
 
 @pytest.mark.slow
