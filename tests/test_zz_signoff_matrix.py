@@ -39,7 +39,7 @@ def cell(step, name):
 
 def test_stage_dac_benches():
     """DAC settling and switching current at tt and both extremes, 30-run unit-cap Monte Carlo."""
-    p = run("dac benches", SLAB + ["size", "dac", "--bench", "--no-report"])
+    p = run("dac benches", SLAB + ["size", "dac", "--bench"])
     assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
     corners = {json.loads(f.read_text())["corner"] for f in RESULT_DIRS["dac"].glob("*.json")}
     assert {"tt_27_3v3", "ss_125_3v0", "ff_m40_3v6", "mc_tt_27_3v3"} <= corners, corners
