@@ -137,7 +137,7 @@ all points at each corner, supply, block and FFT at all three corners.
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | schematic | tt_27_3v3 | 46/46 (16 centres, 30 transition sides) | 0.184 | 0.026 | 0.2039 | 17.3 | 22.7 | 0.94 | +6.25 / +7.5 | 3.0e-03 | 26.04 / 34.58 | 4.03 |
 | schematic | ss_125_3v0 | 46/46 (16 centres, 30 transition sides) | 0.155 | 0.031 | 0.1861 | 15.6 | 20.3 | 1.66 | +5.25 / +7.5 | 2.5e-03 | - | - |
-| schematic | ff_m40_3v6 | - | - | - | - | - | - | 0.62 | +7.25 / +12.5 | 3.2e-03 | - | - |
+| schematic | ff_m40_3v6 | - | - | - | - | 20.2 | - | 0.62 | +7.25 / +12.5 | 3.2e-03 | - | - |
 | post-layout (whole block extracted) | tt_27_3v3 | 9/16 (16 centres, 0 transition sides) | 0.836 | 0.020 | 0.1842 | - | 46.8 | 3.66 | -3.25 / -12.5 | 3.1e-03 | - | - |
 | post-layout (whole block extracted) | ss_125_3v0 | 11/16 (16 centres, 0 transition sides) | 0.753 | 0.023 | 0.1693 | - | 37.8 | 6.38 | -2.25 / -7.5 | 3.9e-03 | - | - |
 | post-layout (whole block extracted) | ff_m40_3v6 | 9/16 (16 centres, 0 transition sides) | 0.934 | 0.013 | 0.1980 | - | 54.9 | 2.34 | -3.75 / -17.5 | 2.7e-03 | - | - |
