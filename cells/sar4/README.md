@@ -156,6 +156,12 @@ Conversion rate 2.003 MS/s (6 clocks of 83.2 ns). Supply at 2 MS/s: VDDH + VDDL 
 
 <!-- end of generated tables -->
 
+Design state of these figures: the DAC unit was resized at 04:23 (commit 81b509d: cap 3.58 ->
+3.55 um, nmos switch 0.65 -> 0.30 um; the quantizer's pw=3.2u override stands). Schematic tt codes
+ran 04:11-04:31 (straddling it), supply and FFT at tt, ss codes/supply, block benches and ff
+supply after it. The post-layout rows are the block extraction of 04:02 (before the layout
+followed the resize, commit 1557461): re-run `make lab6-pex` on the current layout.
+
 Earlier, separate runs (before the long form existed): logic 194 cells, 2613 um2, 1660
 transistors, Icarus 48 conversions 0 errors (2 s); level shifter worst edge 0.89 / 1.58 / 0.57 ns
 and switch Ron 1.5-3.7 / 2.3-6.0 / 1.1-2.4 kohm at tt / ss / ff; all 46 points right at ss and ff
