@@ -25,7 +25,7 @@ Yosys, Icarus, OpenVAF, xschem) and the kit are expected on the machine, as on t
 | `slab spec` | spec table: brief figure, limit in force, hand estimate (milestone 1, `src/slab/hand.py`), margin, reason |
 | `slab spec check RESULTS...` | holds bench JSON results against the table at each required corner |
 | `slab lab N --ref` / `slab lab N DIR` / `slab lab N --init DIR` | a lab's reference, a student's folder, a starter |
-| `slab size dac --goal area --trials 40` | Optuna sizing over batch ngspice |
+| `slab size dac --goal area --trials 40` | Optuna sizing over batch ngspice (DAC unit + comparator pair); writes `build/size/dac_sizes.yaml`, `--resume` continues the SQLite study, `--accept` makes the result the one committed source `cells/dac/sizes.yaml` |
 | `slab grade N DIR` | grader (pytest-backed checks, Gradescope `results.json`) |
 
 ## Grading: isolation, hidden checks, a whole class
