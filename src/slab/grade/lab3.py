@@ -11,7 +11,6 @@ Exit status 0 when every check passes, 1 otherwise.
 from __future__ import annotations
 
 import math
-import re
 import sys
 import time
 from pathlib import Path
@@ -21,6 +20,7 @@ import click
 from slab.errors import SlabError
 from slab.paths import BUILD
 from slab.grade import sandbox, screen
+from slab.grade.screen import logical_lines
 from slab.grade.common import Check, Result, exit_code, grader_options, need_folder, run_checks
 from slab.labs import lab3
 from slab.spice import ci_corners
@@ -35,20 +35,6 @@ IDEAL = {"v": "voltage source", "i": "current source", "e": "VCVS", "f": "CCCS",
          "d": "diode model", "q": "bipolar model", "j": "JFET", "z": "MESFET", "o": "line",
          "u": "line", "y": "line", "p": "line", "n": "OSDI instance"}
 DEFAULT_TIMEOUT = 120.0
-
-
-def logical_lines(text: str) -> list[tuple[int, str]]:
-    """(line number, text) with `+` continuations joined and comments removed."""
-    out: list[tuple[int, str]] = []
-    for n, raw in enumerate(text.splitlines(), 1):
-        line = re.split(r"\s[;$]|^[;$]", raw, maxsplit=1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and out:
-            out[-1] = (out[-1][0], out[-1][1] + " " + line.lstrip()[1:])
-        else:
-            out.append((n, line.strip()))
-    return out
 
 
 def _scan(path: Path, folder: Path, seen: set) -> tuple[list, list]:

@@ -23,6 +23,7 @@ from pathlib import Path
 
 from slab.errors import SlabError, run_main
 from slab.paths import CELLS, KIT, ROOT, build_dir
+from slab.signoff.cell import _joined_lines
 
 CELL = "sar4_analog"
 SCRIPT = CELLS / "sar4_block" / "sar4_analog_layout.py"
@@ -47,25 +48,12 @@ def pex_path() -> Path:
 
 # ---------------------------------------------------------------- schematic, flattened
 
-def _lines(text: str) -> list[str]:
-    out = []
-    for ln in text.splitlines():
-        s = ln.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+") and out:
-            out[-1] += " " + s[1:].strip()
-        else:
-            out.append(s)
-    return out
-
-
 def read_subckts(paths) -> dict:
     """{name: (pins, params, body lines)} from SPICE files (.include lines ignored)."""
     subs = {}
     for p in paths:
         cur = None
-        for s in _lines(Path(p).read_text()):
+        for s in _joined_lines(Path(p).read_text()):
             t = s.split()
             k = t[0].lower()
             if k == ".subckt":
@@ -268,7 +256,7 @@ def name_nets(flat: Path, points: Path) -> int:
 def extract_counts(netlist: Path) -> tuple[int, int]:
     """(transistors, capacitor lines incl. cap_cmim) of an extracted netlist."""
     ndev = ncap = 0
-    for s in _lines(Path(netlist).read_text()):
+    for s in _joined_lines(Path(netlist).read_text()):
         t = s.split()
         if t[0][0] in "Xx" and any(m in t for m in MOS):
             ndev += 1
