@@ -62,11 +62,11 @@ def lvs(gds, work):
 
 def test_kit_lvs_clean(lvs):
     assert lvs.clean, lvs.summary()
-    # 232 transistors + 16 capacitors (unit halves merged by the kit, the replica) once parallel
-    # fingers are merged: every schematic device matched
+    # 232 transistors + 17 capacitors (unit halves merged by the kit, the replica, the trim cap)
+    # once parallel fingers are merged: every schematic device matched
     n_mos = sum(1 for d in block.schematic_devices() if d[0] == "M")
     assert n_mos == 232
-    assert lvs.devices == n_mos + 16
+    assert lvs.devices == n_mos + 17
 
 
 @pytest.fixture(scope="module")

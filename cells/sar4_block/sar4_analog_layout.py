@@ -22,8 +22,11 @@ Floorplan (y up):
 * Routes above the strip are Metal4 columns out of the strip's ports: B<k> up to the array's
   bottom-plate pins (Metal3 stubs to the left pins), the comparator nets up to its Metal3 tracks
   (extended past its right edge), the replica plates up to the capacitor.
-* The replica cap (13.94 um square, one cmim): MIM on a Metal5 bottom plate (BR, Via4 tab below),
-  TopMetal1 top plate (REFN) with a tab to a TopVia1 / Metal5 / Via4 landing.
+* The replica cap (one square cmim, side from the XCR line): MIM on a Metal5 bottom plate (BR,
+  Via4 tab below), TopMetal1 top plate (REFN) with a tab to a TopVia1 / Metal5 / Via4 landing.
+* The trim cap XCT (TOP to VSS, slab.hand.top_plate_budget) above the replica: its top plate
+  lands on the TOP column and its bottom plate on the VSS column, both columns carried up past
+  the comparator's tracks.
 """
 import importlib.util
 import re
@@ -40,15 +43,14 @@ from slab.layout.mosrow import PADN, PITCH, WIRE, Seg, Strip  # noqa: E402
 
 CELL = "sar4_analog"
 N_UNITS = 15
-REPLICA_SIDE = 13.94   # replica cap side (um), from sar4_analog.spice (XCR)
 MAX_FINGER = 2.0       # design choice: widest finger in the strip (um); wider devices are split
-MR_FINGERS = (5, 1.8, 0.45)    # replica switch: 9u as 5 fingers
 NAND_N = (0.74, 0.13)  # sg13g2_nand2_1 device sizes (kit netlist)
 NAND_P = (1.12, 0.13)
 # Design choices (um)
 GAP_Y = 2.0            # strip top to the core's bottom
 COL_GAP = 1.0          # comparator right edge / array pins to the first route column
 CAP_GAP = 2.0          # last comparator column to the replica cap's Metal5
+TRIM_GAP = 2.0         # replica cap's Metal5 top to the trim cap's Metal5
 
 
 def _load(path, name):
@@ -96,6 +98,22 @@ def unit_switch_sizes():
     return tuple(_um(par[k]) for k in ("nw", "nl", "pw", "pl"))
 
 
+def netlist_sizes():
+    """{instance: {param: value in um}} of XCR, XMR and XCT in cells/sar4/sar4_analog.spice."""
+    out = {}
+    for ln in (ROOT / "cells/sar4/sar4_analog.spice").read_text().splitlines():
+        name = ln.split()[0] if ln.split() else ""
+        if name in ("XCR", "XMR", "XCT"):
+            out[name] = {k: _um(v) for k, v in (w.split("=", 1) for w in ln.split() if "=" in w)
+                         if k in ("w", "l")}
+    if set(out) != {"XCR", "XMR", "XCT"}:
+        raise SystemExit(f"sar4_analog: XCR, XMR and XCT lines expected in the netlist, found {sorted(out)}")
+    for k in ("XCR", "XCT"):
+        if abs(out[k]["w"] - out[k]["l"]) > 1e-9:
+            raise SystemExit(f"sar4_analog: {k} is drawn square, the netlist has w != l")
+    return out
+
+
 def fingers(w):
     """(n, finger width): the fewest equal fingers on the grid, each at most MAX_FINGER."""
     for n in range(1, 64):
@@ -129,7 +147,9 @@ def slices():
     n1, p1 = SAMP.segments(mapper("XSW.", {"A": "VIN", "B": "TOP", "S": "SH", "SB": "SHB", "VDDH": "VDDH", "VSS": "VSS"}))
     n2, p2 = SAMP.segments(mapper("XSWR.", {"A": "VCM", "B": "REFN", "S": "SH", "SB": "SHB", "VDDH": "VDDH",
                                             "VSS": "VSS"}))
-    mf, mw, ml = MR_FINGERS
+    mr_size = netlist_sizes()["XMR"]
+    mf, mw = fingers(mr_size["w"])
+    ml = mr_size["l"]
     mr = Seg("mr", mw, ml, ["BR" if i % 2 == 0 else "VSS" for i in range(mf + 1)], ["VDDH"] * mf)
     out.append((n1 + n2 + [mr], p1 + p2))
     n3, p3 = LS_DOWN.segments(mapper("XDP.", {"IN": "OUTP", "OUTB": "OUTPB", "VDDL": "VDDL", "VSS": "VSS"}))
@@ -199,8 +219,10 @@ def build(sizes, info=None, extra_ports=(), pins=None):
     ps = Strip(probe, probe.create_cell("probe"), slices(), ())
     ps.place()
     strip_w = ps.x_hi - ps.x_lo
+    caps = netlist_sizes()
+    rep_side, trim_side = caps["XCR"]["w"], caps["XCT"]["w"]
     cap_x1 = R.snap(x_cmp_cols[-1] + CAP_GAP)               # replica Metal5 left edge (core coords)
-    cap_m5 = R.snap(REPLICA_SIDE + 2 * R.MIM_C)
+    cap_m5 = R.snap(max(rep_side, trim_side) + 2 * R.MIM_C)
     right = cap_x1 + cap_m5 + 2 * PITCH + COL_GAP           # cap tabs' columns on its right
     # the strip's right end sits under the block's right end: shift the core so it does
     dx = R.snap(ps.x_lo + strip_w - right)
@@ -240,7 +262,11 @@ def build(sizes, info=None, extra_ports=(), pins=None):
         d.via(R.VIA3, x, yc, R.VN_A)
         d.box(R.METAL4, x - h, y0 - h, x + h, yc + h)
     # replica cap, bottom aligned with the core
-    replica(d, cap_x1 + dx, cb.bottom + dy, x_br, x_refn, y0)
+    rep_top = replica(d, rep_side, cap_x1 + dx, cb.bottom + dy, x_br, x_refn, y0)
+    x_top_col, x_vss_col = (st.port_x[N_UNITS + [n for _, n in CMP_NETS].index(net)] for net in ("TOP", "VSS"))
+    y_tracks = {net: tracks[pin].moved(dx, dy).center().y for pin, net in CMP_NETS}
+    trim(d, trim_side, cap_x1 + dx, rep_top + TRIM_GAP, x_top_col, y_tracks["TOP"], x_vss_col,
+         y_tracks["VSS"], cb.top + dy)
     if info is not None:
         info.update(strip=st, core_offset=(dx, dy), ports=ports)
     return ly
@@ -259,11 +285,11 @@ def _array_pin(core_ly, k):
     raise SystemExit(f"sar4_analog: the array has no B{k} pin")
 
 
-def replica(d, x1, y1, x_br, x_refn, y_strip):
-    """One cmim of REPLICA_SIDE: Metal5 bottom plate from (x1, y1 + tab room), MIM, Vmim array,
-    TopMetal1 top plate with a tab right to a TopVia1 landing; columns down to the strip."""
+def replica(d, side, x1, y1, x_br, x_refn, y_strip):
+    """One cmim of this side: Metal5 bottom plate from (x1, y1 + tab room), MIM, Vmim array,
+    TopMetal1 top plate with a tab right to a TopVia1 landing; columns down to the strip.
+    Returns the top of its Metal5 plate."""
     h = WIRE / 2
-    side = REPLICA_SIDE
     m5 = R.snap(side + 2 * R.MIM_C)
     tab = R.snap(PADN + R.MN_B)                       # bottom tab height under the plate
     by1 = y1 + tab
@@ -291,6 +317,42 @@ def replica(d, x1, y1, x_br, x_refn, y_strip):
     d.box(R.METAL5, lx - p5, ly_ - p5, max(lx + p5, x_refn + PADN / 2), ly_ + p5)
     d.via(R.VIA4, x_refn, ly_, R.VN_A)
     d.box(R.METAL4, x_refn - h, y_strip - h, x_refn + h, ly_ + PADN / 2)
+    return by1 + m5
+
+
+def trim(d, side, x1, y1, x_top, y_top_track, x_vss, y_vss_track, y_limit):
+    """The trim cap XCT: Metal5 bottom plate (VSS) from (x1, y1), MIM, Vmim array, TopMetal1 top
+    plate (TOP). The TOP and VSS Metal4 columns (which end at the comparator's tracks) go on up:
+    a Metal5 tab from the bottom plate's lower part left to the VSS column, a TopMetal1 tab from
+    the top plate's upper part left over it to a TopVia1 / Metal5 / Via4 landing on the TOP
+    column (left of the VSS column)."""
+    h = WIRE / 2
+    m5 = R.snap(side + 2 * R.MIM_C)
+    if y1 + m5 > y_limit:
+        raise SystemExit(f"sar4_analog: the trim cap (top {y1 + m5:.2f}) does not fit under the core's top "
+                         f"({y_limit:.2f})")
+    mx1, my1 = x1 + R.MIM_C, y1 + R.MIM_C
+    d.box(R.METAL5, x1, y1, x1 + m5, y1 + m5)
+    d.box(R.MIM, mx1, my1, mx1 + side, my1 + side)
+    d.via_grid(R.VMIM, mx1, my1, mx1 + side, my1 + side, R.TV1_A, R.VMIM_SPACE, R.MIM_D)
+    tm_ext = max(R.TV1_D - R.MIM_D, 0.0)
+    d.box(R.TOPMETAL1, mx1 - tm_ext, my1 - tm_ext, mx1 + side + tm_ext, my1 + side + tm_ext)
+    # VSS: Metal5 tab at the plate's lower part, Via4 onto the VSS column
+    yv = R.snap(y1 + PADN / 2 + R.MN_B)
+    d.box(R.METAL5, x_vss - PADN / 2, yv - PADN / 2, x1 + R.GRID, yv + PADN / 2)
+    d.via(R.VIA4, x_vss, yv, R.VN_A)
+    d.box(R.METAL4, x_vss - h, y_vss_track - h, x_vss + h, yv + PADN / 2)
+    # TOP: TopMetal1 tab at the plate's upper part to a landing on the TOP column
+    tw = R.TM1_A
+    land = R.snap(R.TV1_A + 2 * R.TV1_D)
+    yt = R.snap(my1 + side - tw / 2)
+    d.box(R.TOPMETAL1, x_top - land / 2, yt - tw / 2, mx1, yt + tw / 2)
+    d.box(R.TOPMETAL1, x_top - land / 2, yt - land / 2, x_top + land / 2, yt + land / 2)
+    d.via(R.TOPVIA1, x_top, yt, R.TV1_A)
+    p5 = R.snap(max(R.TV1_A / 2 + R.TV1_C, R.MN_D ** 0.5 / 2, PADN / 2))
+    d.box(R.METAL5, x_top - p5, yt - p5, x_top + p5, yt + p5)
+    d.via(R.VIA4, x_top, yt, R.VN_A)
+    d.box(R.METAL4, x_top - h, y_top_track - h, x_top + h, yt + p5)
 
 
 def probe_points(st):

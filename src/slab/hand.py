@@ -174,3 +174,92 @@ def sar_timing_budget(t_clk: float = SAR_T_CLK_S, c_unit: float | None = None,
         "top_plate_cap_f": c_top,
         "gain_error_pct": 100 * (2 ** N_BITS * c_unit / c_top - 1),   # LSB step vs VREF/16
     }
+
+
+# ==============================================================================================
+# Top-plate capacitance budget (lab 6; found at the first whole-block extraction, Dec 2026)
+# ==============================================================================================
+# Top-plate sampling: the input is held on TOP unattenuated, while one unit moves TOP by
+# VREF * Cu / Ctot. The trial levels are VREF/16 apart only if Ctot = 16 Cu, so every fF on TOP
+# that is not a unit capacitor is a gain error, and the wiring part of it is absent from the
+# schematic. With 3.55 um units the extracted block had Ctot = 17.9 Cu (step 0.184 V, -10.7 %):
+# 7 of 16 code centres wrong. The cure is in two parts:
+#  * units large enough that the wiring (present after layout only) is a small part of 16 Cu:
+#    the schematic and the layout then differ in gain by (Pw - d) / (16 Cu);
+#  * a drawn trim capacitor XCT (cmim, bottom plate on VSS) that fills TOP up to the point
+#    where the schematic's and the layout's gains lie symmetrically about 1.
+# Budget: the MSB trial sits 7 LSB from the outer transitions, the bench places transitions
+# at +-0.25 LSB; the DAC gain takes 0.1 LSB of that at the outer transition, the offset
+# (sampled, kickback) the rest.
+TOP_GAIN_LSB_BUDGET = 0.1
+TOP_GAIN_FAR_LSB = 7                 # outer transitions from the MSB trial
+# Magic extraction of the whole block (build/sar4_block/pex) at unit sides 3.55, 6, 7.5, 10 um:
+# TOP to static nets (VSS, VDDH, VDDL, REFN, comparator tail) 37.3, 42.4, 45.2, 50.5 fF;
+# TOP to each unit's own bottom plate (fringe, adds to that unit) 1.06, 1.59, 1.91, 2.44 fF.
+TOP_WIRE_F0, TOP_WIRE_F_PER_UM = 30.5e-15, 2.0e-15
+TOP_FRINGE_F0, TOP_FRINGE_F_PER_UM = 0.22e-15, 0.225e-15
+# Schematic parasitic on TOP (sampling switch, comparator input): block bench's DAC step
+# 0.2039 V with 19.75 fF units (no trim cap): Ctot = 3.3 / 0.2039 Cu = 16.18 Cu.
+TOP_SCHEMATIC_PAR_F = (3.3 / 0.2039 - 15) * 19.75e-15
+
+
+def unit_cap_f(side_um: float) -> float:
+    """One unit as drawn (cells/dac_array): two halves side x side/2 (perimeter 6 side)."""
+    return CMIM_F_PER_UM2 * side_um ** 2 + CMIM_F_PER_UM * 6 * side_um
+
+
+def top_wire_f(side_um: float) -> float:
+    return TOP_WIRE_F0 + TOP_WIRE_F_PER_UM * side_um
+
+
+def top_fringe_f(side_um: float) -> float:
+    return TOP_FRINGE_F0 + TOP_FRINGE_F_PER_UM * side_um
+
+
+def top_gain_spread(side_um: float) -> float:
+    """ln(gain_schematic / gain_layout) for units of this side: what the layout adds to TOP."""
+    return (top_wire_f(side_um) - top_fringe_f(side_um)) / (2 ** N_BITS * unit_cap_f(side_um))
+
+
+def top_gain_spread_max() -> float:
+    """Largest spread the budget allows: half of it on each side of 1 at the outer transition."""
+    return 2 * TOP_GAIN_LSB_BUDGET / TOP_GAIN_FAR_LSB
+
+
+def top_plate_budget(side_um: float, p_sch_f: float = TOP_SCHEMATIC_PAR_F) -> dict:
+    """Trim capacitor that centres the schematic's and the layout's gains about 1.
+
+    gain_sch = 16 Cu / (15 Cu + X),   gain_lay = 16 (Cu + d) / (15 (Cu + d) + X + Pw),
+    X = Ct + P_sch; centred when gain_sch * gain_lay = 1 (bisection on X)."""
+    cu, pw, d = unit_cap_f(side_um), top_wire_f(side_um), top_fringe_f(side_um)
+    n = 2 ** N_BITS
+
+    def g_sch(x):
+        return n * cu / (N_UNITS * cu + x)
+
+    def g_lay(x):
+        return n * (cu + d) / (N_UNITS * (cu + d) + x + pw)
+    lo, hi = 0.0, 4 * cu
+    for _ in range(60):
+        x = (lo + hi) / 2
+        if g_sch(x) * g_lay(x) > 1:
+            lo = x
+        else:
+            hi = x
+    ct = x - p_sch_f
+    return {"unit_cap_f": cu, "wire_f": pw, "fringe_f": d, "schematic_par_f": p_sch_f,
+            "x_f": x, "trim_cap_f": ct, "trim_side_um": cmim_side_um(ct) if ct > 0 else 0.0,
+            "gain_schematic": g_sch(x), "gain_layout": g_lay(x),
+            "outer_error_lsb": TOP_GAIN_FAR_LSB * abs(g_sch(x) - 1),
+            "spread": top_gain_spread(side_um), "spread_max": top_gain_spread_max()}
+
+
+def cmim_side_um(c_f: float) -> float:
+    """Side of a square cmim of capacitance c_f (area and perimeter terms)."""
+    a, b = CMIM_F_PER_UM2, CMIM_F_PER_UM * 4
+    return (-b + math.sqrt(b * b + 4 * a * c_f)) / (2 * a)
+
+
+def replica_side_um(side_um: float) -> float:
+    """The replica (REFN) plate: one square cmim of the 15 units' capacitance."""
+    return cmim_side_um(N_UNITS * unit_cap_f(side_um))

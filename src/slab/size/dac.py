@@ -89,7 +89,8 @@ SIZE_KEYS = {  # sizes.yaml key -> Sizes field
 # Search space: name -> (low, high, step). The cap side's low end is two halves at MIM.a.
 STEP_CAP = 0.05
 SPACE = {
-    "cap_side_um": (round(math.ceil(2 * CMIM_MIN_SIDE_UM / STEP_CAP) * STEP_CAP, 2), 6.0, STEP_CAP),
+    # high end 12 um: the top-plate gain constraint (slab.hand) needs about 8 um
+    "cap_side_um": (round(math.ceil(2 * CMIM_MIN_SIDE_UM / STEP_CAP) * STEP_CAP, 2), 12.0, STEP_CAP),
     "switch_n_w_um": (HV_WMIN_UM, 2.0, 0.05),
     "switch_p_w_um": (HV_WMIN_UM, 4.0, 0.05),
     "pair_w_um": (1.0, 12.0, 0.5),
@@ -386,6 +387,16 @@ def constraint_table(dac_ev: dict, cmp_ev: dict | None, limits: dict) -> dict:
     return rows
 
 
+def add_top_plate(table: dict, s: Sizes) -> None:
+    """Top-plate gain: what the layout's wiring adds to TOP, as a share of 16 units, must stay
+    within the quantizer's gain budget (slab.hand, 'Top-plate capacitance budget'): the
+    extracted block with 3.55 um units had -10.7 % gain and 7 of 16 codes wrong. Analytic
+    (extraction-fitted wiring model), no simulation."""
+    from slab import hand
+    value, limit = hand.top_gain_spread(min(s.cw, s.cl)), hand.top_gain_spread_max()
+    table["top_plate_gain_spread"] = {"value": value, "limit": limit, "margin": (limit - value) / limit}
+
+
 def violations(ev: dict, spec_rows: dict) -> dict:
     """Constraint values (<= 0 means met) for every DAC row (kept for the cell tests)."""
     return {k: r["value"] - r["limit"] for k, r in constraint_table(ev, None, spec_rows).items()}
@@ -470,6 +481,7 @@ class Evaluator:
         ev["mc"] = self.cap_mc(s, jobs)
         cmp_ev = self.comparator(s.qw, s.ql, jobs)
         table = constraint_table(ev, cmp_ev, self.limits)
+        add_top_plate(table, s)
         return {"ev": ev, "cmp": cmp_ev, "constraints": table,
                 "feasible": all(r["margin"] >= 0 for r in table.values()),
                 "area": s.area(), "seconds": time.time() - t}
@@ -863,8 +875,10 @@ from the best feasible point.
 {crow}
 
 The binding constraint is `{bind[0]}` (margin {bind[1]['margin'] * 100:.2f} %). Settling, noise,
-current and decision time hold with large margins, so the switches sit at or near the contacted
-minimum width and the cap side is the smallest on the grid whose Monte Carlo bound is under 0.3 %.
+current and decision time hold with large margins. The cap side is set by the tighter of the unit-cap
+Monte Carlo bound (0.3 %) and the quantizer's top-plate gain budget (`top_plate_gain_spread`,
+slab.hand: the layout's wiring on the top plate, absent from the schematic, must stay a small share
+of 16 units; with 3.55 um units the extracted quantizer lost 10.7 % of gain and 7 of 16 codes).
 
 ## Why the reference comparator keeps {qref[0]:g}u/{qref[1]:g}u
 The optimiser's pair ({s.qw:g}/{s.ql:g} um) meets the 10 mV offset row on its own, at a margin of
@@ -973,6 +987,7 @@ def cli(goal, trials, jobs, resume, seed, mc_runs, bounds, bench, do_accept, siz
         cmp_ev = comparator_evaluate(s.qw, s.ql, corners, CMP_MC_RUNS, group="dac/bench_cmp")
         paths = write_results(ev, s, outdir, cmp_ev)
         table = constraint_table(ev, cmp_ev, spec_limits())
+        add_top_plate(table, s)
         _print_eval(s, table)
         click.echo(f"results: {', '.join(str(p) for p in paths)} ({time.time() - t0:.1f} s)")
         return 0 if all(r["margin"] >= 0 for r in table.values()) else 1

@@ -1,8 +1,8 @@
 # DAC and comparator-pair sizing (`slab size dac --goal area --trials 40`)
 
-Written by `slab.size.dac` on 2026-12-16 04:18 UTC:
-40 trials (23 feasible, 17 infeasible, kept below) in
-273 s with 4 parallel trials; best trial 36. Study:
+Written by `slab.size.dac` on 2026-12-16 06:54 UTC:
+40 trials (19 feasible, 21 infeasible, kept below) in
+155 s with 6 parallel trials; best trial 37. Study:
 `build/size/dac_study.db` (SQLite, `--resume`); sizes: `build/size/dac_sizes.yaml`, accepted into
 `cells/dac/sizes.yaml` by `slab size dac --accept` (the one file the netlists, layout and views read).
 
@@ -21,44 +21,47 @@ from the best feasible point.
 
 | size | value |
 |---|---|
-| cap_cmim unit | 3.55 um x 3.55 um |
-| hv nmos switch | 0.30 / 0.45 um |
-| hv pmos switch | 0.30 / 0.40 um |
-| comparator input pair | 1.5 / 1 um (2 fingers) |
-| area: array / switches / pair / total | 1162.7 / 96.2 / 11.9 / 1270.8 um2 |
+| cap_cmim unit | 8.00 um x 8.00 um |
+| hv nmos switch | 0.40 / 0.45 um |
+| hv pmos switch | 1.85 / 0.40 um |
+| comparator input pair | 1.5 / 1.6 um (2 fingers) |
+| area: array / switches / pair / total | 3338.5 / 152.6 / 15.8 / 3507.0 um2 |
 
 | constraint | unit | value | limit | margin |
 |---|---|---|---|---|
-| dac_settling@tt_27_3v3 | LSB | 2.421e-06 | 0.1 | 100.00 % |
-| supply_current@tt_27_3v3 | uA | 2.438 | 100 | 97.56 % |
-| ktc_noise_3sigma@tt_27_3v3 | LSB | 0.003472 | 0.1 | 96.53 % |
-| dac_settling@ss_125_3v0 | LSB | 4.424e-07 | 0.1 | 100.00 % |
-| supply_current@ss_125_3v0 | uA | 2.297 | 100 | 97.70 % |
-| ktc_noise_3sigma@ss_125_3v0 | LSB | 0.00521 | 0.1 | 94.79 % |
-| dac_settling@ff_m40_3v6 | LSB | 1.059e-06 | 0.1 | 100.00 % |
-| supply_current@ff_m40_3v6 | uA | 2.679 | 100 | 97.32 % |
-| ktc_noise_3sigma@ff_m40_3v6 | LSB | 0.00247 | 0.1 | 97.53 % |
-| unit_cap_sigma_upper95@mc | % | 0.2975 | 0.3 | 0.82 % |
-| decision_time@tt_27_3v3 | ns | 0.775 | 20 | 96.13 % |
-| decision_time@ss_125_3v0 | ns | 1.313 | 20 | 93.43 % |
-| decision_time@ff_m40_3v6 | ns | 0.4906 | 20 | 97.55 % |
-| offset_sigma_upper95@mc | mV | 9.999 | 10 | 0.01 % |
+| dac_settling@tt_27_3v3 | LSB | 1.124e-06 | 0.1 | 100.00 % |
+| supply_current@tt_27_3v3 | uA | 11.23 | 100 | 88.77 % |
+| ktc_noise_3sigma@tt_27_3v3 | LSB | 0.002856 | 0.1 | 97.14 % |
+| dac_settling@ss_125_3v0 | LSB | 1.461e-06 | 0.1 | 100.00 % |
+| supply_current@ss_125_3v0 | uA | 10.79 | 100 | 89.21 % |
+| ktc_noise_3sigma@ss_125_3v0 | LSB | 0.004356 | 0.1 | 95.64 % |
+| dac_settling@ff_m40_3v6 | LSB | 8.253e-07 | 0.1 | 100.00 % |
+| supply_current@ff_m40_3v6 | uA | 11.78 | 100 | 88.22 % |
+| ktc_noise_3sigma@ff_m40_3v6 | LSB | 0.001976 | 0.1 | 98.02 % |
+| unit_cap_sigma_upper95@mc | % | 0.132 | 0.3 | 55.99 % |
+| decision_time@tt_27_3v3 | ns | 1.063 | 20 | 94.68 % |
+| decision_time@ss_125_3v0 | ns | 1.817 | 20 | 90.92 % |
+| decision_time@ff_m40_3v6 | ns | 0.6544 | 20 | 96.73 % |
+| offset_sigma_upper95@mc | mV | 8.654 | 10 | 13.46 % |
+| top_plate_gain_spread |  | 0.02839 | 0.02857 | 0.63 % |
 
-The binding constraint is `offset_sigma_upper95@mc` (margin 0.01 %). Settling, noise,
-current and decision time hold with large margins, so the switches sit at or near the contacted
-minimum width and the cap side is the smallest on the grid whose Monte Carlo bound is under 0.3 %.
+The binding constraint is `top_plate_gain_spread` (margin 0.63 %). Settling, noise,
+current and decision time hold with large margins. The cap side is set by the tighter of the unit-cap
+Monte Carlo bound (0.3 %) and the quantizer's top-plate gain budget (`top_plate_gain_spread`,
+slab.hand: the layout's wiring on the top plate, absent from the schematic, must stay a small share
+of 16 units; with 3.55 um units the extracted quantizer lost 10.7 % of gain and 7 of 16 codes).
 
 ## Why the reference comparator keeps 10u/2u
-The optimiser's pair (1.5/1 um) meets the 10 mV offset row on its own, at a margin of
-0.01 % on the
+The optimiser's pair (1.5/1.6 um) meets the 10 mV offset row on its own, at a margin of
+13.46 % on the
 30-run bound. The reference comparator (cells/comparator, lab 3; used by the quantizer cells/sar4)
 keeps its 10u/2u pair (30-run sigma about 3.1 mV) because the quantizer needs
 the rest of that budget for what this sizing does not model: the comparator's kick of 0.1-0.2 V on
 both inputs when it fires, the sampling switch's charge injection and the post-layout mismatch
 (cells/sar4/sar4_analog.spice, cells/comparator/README.md); its layout and post-layout figures are
 signed off with that pair. The saving would be small: the pair's footprint is
-11.9 um2 here against 66.1 um2 for the reference, about
-4.3 % of the total. For the same
+15.8 um2 here against 66.1 um2 for the reference, about
+1.4 % of the total. For the same
 reasons the quantizer overrides the DAC's pmos switch width (pw=3.2u in sar4_analog.spice: equal
 on-resistance to VREF and VSS for the kick), while the sizes here are the least area for the
 constraints above.
@@ -66,30 +69,34 @@ constraints above.
 ## Best feasible so far
 | trial | phase | area (um2) | sizes |
 |---|---|---|---|
-| 0 | tpe | 1276.2 | cap 3.55x3.55 um, nmos 0.30/0.45 um, pmos 0.30/0.40 um, pair 3/1 um |
-| 32 | polish | 1274.4 | cap 3.55x3.55 um, nmos 0.30/0.45 um, pmos 0.30/0.40 um, pair 2.5/1 um |
-| 34 | polish | 1272.6 | cap 3.55x3.55 um, nmos 0.30/0.45 um, pmos 0.30/0.40 um, pair 2/1 um |
-| 36 | polish | 1270.8 | cap 3.55x3.55 um, nmos 0.30/0.45 um, pmos 0.30/0.40 um, pair 1.5/1 um |
+| 4 | tpe | 4046.8 | cap 8.80x8.80 um, nmos 1.00/0.45 um, pmos 2.35/0.40 um, pair 2.5/0.85 um |
+| 14 | tpe | 3511.1 | cap 8.00x8.00 um, nmos 0.40/0.45 um, pmos 1.90/0.40 um, pair 2/1.6 um |
+| 32 | polish | 3508.7 | cap 8.00x8.00 um, nmos 0.40/0.45 um, pmos 1.90/0.40 um, pair 1.5/1.6 um |
+| 37 | polish | 3507.0 | cap 8.00x8.00 um, nmos 0.40/0.45 um, pmos 1.85/0.40 um, pair 1.5/1.6 um |
 
 ## Infeasible trials (kept)
 | trial | area (um2) | missed |
 |---|---|---|
-| 2 | 1021.5 | unit_cap_sigma_upper95@mc 0.4062 > 0.3 |
-| 7 | 1141.7 | unit_cap_sigma_upper95@mc 0.3985 > 0.3 |
-| 8 | 1376.3 | unit_cap_sigma_upper95@mc 0.3061 > 0.3 |
-| 14 | 1157.2 | offset_sigma_upper95@mc 12.45 > 10, unit_cap_sigma_upper95@mc 0.3353 > 0.3 |
-| 15 | 1285.1 | unit_cap_sigma_upper95@mc 0.3061 > 0.3 |
-| 19 | 1212.2 | unit_cap_sigma_upper95@mc 0.3201 > 0.3 |
-| 20 | 1240.5 | offset_sigma_upper95@mc 10.64 > 10, unit_cap_sigma_upper95@mc 0.3153 > 0.3 |
-| 21 | 1318.7 | offset_sigma_upper95@mc 11.97 > 10 |
-| 22 | 1190.5 | unit_cap_sigma_upper95@mc 0.325 > 0.3 |
-| 24 | 1316.1 | offset_sigma_upper95@mc 11.49 > 10, unit_cap_sigma_upper95@mc 0.3018 > 0.3 |
-| 26 | 1290.6 | offset_sigma_upper95@mc 10.58 > 10, unit_cap_sigma_upper95@mc 0.3061 > 0.3 |
-| 27 | 1574.5 | offset_sigma_upper95@mc 17.92 > 10 |
-| 28 | 1217.0 | unit_cap_sigma_upper95@mc 0.3301 > 0.3 |
-| 30 | 1240.0 | unit_cap_sigma_upper95@mc 0.3061 > 0.3 |
-| 31 | 1256.5 | unit_cap_sigma_upper95@mc 0.3018 > 0.3 |
-| 38 | 1270.5 | offset_sigma_upper95@mc 10.25 > 10 |
-| 39 | 1149.7 | offset_sigma_upper95@mc 14.79 > 10, unit_cap_sigma_upper95@mc 0.3301 > 0.3 |
+| 0 | 1276.2 | top_plate_gain_spread 0.1157 > 0.02857 |
+| 1 | 2549.6 | top_plate_gain_spread 0.04188 > 0.02857 |
+| 2 | 1218.5 | top_plate_gain_spread 0.1394 > 0.02857, unit_cap_sigma_upper95@mc 0.3301 > 0.3 |
+| 3 | 2588.5 | top_plate_gain_spread 0.04188 > 0.02857 |
+| 7 | 1340.6 | top_plate_gain_spread 0.1355 > 0.02857, unit_cap_sigma_upper95@mc 0.325 > 0.3 |
+| 8 | 2160.2 | top_plate_gain_spread 0.05622 > 0.02857 |
+| 10 | 2753.9 | top_plate_gain_spread 0.03872 > 0.02857 |
+| 11 | 972.4 | top_plate_gain_spread 0.2256 > 0.02857, unit_cap_sigma_upper95@mc 0.4311 > 0.3 |
+| 12 | 1094.0 | top_plate_gain_spread 0.1772 > 0.02857, unit_cap_sigma_upper95@mc 0.3772 > 0.3 |
+| 15 | 2880.6 | top_plate_gain_spread 0.03728 > 0.02857 |
+| 21 | 4407.5 | offset_sigma_upper95@mc 13.43 > 10 |
+| 22 | 4013.6 | offset_sigma_upper95@mc 10.26 > 10 |
+| 23 | 3785.8 | offset_sigma_upper95@mc 11.76 > 10 |
+| 24 | 3165.2 | top_plate_gain_spread 0.03234 > 0.02857 |
+| 25 | 3160.4 | top_plate_gain_spread 0.0327 > 0.02857 |
+| 26 | 2957.7 | top_plate_gain_spread 0.03508 > 0.02857 |
+| 27 | 2398.5 | top_plate_gain_spread 0.04681 > 0.02857 |
+| 28 | 2976.6 | top_plate_gain_spread 0.03508 > 0.02857 |
+| 30 | 3450.0 | top_plate_gain_spread 0.02899 > 0.02857 |
+| 31 | 3483.3 | top_plate_gain_spread 0.02869 > 0.02857 |
+| 36 | 3506.3 | offset_sigma_upper95@mc 10.26 > 10 |
 
 ![trials](dac_sizing.png)
