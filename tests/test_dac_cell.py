@@ -63,13 +63,17 @@ def test_switching_current_at_tt(tt_eval):
 
 
 def test_ktc_noise_at_tt(tt_eval):
-    """Integrated top-plate noise in the sampling phase: about sqrt(kT/C) of the whole top plate
-    (15 units plus the comparator gate and switch parasitics, so a little above 15 units' kT/C)."""
+    """Integrated top-plate noise in the sampling phase: at least sqrt(kT/C) of the 15 units, and
+    within the sizer's budget (3 sigma <= 0.1 LSB). The figure integrates to 10 GHz, so it also
+    holds the bottom-plate switches' noise above the sampling pole: with the 8 um units and the
+    1.85 um pmos it is 3.7x the units' kT/C (1.3-2x with 3.55 um units and 0.30 um switches), so
+    no fixed ratio to kT/C is asserted."""
     f = tt_eval["corners"]["tt_27_3v3"]
     c_units = 15 * tt_eval["mc"]["_extra"]["mean_ff"] * 1e-15
     ktc_uv = math.sqrt(1.380649e-23 * 300.15 / c_units) * 1e6
     print(f"kT/C: {f['_extra']['ktc_noise_uv']:.1f} uV measured, {ktc_uv:.1f} uV for 15 units alone")
-    assert 0.8 * ktc_uv < f["_extra"]["ktc_noise_uv"] < 2.5 * ktc_uv
+    assert 0.8 * ktc_uv < f["_extra"]["ktc_noise_uv"]
+    assert 3 * f["ktc_noise"] <= 0.1
     assert f["ktc_noise"] == pytest.approx(f["_extra"]["ktc_noise_uv"] * 1e-6 / f["_extra"]["lsb_top_v"])
 
 

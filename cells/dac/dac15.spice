@@ -7,7 +7,7 @@
 *   VSS        ground (nmos bulk)
 * Bottom plates are the internal nets B0..B14. Unit sizes are parameters (defaults = cells/dac/sizes.yaml).
 .include dac_unit.spice
-.subckt dac15 TOP DB0 DB1 DB2 DB3 DB4 DB5 DB6 DB7 DB8 DB9 DB10 DB11 DB12 DB13 DB14 VREF VSS cw=8u cl=8u nw=0.4u nl=0.45u pw=1.85u pl=0.4u
+.subckt dac15 TOP DB0 DB1 DB2 DB3 DB4 DB5 DB6 DB7 DB8 DB9 DB10 DB11 DB12 DB13 DB14 VREF VSS cw=9.55u cl=9.55u nw=1.05u nl=0.45u pw=0.7u pl=0.4u
 XU0 TOP B0 DB0 DB0 VREF VSS dac_unit cw={cw} cl={cl} nw={nw} nl={nl} pw={pw} pl={pl}
 XU1 TOP B1 DB1 DB1 VREF VSS dac_unit cw={cw} cl={cl} nw={nw} nl={nl} pw={pw} pl={pl}
 XU2 TOP B2 DB2 DB2 VREF VSS dac_unit cw={cw} cl={cl} nw={nw} nl={nl} pw={pw} pl={pl}

@@ -36,14 +36,14 @@ XSW VIN TOP SH SHB VDDH VSS samp_switch
 * the trial levels are VREF/16 apart only if TOP holds 16 units in all. The 16th is the trim cap
 * XCT plus the parasitics (switch, comparator, wiring): slab.hand.top_plate_budget() sizes XCT so
 * that the schematic (no wiring) and the extracted layout (wiring) err by the same amount either
-* side of 1 (+-1.4 % with 8 um units); the units are as large as that budget needs (the sizer's
+* side of 1 (+-1.4 %); the units are as large as that budget needs (the sizer's
 * top_plate_gain_spread constraint).
 * pw=3.2u (dac15 default 1.2u): the pmos switch to VREF then has about the nmos's on-resistance,
 * so the bottom plates present the same RC to the comparator's kick whatever the code (the
 * replica below assumes it); with 1.2u the VREF-side plates bounced 0.1 V and a 30 mV decision
 * at code 1 came out wrong.
 XDAC TOP DB0 DB1 DB2 DB3 DB4 DB5 DB6 DB7 DB8 DB9 DB10 DB11 DB12 DB13 DB14 VREF VSS dac15 pw=3.2u
-XCT TOP VSS cap_cmim w=5.87u l=5.87u
+XCT TOP VSS cap_cmim w=7.26u l=7.26u
 * reference side: VCM is sampled onto REFN, a replica of the top plate (15 units of cap in one
 * plate, its bottom held at VSS through a switch 15 times the unit's nmos, so the same RC as the
 * DAC; both sizes follow cells/dac/sizes.yaml through slab.hand.replica_side_um, checked by
@@ -52,8 +52,8 @@ XCT TOP VSS cap_cmim w=5.87u l=5.87u
 * common mode. With an ideal VCM on the comparator, the kick moved only the top plate and
 * turned a 20 mV decision around.
 XSWR VCM REFN SH SHB VDDH VSS samp_switch
-XCR REFN BR cap_cmim w=31.24u l=31.24u
-XMR BR VDDH VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1 m=1
+XCR REFN BR cap_cmim w=37.24u l=37.24u
+XMR BR VDDH VSS VSS sg13_hv_nmos w=15.75u l=0.45u ng=1 m=1
 * comparator: OUTP high when TOP > REFN (keep the trial bit)
 XCMP TOP REFN CLKH OUTP OUTN VDDH VSS comparator
 * down-shift to 1.2 V (inverting) and hold the decision in a NAND SR latch: the comparator

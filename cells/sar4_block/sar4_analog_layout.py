@@ -24,9 +24,7 @@ Floorplan (y up):
   (extended past its right edge), the replica plates up to the capacitor.
 * The replica cap (one square cmim, side from the XCR line): MIM on a Metal5 bottom plate (BR,
   Via4 tab below), TopMetal1 top plate (REFN) with a tab to a TopVia1 / Metal5 / Via4 landing.
-* The trim cap XCT (TOP to VSS, slab.hand.top_plate_budget) above the replica: its top plate
-  lands on the TOP column and its bottom plate on the VSS column, both columns carried up past
-  the comparator's tracks.
+* The trim cap XCT (TOP to VSS) is drawn by sar4_core, beside the TOP route.
 """
 import importlib.util
 import re
@@ -50,7 +48,6 @@ NAND_P = (1.12, 0.13)
 GAP_Y = 2.0            # strip top to the core's bottom
 COL_GAP = 1.0          # comparator right edge / array pins to the first route column
 CAP_GAP = 2.0          # last comparator column to the replica cap's Metal5
-TRIM_GAP = 2.0         # replica cap's Metal5 top to the trim cap's Metal5
 
 
 def _load(path, name):
@@ -99,7 +96,8 @@ def unit_switch_sizes():
 
 
 def netlist_sizes():
-    """{instance: {param: value in um}} of XCR, XMR and XCT in cells/sar4/sar4_analog.spice."""
+    """{instance: {param: value in um}} of XCR, XMR and XCT in cells/sar4/sar4_analog.spice
+    (XCT is drawn by sar4_core, which reads it through this function)."""
     out = {}
     for ln in (ROOT / "cells/sar4/sar4_analog.spice").read_text().splitlines():
         name = ln.split()[0] if ln.split() else ""
@@ -220,9 +218,9 @@ def build(sizes, info=None, extra_ports=(), pins=None):
     ps.place()
     strip_w = ps.x_hi - ps.x_lo
     caps = netlist_sizes()
-    rep_side, trim_side = caps["XCR"]["w"], caps["XCT"]["w"]
+    rep_side = caps["XCR"]["w"]
     cap_x1 = R.snap(x_cmp_cols[-1] + CAP_GAP)               # replica Metal5 left edge (core coords)
-    cap_m5 = R.snap(max(rep_side, trim_side) + 2 * R.MIM_C)
+    cap_m5 = R.snap(rep_side + 2 * R.MIM_C)
     right = cap_x1 + cap_m5 + 2 * PITCH + COL_GAP           # cap tabs' columns on its right
     # the strip's right end sits under the block's right end: shift the core so it does
     dx = R.snap(ps.x_lo + strip_w - right)
@@ -262,11 +260,7 @@ def build(sizes, info=None, extra_ports=(), pins=None):
         d.via(R.VIA3, x, yc, R.VN_A)
         d.box(R.METAL4, x - h, y0 - h, x + h, yc + h)
     # replica cap, bottom aligned with the core
-    rep_top = replica(d, rep_side, cap_x1 + dx, cb.bottom + dy, x_br, x_refn, y0)
-    x_top_col, x_vss_col = (st.port_x[N_UNITS + [n for _, n in CMP_NETS].index(net)] for net in ("TOP", "VSS"))
-    y_tracks = {net: tracks[pin].moved(dx, dy).center().y for pin, net in CMP_NETS}
-    trim(d, trim_side, cap_x1 + dx, rep_top + TRIM_GAP, x_top_col, y_tracks["TOP"], x_vss_col,
-         y_tracks["VSS"], cb.top + dy)
+    replica(d, rep_side, cap_x1 + dx, cb.bottom + dy, x_br, x_refn, y0)
     if info is not None:
         info.update(strip=st, core_offset=(dx, dy), ports=ports)
     return ly
@@ -288,7 +282,7 @@ def _array_pin(core_ly, k):
 def replica(d, side, x1, y1, x_br, x_refn, y_strip):
     """One cmim of this side: Metal5 bottom plate from (x1, y1 + tab room), MIM, Vmim array,
     TopMetal1 top plate with a tab right to a TopVia1 landing; columns down to the strip.
-    Returns the top of its Metal5 plate."""
+    """
     h = WIRE / 2
     m5 = R.snap(side + 2 * R.MIM_C)
     tab = R.snap(PADN + R.MN_B)                       # bottom tab height under the plate
@@ -317,42 +311,6 @@ def replica(d, side, x1, y1, x_br, x_refn, y_strip):
     d.box(R.METAL5, lx - p5, ly_ - p5, max(lx + p5, x_refn + PADN / 2), ly_ + p5)
     d.via(R.VIA4, x_refn, ly_, R.VN_A)
     d.box(R.METAL4, x_refn - h, y_strip - h, x_refn + h, ly_ + PADN / 2)
-    return by1 + m5
-
-
-def trim(d, side, x1, y1, x_top, y_top_track, x_vss, y_vss_track, y_limit):
-    """The trim cap XCT: Metal5 bottom plate (VSS) from (x1, y1), MIM, Vmim array, TopMetal1 top
-    plate (TOP). The TOP and VSS Metal4 columns (which end at the comparator's tracks) go on up:
-    a Metal5 tab from the bottom plate's lower part left to the VSS column, a TopMetal1 tab from
-    the top plate's upper part left over it to a TopVia1 / Metal5 / Via4 landing on the TOP
-    column (left of the VSS column)."""
-    h = WIRE / 2
-    m5 = R.snap(side + 2 * R.MIM_C)
-    if y1 + m5 > y_limit:
-        raise SystemExit(f"sar4_analog: the trim cap (top {y1 + m5:.2f}) does not fit under the core's top "
-                         f"({y_limit:.2f})")
-    mx1, my1 = x1 + R.MIM_C, y1 + R.MIM_C
-    d.box(R.METAL5, x1, y1, x1 + m5, y1 + m5)
-    d.box(R.MIM, mx1, my1, mx1 + side, my1 + side)
-    d.via_grid(R.VMIM, mx1, my1, mx1 + side, my1 + side, R.TV1_A, R.VMIM_SPACE, R.MIM_D)
-    tm_ext = max(R.TV1_D - R.MIM_D, 0.0)
-    d.box(R.TOPMETAL1, mx1 - tm_ext, my1 - tm_ext, mx1 + side + tm_ext, my1 + side + tm_ext)
-    # VSS: Metal5 tab at the plate's lower part, Via4 onto the VSS column
-    yv = R.snap(y1 + PADN / 2 + R.MN_B)
-    d.box(R.METAL5, x_vss - PADN / 2, yv - PADN / 2, x1 + R.GRID, yv + PADN / 2)
-    d.via(R.VIA4, x_vss, yv, R.VN_A)
-    d.box(R.METAL4, x_vss - h, y_vss_track - h, x_vss + h, yv + PADN / 2)
-    # TOP: TopMetal1 tab at the plate's upper part to a landing on the TOP column
-    tw = R.TM1_A
-    land = R.snap(R.TV1_A + 2 * R.TV1_D)
-    yt = R.snap(my1 + side - tw / 2)
-    d.box(R.TOPMETAL1, x_top - land / 2, yt - tw / 2, mx1, yt + tw / 2)
-    d.box(R.TOPMETAL1, x_top - land / 2, yt - land / 2, x_top + land / 2, yt + land / 2)
-    d.via(R.TOPVIA1, x_top, yt, R.TV1_A)
-    p5 = R.snap(max(R.TV1_A / 2 + R.TV1_C, R.MN_D ** 0.5 / 2, PADN / 2))
-    d.box(R.METAL5, x_top - p5, yt - p5, x_top + p5, yt + p5)
-    d.via(R.VIA4, x_top, yt, R.VN_A)
-    d.box(R.METAL4, x_top - h, y_top_track - h, x_top + h, yt + p5)
 
 
 def probe_points(st):

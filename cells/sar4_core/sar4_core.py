@@ -12,6 +12,12 @@ ring's (VSS) top plates, so the route climbs to TopMetal2 at the plate's centre 
 crosses the ring there, comes down a stack (TopVia2, TopVia1, Via4, Via3) in the gap between the
 cells and runs on Metal3 to the left end of the comparator's inp track. inn (the reference side)
 stays a pin.
+
+The trim capacitor XCT (TOP to VSS, sized by slab.hand.top_plate_budget; its size is the XCT line
+of sar4_core.spice) sits above the comparator, right of the TOP stack, centred on the TopMetal2
+route, which drops onto its top plate by a TopVia2; its Metal5 bottom plate goes down a via stack
+to a Metal1 strap into the array's guard ring (VSS). Drawn here, beside the route, it adds almost
+no wiring of its own to TOP.
 """
 import importlib.util
 import sys
@@ -27,6 +33,8 @@ from slab.layout.draw import Drawer, read_sizes  # noqa: E402
 CELL = "sar4_core"
 GAP = 5.0      # design choice: array guard ring to the comparator's outermost shape (um); holds the TOP stack
 STACK_X = 2.0  # design choice: array edge to the centre of the TOP via stack (um)
+TRIM_X = 1.0   # design choice: comparator's left edge to the trim cap's Metal5 (um)
+NETLIST = Path(__file__).with_name("sar4_core.spice")
 
 
 def _load(path, name):
@@ -79,8 +87,51 @@ def build(sizes):
                if sh.text_string == "TOP"]
     if inp is None or not top_lbl:
         raise SystemExit("sar4_core: the comparator's inp pin or the array's TOP pin was not found")
-    route_top(Drawer(ly, top), top_lbl[0], R.snap(bd.right + STACK_X), inp)
+    xs = R.snap(bd.right + STACK_X)
+    route_top(Drawer(ly, top), top_lbl[0], xs, inp)
+    trim_cap(Drawer(ly, top), trim_side(), R.snap(bc.left + dx + TRIM_X), top_lbl[0].y, xs,
+             ring, bc.top + dy)
     return ly
+
+
+def trim_side():
+    """Side (um) of the square trim cap: the XCT line of sar4_core.spice."""
+    import re
+    for ln in NETLIST.read_text().splitlines():
+        if ln.split()[:1] == ["XCT"]:
+            w = re.search(r"\bw=([0-9.]+)u", ln)
+            ll = re.search(r"\bl=([0-9.]+)u", ln)
+            if w and ll and w.group(1) == ll.group(1):
+                return float(w.group(1))
+    raise SystemExit(f"sar4_core: no square XCT line (w=..u l=..u) in {NETLIST}")
+
+
+def trim_cap(d, side, x1, ty, xs, ring, y_floor):
+    """The trim cap: Metal5 plate from x1, centred on the TOP route's height ty; MIM, Vmim array,
+    TopMetal1 top plate; the TopMetal2 route carried on from the stack (xs) to a TopVia2 on the
+    plate; the bottom plate's left edge down Via4..Via1 to a Metal1 strap into the ring."""
+    m5 = R.snap(side + 2 * R.MIM_C)
+    y1 = R.snap(ty - m5 / 2)
+    if y1 < y_floor + R.MN_B:
+        raise SystemExit(f"sar4_core: the trim cap (bottom {y1:.2f}) runs into the comparator ({y_floor:.2f})")
+    mx1, my1 = x1 + R.MIM_C, y1 + R.MIM_C
+    d.box(R.METAL5, x1, y1, x1 + m5, y1 + m5)
+    d.box(R.MIM, mx1, my1, mx1 + side, my1 + side)
+    d.via_grid(R.VMIM, mx1, my1, mx1 + side, my1 + side, R.TV1_A, R.VMIM_SPACE, R.MIM_D)
+    ext = max(R.TV1_D - R.MIM_D, 0.0)
+    d.box(R.TOPMETAL1, mx1 - ext, my1 - ext, mx1 + side + ext, my1 + side + ext)
+    # TOP: TopMetal2 from the stack to the plate's centre, TopVia2 down
+    cx = R.snap(mx1 + side / 2)
+    tm2 = max(R.TM2_A, R.TV2_A + 2 * R.TV2_D) / 2
+    d.box(R.TOPMETAL2, xs, ty - tm2, cx + tm2, ty + tm2)
+    d.via(R.TOPVIA2, cx, ty, R.TV2_A)
+    # VSS: via stack at the Metal5 plate's lower left corner (outside the MIM), Metal1 to the ring
+    p = R.snap(max(R.VN_A / 2 + R.VN_C1, R.MN_D ** 0.5 / 2))
+    vx, vy = R.snap(x1 + p), R.snap(y1 + p)
+    for via, metal in ((R.VIA4, R.METAL4), (R.VIA3, R.METAL3), (R.VIA2, R.METAL2), (R.VIA1, R.METAL1)):
+        d.via(via, vx, vy, R.VN_A)
+        d.box(metal, vx - p, vy - p, vx + p, vy + p)
+    d.box(R.METAL1, ring.right - R.M1_A, vy - p, vx + p, vy + p)
 
 
 def route_top(d, top_pt, xs, inp_pt):

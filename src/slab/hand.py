@@ -193,14 +193,20 @@ def sar_timing_budget(t_clk: float = SAR_T_CLK_S, c_unit: float | None = None,
 # (sampled, kickback) the rest.
 TOP_GAIN_LSB_BUDGET = 0.1
 TOP_GAIN_FAR_LSB = 7                 # outer transitions from the MSB trial
-# Magic extraction of the whole block (build/sar4_block/pex) at unit sides 3.55, 6, 7.5, 10 um:
-# TOP to static nets (VSS, VDDH, VDDL, REFN, comparator tail) 37.3, 42.4, 45.2, 50.5 fF;
-# TOP to each unit's own bottom plate (fringe, adds to that unit) 1.06, 1.59, 1.91, 2.44 fF.
-TOP_WIRE_F0, TOP_WIRE_F_PER_UM = 30.5e-15, 2.0e-15
-TOP_FRINGE_F0, TOP_FRINGE_F_PER_UM = 0.22e-15, 0.225e-15
-# Schematic parasitic on TOP (sampling switch, comparator input): block bench's DAC step
-# 0.2039 V with 19.75 fF units (no trim cap): Ctot = 3.3 / 0.2039 Cu = 16.18 Cu.
-TOP_SCHEMATIC_PAR_F = (3.3 / 0.2039 - 15) * 19.75e-15
+# Magic extraction of the whole block (build/sar4_block/pex, trim cap in place) at unit sides
+# 4, 6, 8, 10, 12 um: TOP to other nets than the units' bottom plates 47.0, 51.1, 55.3, 59.7,
+# 63.0 fF; TOP to each unit's own bottom plate (fringe, adds to that unit) 1.15, 1.59, 2.02,
+# 2.44, 2.86 fF. Straight-line fits:
+TOP_WIRE_F0, TOP_WIRE_F_PER_UM = 39.0e-15, 2.01e-15
+TOP_FRINGE_F0, TOP_FRINGE_F_PER_UM = 0.29e-15, 0.214e-15
+# Measured gains (16-code bench at tt, transition slope of c00/c15 probes) with 8 um units and a
+# 5.27 um trim cap: schematic 1.0179, extracted block 0.980. The schematic one puts the
+# schematic's own parasitic (sampling switch, comparator input, kick) at 27.7 fF; the extracted
+# one is 0.48 % (7.5 fF of 16 units) below what the static extracted capacitance predicts (the
+# coupling to the comparator outputs, which swing, is the largest term left out): carried as
+# wiring.
+TOP_SCHEMATIC_PAR_F = 27.7e-15
+TOP_WIRE_DYNAMIC_F = 7.5e-15
 
 
 def unit_cap_f(side_um: float) -> float:
@@ -209,7 +215,7 @@ def unit_cap_f(side_um: float) -> float:
 
 
 def top_wire_f(side_um: float) -> float:
-    return TOP_WIRE_F0 + TOP_WIRE_F_PER_UM * side_um
+    return TOP_WIRE_F0 + TOP_WIRE_DYNAMIC_F + TOP_WIRE_F_PER_UM * side_um
 
 
 def top_fringe_f(side_um: float) -> float:

@@ -10,7 +10,7 @@ MACRO dac_array
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN dac_array 0 0 ;
-  SIZE 33.185 BY 48.600 ;
+  SIZE 50.950 BY 79.750 ;
   SYMMETRY X Y ;
   PIN B0
     DIRECTION INOUT ;
@@ -137,7 +137,7 @@ MACRO dac_array
     USE SIGNAL ;
     PORT
       LAYER TopMetal1 ;
-        RECT 16.260 27.245 17.900 28.885 ;
+        RECT 25.140 42.820 26.780 44.460 ;
     END
   END TOP
   PIN VSS
@@ -150,112 +150,112 @@ MACRO dac_array
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.000 0.410 1.380 48.190 ;
-      RECT 1.000 48.190 33.155 48.570 ;
-      RECT 1.380 0.030 33.155 0.410 ;
-      RECT 32.775 0.410 33.155 48.190 ;
+      RECT 1.000 0.410 1.380 79.340 ;
+      RECT 1.000 79.340 50.920 79.720 ;
+      RECT 1.380 0.030 50.920 0.410 ;
+      RECT 50.540 0.410 50.920 79.340 ;
     LAYER Metal2 ;
-      RECT 1.000 27.875 1.380 28.255 ;
-      RECT 32.775 27.875 33.155 28.255 ;
+      RECT 1.000 43.450 1.380 43.830 ;
+      RECT 50.540 43.450 50.920 43.830 ;
     LAYER Metal3 ;
-      RECT 0.790 1.410 18.995 1.700 ;
-      RECT 0.790 1.910 25.575 2.200 ;
-      RECT 0.790 2.410 19.495 2.700 ;
-      RECT 0.790 2.910 25.075 3.200 ;
-      RECT 0.790 3.410 19.995 3.700 ;
-      RECT 0.790 3.910 22.535 4.200 ;
-      RECT 0.790 4.410 22.035 4.700 ;
-      RECT 0.790 4.910 23.035 5.200 ;
-      RECT 0.790 5.410 21.535 5.700 ;
-      RECT 0.790 5.910 23.535 6.200 ;
-      RECT 0.790 6.410 26.075 6.700 ;
-      RECT 0.790 6.910 18.495 7.200 ;
-      RECT 0.790 7.410 26.575 7.700 ;
-      RECT 0.790 7.910 17.995 8.200 ;
-      RECT 0.790 8.410 27.075 8.700 ;
-      RECT 1.000 27.875 1.380 28.255 ;
-      RECT 32.775 27.875 33.155 28.255 ;
+      RECT 0.790 1.410 28.985 1.700 ;
+      RECT 0.790 1.910 40.005 2.200 ;
+      RECT 0.790 2.410 29.485 2.700 ;
+      RECT 0.790 2.910 39.505 3.200 ;
+      RECT 0.790 3.410 29.985 3.700 ;
+      RECT 0.790 3.910 34.745 4.200 ;
+      RECT 0.790 4.410 34.245 4.700 ;
+      RECT 0.790 4.910 35.245 5.200 ;
+      RECT 0.790 5.410 33.745 5.700 ;
+      RECT 0.790 5.910 35.745 6.200 ;
+      RECT 0.790 6.410 40.505 6.700 ;
+      RECT 0.790 6.910 28.485 7.200 ;
+      RECT 0.790 7.410 41.005 7.700 ;
+      RECT 0.790 7.910 27.985 8.200 ;
+      RECT 0.790 8.410 41.505 8.700 ;
+      RECT 1.000 43.450 1.380 43.830 ;
+      RECT 50.540 43.450 50.920 43.830 ;
     LAYER Metal4 ;
-      RECT 1.000 27.875 1.380 28.255 ;
-      RECT 7.085 8.410 7.375 17.590 ;
-      RECT 7.585 7.410 7.875 22.900 ;
-      RECT 8.085 6.410 8.375 28.210 ;
-      RECT 8.585 1.910 8.875 33.520 ;
-      RECT 9.085 2.910 9.375 38.830 ;
-      RECT 10.625 5.910 10.915 17.590 ;
-      RECT 11.125 4.910 11.415 22.900 ;
-      RECT 11.625 3.910 11.915 28.210 ;
-      RECT 12.125 4.410 12.415 33.520 ;
-      RECT 12.625 5.410 12.915 38.830 ;
-      RECT 14.165 3.410 14.455 17.590 ;
-      RECT 14.665 2.410 14.955 22.900 ;
-      RECT 15.165 1.410 15.455 28.210 ;
-      RECT 15.665 6.910 15.955 33.520 ;
-      RECT 16.165 7.910 16.455 38.830 ;
-      RECT 17.705 7.910 17.995 17.590 ;
-      RECT 18.205 6.910 18.495 22.900 ;
-      RECT 18.705 1.410 18.995 28.210 ;
-      RECT 19.205 2.410 19.495 33.520 ;
-      RECT 19.705 3.410 19.995 38.830 ;
-      RECT 21.245 5.410 21.535 17.590 ;
-      RECT 21.745 4.410 22.035 22.900 ;
-      RECT 22.245 3.910 22.535 28.210 ;
-      RECT 22.745 4.910 23.035 33.520 ;
-      RECT 23.245 5.910 23.535 38.830 ;
-      RECT 24.785 2.910 25.075 17.590 ;
-      RECT 25.285 1.910 25.575 22.900 ;
-      RECT 25.785 6.410 26.075 28.210 ;
-      RECT 26.285 7.410 26.575 33.520 ;
-      RECT 26.785 8.410 27.075 38.830 ;
-      RECT 32.775 27.875 33.155 28.255 ;
+      RECT 1.000 43.450 1.380 43.830 ;
+      RECT 10.415 8.410 10.705 24.265 ;
+      RECT 10.915 7.410 11.205 34.025 ;
+      RECT 11.415 6.410 11.705 43.785 ;
+      RECT 11.915 1.910 12.205 53.545 ;
+      RECT 12.415 2.910 12.705 63.305 ;
+      RECT 16.175 5.910 16.465 24.265 ;
+      RECT 16.675 4.910 16.965 34.025 ;
+      RECT 17.175 3.910 17.465 43.785 ;
+      RECT 17.675 4.410 17.965 53.545 ;
+      RECT 18.175 5.410 18.465 63.305 ;
+      RECT 21.935 3.410 22.225 24.265 ;
+      RECT 22.435 2.410 22.725 34.025 ;
+      RECT 22.935 1.410 23.225 43.785 ;
+      RECT 23.435 6.910 23.725 53.545 ;
+      RECT 23.935 7.910 24.225 63.305 ;
+      RECT 27.695 7.910 27.985 24.265 ;
+      RECT 28.195 6.910 28.485 34.025 ;
+      RECT 28.695 1.410 28.985 43.785 ;
+      RECT 29.195 2.410 29.485 53.545 ;
+      RECT 29.695 3.410 29.985 63.305 ;
+      RECT 33.455 5.410 33.745 24.265 ;
+      RECT 33.955 4.410 34.245 34.025 ;
+      RECT 34.455 3.910 34.745 43.785 ;
+      RECT 34.955 4.910 35.245 53.545 ;
+      RECT 35.455 5.910 35.745 63.305 ;
+      RECT 39.215 2.910 39.505 24.265 ;
+      RECT 39.715 1.910 40.005 34.025 ;
+      RECT 40.215 6.410 40.505 43.785 ;
+      RECT 40.715 7.410 41.005 53.545 ;
+      RECT 41.215 8.410 41.505 63.305 ;
+      RECT 50.540 43.450 50.920 43.830 ;
     LAYER Metal5 ;
-      RECT 1.000 27.875 5.355 28.255 ;
-      RECT 2.380 8.940 31.775 13.690 ;
-      RECT 2.380 13.690 5.355 27.875 ;
-      RECT 2.380 28.255 5.355 42.440 ;
-      RECT 2.380 42.440 31.775 47.190 ;
-      RECT 6.740 15.070 9.715 19.820 ;
-      RECT 6.740 20.380 9.715 25.130 ;
-      RECT 6.740 25.690 9.715 30.440 ;
-      RECT 6.740 31.000 9.715 35.750 ;
-      RECT 6.740 36.310 9.715 41.060 ;
-      RECT 10.280 15.070 13.255 19.820 ;
-      RECT 10.280 20.380 13.255 25.130 ;
-      RECT 10.280 25.690 13.255 30.440 ;
-      RECT 10.280 31.000 13.255 35.750 ;
-      RECT 10.280 36.310 13.255 41.060 ;
-      RECT 13.820 15.070 16.795 19.820 ;
-      RECT 13.820 20.380 16.795 25.130 ;
-      RECT 13.820 25.690 16.795 30.440 ;
-      RECT 13.820 31.000 16.795 35.750 ;
-      RECT 13.820 36.310 16.795 41.060 ;
-      RECT 17.360 15.070 20.335 19.820 ;
-      RECT 17.360 20.380 20.335 25.130 ;
-      RECT 17.360 25.690 20.335 30.440 ;
-      RECT 17.360 31.000 20.335 35.750 ;
-      RECT 17.360 36.310 20.335 41.060 ;
-      RECT 20.900 15.070 23.875 19.820 ;
-      RECT 20.900 20.380 23.875 25.130 ;
-      RECT 20.900 25.690 23.875 30.440 ;
-      RECT 20.900 31.000 23.875 35.750 ;
-      RECT 20.900 36.310 23.875 41.060 ;
-      RECT 24.440 15.070 27.415 19.820 ;
-      RECT 24.440 20.380 27.415 25.130 ;
-      RECT 24.440 25.690 27.415 30.440 ;
-      RECT 24.440 31.000 27.415 35.750 ;
-      RECT 24.440 36.310 27.415 41.060 ;
-      RECT 28.800 13.690 31.775 27.875 ;
-      RECT 28.800 27.875 33.155 28.255 ;
-      RECT 28.800 28.255 31.775 42.440 ;
+      RECT 1.000 43.450 7.580 43.830 ;
+      RECT 2.380 8.940 49.540 18.140 ;
+      RECT 2.380 18.140 7.580 43.450 ;
+      RECT 2.380 43.830 7.580 69.140 ;
+      RECT 2.380 69.140 49.540 78.340 ;
+      RECT 8.960 19.520 14.160 28.720 ;
+      RECT 8.960 29.280 14.160 38.480 ;
+      RECT 8.960 39.040 14.160 48.240 ;
+      RECT 8.960 48.800 14.160 58.000 ;
+      RECT 8.960 58.560 14.160 67.760 ;
+      RECT 14.720 19.520 19.920 28.720 ;
+      RECT 14.720 29.280 19.920 38.480 ;
+      RECT 14.720 39.040 19.920 48.240 ;
+      RECT 14.720 48.800 19.920 58.000 ;
+      RECT 14.720 58.560 19.920 67.760 ;
+      RECT 20.480 19.520 25.680 28.720 ;
+      RECT 20.480 29.280 25.680 38.480 ;
+      RECT 20.480 39.040 25.680 48.240 ;
+      RECT 20.480 48.800 25.680 58.000 ;
+      RECT 20.480 58.560 25.680 67.760 ;
+      RECT 26.240 19.520 31.440 28.720 ;
+      RECT 26.240 29.280 31.440 38.480 ;
+      RECT 26.240 39.040 31.440 48.240 ;
+      RECT 26.240 48.800 31.440 58.000 ;
+      RECT 26.240 58.560 31.440 67.760 ;
+      RECT 32.000 19.520 37.200 28.720 ;
+      RECT 32.000 29.280 37.200 38.480 ;
+      RECT 32.000 39.040 37.200 48.240 ;
+      RECT 32.000 48.800 37.200 58.000 ;
+      RECT 32.000 58.560 37.200 67.760 ;
+      RECT 37.760 19.520 42.960 28.720 ;
+      RECT 37.760 29.280 42.960 38.480 ;
+      RECT 37.760 39.040 42.960 48.240 ;
+      RECT 37.760 48.800 42.960 58.000 ;
+      RECT 37.760 58.560 42.960 67.760 ;
+      RECT 44.340 18.140 49.540 43.450 ;
+      RECT 44.340 43.450 50.920 43.830 ;
+      RECT 44.340 43.830 49.540 69.140 ;
     LAYER TopMetal1 ;
-      RECT 2.920 9.480 31.235 13.150 ;
-      RECT 2.920 13.150 4.815 42.980 ;
-      RECT 2.920 42.980 31.235 46.650 ;
-      RECT 6.460 14.790 27.700 27.245 ;
-      RECT 6.460 27.245 16.260 28.885 ;
-      RECT 6.460 28.885 27.700 41.340 ;
-      RECT 17.900 27.245 27.700 28.885 ;
-      RECT 29.340 13.150 31.235 42.980 ;
+      RECT 2.920 9.480 49.000 17.600 ;
+      RECT 2.920 17.600 7.040 69.680 ;
+      RECT 2.920 69.680 49.000 77.800 ;
+      RECT 8.680 19.240 43.240 42.820 ;
+      RECT 8.680 42.820 25.140 44.460 ;
+      RECT 8.680 44.460 43.240 68.040 ;
+      RECT 26.780 42.820 43.240 44.460 ;
+      RECT 44.880 17.600 49.000 69.680 ;
   END
 END dac_array
 

@@ -175,44 +175,47 @@ C {lab_pin.sym} 1100.0 1300.0 0 0 {name=l123 lab=DB13}
 C {lab_pin.sym} 1100.0 1320.0 0 0 {name=l124 lab=DB14}
 C {lab_pin.sym} 1100.0 1340.0 0 0 {name=l125 lab=VREF}
 C {lab_pin.sym} 1100.0 1360.0 0 0 {name=l126 lab=VSS}
-C {samp_switch.sym} 1400 1200 0 0 {name=XSWR}
-C {lab_pin.sym} 1300.0 1200.0 0 0 {name=l127 lab=VCM}
-C {lab_pin.sym} 1300.0 1220.0 0 0 {name=l128 lab=REFN}
-C {lab_pin.sym} 1300.0 1240.0 0 0 {name=l129 lab=SH}
-C {lab_pin.sym} 1500.0 1200.0 0 0 {name=l130 lab=SHB}
-C {lab_pin.sym} 1500.0 1220.0 0 0 {name=l131 lab=VDDH}
-C {lab_pin.sym} 1500.0 1240.0 0 0 {name=l132 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 200 1500 0 0 {name=CR w=13.94u l=13.94u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 200.0 1470.0 0 0 {name=l133 lab=REFN}
-C {lab_pin.sym} 200.0 1530.0 0 0 {name=l134 lab=BR}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1500 0 0 {name=MR w=9u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620.0 1470.0 0 0 {name=l135 lab=BR}
-C {lab_pin.sym} 580.0 1500.0 0 0 {name=l136 lab=VDDH}
-C {lab_pin.sym} 620.0 1530.0 0 0 {name=l137 lab=VSS}
-C {lab_pin.sym} 620.0 1500.0 0 0 {name=l138 lab=VSS}
-C {comparator.sym} 1000 1500 0 0 {name=XCMP}
-C {lab_pin.sym} 900.0 1500.0 0 0 {name=l139 lab=TOP}
-C {lab_pin.sym} 900.0 1520.0 0 0 {name=l140 lab=REFN}
-C {lab_pin.sym} 900.0 1540.0 0 0 {name=l141 lab=CLKH}
-C {lab_pin.sym} 900.0 1560.0 0 0 {name=l142 lab=OUTP}
-C {lab_pin.sym} 1100.0 1500.0 0 0 {name=l143 lab=OUTN}
-C {lab_pin.sym} 1100.0 1520.0 0 0 {name=l144 lab=VDDH}
-C {lab_pin.sym} 1100.0 1540.0 0 0 {name=l145 lab=VSS}
-C {ls_down.sym} 1400 1500 0 0 {name=XDP}
-C {lab_pin.sym} 1300.0 1500.0 0 0 {name=l146 lab=OUTP}
-C {lab_pin.sym} 1300.0 1520.0 0 0 {name=l147 lab=OUTPB}
-C {lab_pin.sym} 1500.0 1500.0 0 0 {name=l148 lab=VDDL}
-C {lab_pin.sym} 1500.0 1520.0 0 0 {name=l149 lab=VSS}
-C {ls_down.sym} 200 1800 0 0 {name=XDN}
-C {lab_pin.sym} 100.0 1800.0 0 0 {name=l150 lab=OUTN}
-C {lab_pin.sym} 100.0 1820.0 0 0 {name=l151 lab=OUTNB}
-C {lab_pin.sym} 300.0 1800.0 0 0 {name=l152 lab=VDDL}
-C {lab_pin.sym} 300.0 1820.0 0 0 {name=l153 lab=VSS}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 600 1800 0 0 {name=XNA VDD=VDDL VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 660.0 1800.0 0 0 {name=l154 lab=CMP}
-C {lab_pin.sym} 540.0 1780.0 0 0 {name=l155 lab=OUTPB}
-C {lab_pin.sym} 540.0 1820.0 0 0 {name=l156 lab=CMPB}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1000 1800 0 0 {name=XNB VDD=VDDL VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1060.0 1800.0 0 0 {name=l157 lab=CMPB}
-C {lab_pin.sym} 940.0 1780.0 0 0 {name=l158 lab=OUTNB}
-C {lab_pin.sym} 940.0 1820.0 0 0 {name=l159 lab=CMP}
+C {sg13g2_pr/cap_cmim.sym} 1400 1200 0 0 {name=CT w=5.87u l=5.87u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 1400.0 1170.0 0 0 {name=l127 lab=TOP}
+C {lab_pin.sym} 1400.0 1230.0 0 0 {name=l128 lab=VSS}
+C {samp_switch.sym} 200 1500 0 0 {name=XSWR}
+C {lab_pin.sym} 100.0 1500.0 0 0 {name=l129 lab=VCM}
+C {lab_pin.sym} 100.0 1520.0 0 0 {name=l130 lab=REFN}
+C {lab_pin.sym} 100.0 1540.0 0 0 {name=l131 lab=SH}
+C {lab_pin.sym} 300.0 1500.0 0 0 {name=l132 lab=SHB}
+C {lab_pin.sym} 300.0 1520.0 0 0 {name=l133 lab=VDDH}
+C {lab_pin.sym} 300.0 1540.0 0 0 {name=l134 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 600 1500 0 0 {name=CR w=31.24u l=31.24u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 600.0 1470.0 0 0 {name=l135 lab=REFN}
+C {lab_pin.sym} 600.0 1530.0 0 0 {name=l136 lab=BR}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1500 0 0 {name=MR w=6u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020.0 1470.0 0 0 {name=l137 lab=BR}
+C {lab_pin.sym} 980.0 1500.0 0 0 {name=l138 lab=VDDH}
+C {lab_pin.sym} 1020.0 1530.0 0 0 {name=l139 lab=VSS}
+C {lab_pin.sym} 1020.0 1500.0 0 0 {name=l140 lab=VSS}
+C {comparator.sym} 1400 1500 0 0 {name=XCMP}
+C {lab_pin.sym} 1300.0 1500.0 0 0 {name=l141 lab=TOP}
+C {lab_pin.sym} 1300.0 1520.0 0 0 {name=l142 lab=REFN}
+C {lab_pin.sym} 1300.0 1540.0 0 0 {name=l143 lab=CLKH}
+C {lab_pin.sym} 1300.0 1560.0 0 0 {name=l144 lab=OUTP}
+C {lab_pin.sym} 1500.0 1500.0 0 0 {name=l145 lab=OUTN}
+C {lab_pin.sym} 1500.0 1520.0 0 0 {name=l146 lab=VDDH}
+C {lab_pin.sym} 1500.0 1540.0 0 0 {name=l147 lab=VSS}
+C {ls_down.sym} 200 1800 0 0 {name=XDP}
+C {lab_pin.sym} 100.0 1800.0 0 0 {name=l148 lab=OUTP}
+C {lab_pin.sym} 100.0 1820.0 0 0 {name=l149 lab=OUTPB}
+C {lab_pin.sym} 300.0 1800.0 0 0 {name=l150 lab=VDDL}
+C {lab_pin.sym} 300.0 1820.0 0 0 {name=l151 lab=VSS}
+C {ls_down.sym} 600 1800 0 0 {name=XDN}
+C {lab_pin.sym} 500.0 1800.0 0 0 {name=l152 lab=OUTN}
+C {lab_pin.sym} 500.0 1820.0 0 0 {name=l153 lab=OUTNB}
+C {lab_pin.sym} 700.0 1800.0 0 0 {name=l154 lab=VDDL}
+C {lab_pin.sym} 700.0 1820.0 0 0 {name=l155 lab=VSS}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1000 1800 0 0 {name=XNA VDD=VDDL VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1060.0 1800.0 0 0 {name=l156 lab=CMP}
+C {lab_pin.sym} 940.0 1780.0 0 0 {name=l157 lab=OUTPB}
+C {lab_pin.sym} 940.0 1820.0 0 0 {name=l158 lab=CMPB}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1400 1800 0 0 {name=XNB VDD=VDDL VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1460.0 1800.0 0 0 {name=l159 lab=CMPB}
+C {lab_pin.sym} 1340.0 1780.0 0 0 {name=l160 lab=OUTNB}
+C {lab_pin.sym} 1340.0 1820.0 0 0 {name=l161 lab=CMP}
