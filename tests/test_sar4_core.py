@@ -35,7 +35,7 @@ def test_kit_drc_clean(core_signoff):
 def test_kit_lvs_clean(core_signoff):
     r = core_signoff.value["lvs"]
     assert r.clean, r.summary()
-    assert r.devices == 30      # 15 unit caps (halves merged by the kit) + 15 transistors
+    assert r.devices == 31      # 15 unit caps (halves merged by the kit) + the trim cap + 15 transistors
 
 
 def test_lvs_catches_an_open_top_route(gds, tmp_path):

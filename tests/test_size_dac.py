@@ -62,7 +62,7 @@ def test_device_footprints_follow_rules():
 @pytest.mark.parametrize("args, msg", [
     (["--trials", "0"], "--trials must be at least 1 (got 0)"),
     (["--goal", "speed"], "Invalid value for '--goal'"),
-    (["--bound", "cap_side_um=9:10"], "must lie inside"),
+    (["--bound", "cap_side_um=13:14"], "must lie inside"),
     (["--bound", "widthx=1:2"], "unknown variable 'widthx'"),
     (["--resume"], "--resume: no study at"),
 ])

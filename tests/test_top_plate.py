@@ -56,3 +56,11 @@ def test_replica_follows_the_units():
     xcr, xmr = _inst("XCR"), _inst("XMR")
     assert xcr["w"] == xcr["l"] == pytest.approx(hand.replica_side_um(s.cw), abs=0.01)
     assert xmr["w"] == pytest.approx(hand.N_UNITS * s.nw, abs=1e-6)
+
+
+def test_sar4_core_draws_the_same_trim_cap():
+    core = ROOT / "cells/sar4_core/sar4_core.spice"
+    line = [ln for ln in core.read_text().splitlines() if ln.split()[:1] == ["XCT"]]
+    assert len(line) == 1
+    assert dict(re.findall(r"(\w+)=([0-9.]+u?)", line[0])) == \
+        {k: f"{v:g}u" for k, v in _inst("XCT").items()}

@@ -1,8 +1,9 @@
 """Verilog-A DAC model (cells/dac/views/dac15.va) against the transistor-level DAC, same stimulus.
 
 Stated tolerance: top-plate voltage within 0.001 LSB (LSB = vref/16) at half a clock and at the end of
-every code, and within 0.01 LSB from 3 ns after each control edge on (the model's switch is a tanh-limited
-resistor; in the first ns the transistors inject charge and their drive depends on Vds, not modelled).
+every code, and within 0.01 LSB after each control edge from the end of the switch's slew plus 5 time
+constants on, at least 3 ns (veriloga.after_edge_s; the model's switch is a tanh-limited resistor; during
+the slew the transistors inject charge and their drive depends on Vds, not modelled).
 """
 import pytest
 

@@ -4,7 +4,7 @@ v {xschem version=3.4.7 file_version=1.2
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname cw=@cw cl=@cl nw=@nw nl=@nl pw=@pw pl=@pl"
-template="name=x1 cw=8u cl=8u nw=0.4u nl=0.45u pw=1.85u pl=0.4u"
+template="name=x1 cw=9.55u cl=9.55u nw=1.05u nl=0.45u pw=0.7u pl=0.4u"
 }
 V {}
 S {}

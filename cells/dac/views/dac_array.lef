@@ -10,7 +10,7 @@ MACRO dac_array
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN dac_array 0 0 ;
-  SIZE 50.950 BY 79.750 ;
+  SIZE 57.185 BY 90.600 ;
   SYMMETRY X Y ;
   PIN B0
     DIRECTION INOUT ;
@@ -137,7 +137,7 @@ MACRO dac_array
     USE SIGNAL ;
     PORT
       LAYER TopMetal1 ;
-        RECT 25.140 42.820 26.780 44.460 ;
+        RECT 28.260 48.245 29.900 49.885 ;
     END
   END TOP
   PIN VSS
@@ -150,112 +150,112 @@ MACRO dac_array
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.000 0.410 1.380 79.340 ;
-      RECT 1.000 79.340 50.920 79.720 ;
-      RECT 1.380 0.030 50.920 0.410 ;
-      RECT 50.540 0.410 50.920 79.340 ;
+      RECT 1.000 0.410 1.380 90.190 ;
+      RECT 1.000 90.190 57.155 90.570 ;
+      RECT 1.380 0.030 57.155 0.410 ;
+      RECT 56.775 0.410 57.155 90.190 ;
     LAYER Metal2 ;
-      RECT 1.000 43.450 1.380 43.830 ;
-      RECT 50.540 43.450 50.920 43.830 ;
+      RECT 1.000 48.875 1.380 49.255 ;
+      RECT 56.775 48.875 57.155 49.255 ;
     LAYER Metal3 ;
-      RECT 0.790 1.410 28.985 1.700 ;
-      RECT 0.790 1.910 40.005 2.200 ;
-      RECT 0.790 2.410 29.485 2.700 ;
-      RECT 0.790 2.910 39.505 3.200 ;
-      RECT 0.790 3.410 29.985 3.700 ;
-      RECT 0.790 3.910 34.745 4.200 ;
-      RECT 0.790 4.410 34.245 4.700 ;
-      RECT 0.790 4.910 35.245 5.200 ;
-      RECT 0.790 5.410 33.745 5.700 ;
-      RECT 0.790 5.910 35.745 6.200 ;
-      RECT 0.790 6.410 40.505 6.700 ;
-      RECT 0.790 6.910 28.485 7.200 ;
-      RECT 0.790 7.410 41.005 7.700 ;
-      RECT 0.790 7.910 27.985 8.200 ;
-      RECT 0.790 8.410 41.505 8.700 ;
-      RECT 1.000 43.450 1.380 43.830 ;
-      RECT 50.540 43.450 50.920 43.830 ;
+      RECT 0.790 1.410 32.495 1.700 ;
+      RECT 0.790 1.910 45.075 2.200 ;
+      RECT 0.790 2.410 32.995 2.700 ;
+      RECT 0.790 2.910 44.575 3.200 ;
+      RECT 0.790 3.410 33.495 3.700 ;
+      RECT 0.790 3.910 39.035 4.200 ;
+      RECT 0.790 4.410 38.535 4.700 ;
+      RECT 0.790 4.910 39.535 5.200 ;
+      RECT 0.790 5.410 38.035 5.700 ;
+      RECT 0.790 5.910 40.035 6.200 ;
+      RECT 0.790 6.410 45.575 6.700 ;
+      RECT 0.790 6.910 31.995 7.200 ;
+      RECT 0.790 7.410 46.075 7.700 ;
+      RECT 0.790 7.910 31.495 8.200 ;
+      RECT 0.790 8.410 46.575 8.700 ;
+      RECT 1.000 48.875 1.380 49.255 ;
+      RECT 56.775 48.875 57.155 49.255 ;
     LAYER Metal4 ;
-      RECT 1.000 43.450 1.380 43.830 ;
-      RECT 10.415 8.410 10.705 24.265 ;
-      RECT 10.915 7.410 11.205 34.025 ;
-      RECT 11.415 6.410 11.705 43.785 ;
-      RECT 11.915 1.910 12.205 53.545 ;
-      RECT 12.415 2.910 12.705 63.305 ;
-      RECT 16.175 5.910 16.465 24.265 ;
-      RECT 16.675 4.910 16.965 34.025 ;
-      RECT 17.175 3.910 17.465 43.785 ;
-      RECT 17.675 4.410 17.965 53.545 ;
-      RECT 18.175 5.410 18.465 63.305 ;
-      RECT 21.935 3.410 22.225 24.265 ;
-      RECT 22.435 2.410 22.725 34.025 ;
-      RECT 22.935 1.410 23.225 43.785 ;
-      RECT 23.435 6.910 23.725 53.545 ;
-      RECT 23.935 7.910 24.225 63.305 ;
-      RECT 27.695 7.910 27.985 24.265 ;
-      RECT 28.195 6.910 28.485 34.025 ;
-      RECT 28.695 1.410 28.985 43.785 ;
-      RECT 29.195 2.410 29.485 53.545 ;
-      RECT 29.695 3.410 29.985 63.305 ;
-      RECT 33.455 5.410 33.745 24.265 ;
-      RECT 33.955 4.410 34.245 34.025 ;
-      RECT 34.455 3.910 34.745 43.785 ;
-      RECT 34.955 4.910 35.245 53.545 ;
-      RECT 35.455 5.910 35.745 63.305 ;
-      RECT 39.215 2.910 39.505 24.265 ;
-      RECT 39.715 1.910 40.005 34.025 ;
-      RECT 40.215 6.410 40.505 43.785 ;
-      RECT 40.715 7.410 41.005 53.545 ;
-      RECT 41.215 8.410 41.505 63.305 ;
-      RECT 50.540 43.450 50.920 43.830 ;
+      RECT 1.000 48.875 1.380 49.255 ;
+      RECT 11.585 8.410 11.875 26.590 ;
+      RECT 12.085 7.410 12.375 37.900 ;
+      RECT 12.585 6.410 12.875 49.210 ;
+      RECT 13.085 1.910 13.375 60.520 ;
+      RECT 13.585 2.910 13.875 71.830 ;
+      RECT 18.125 5.910 18.415 26.590 ;
+      RECT 18.625 4.910 18.915 37.900 ;
+      RECT 19.125 3.910 19.415 49.210 ;
+      RECT 19.625 4.410 19.915 60.520 ;
+      RECT 20.125 5.410 20.415 71.830 ;
+      RECT 24.665 3.410 24.955 26.590 ;
+      RECT 25.165 2.410 25.455 37.900 ;
+      RECT 25.665 1.410 25.955 49.210 ;
+      RECT 26.165 6.910 26.455 60.520 ;
+      RECT 26.665 7.910 26.955 71.830 ;
+      RECT 31.205 7.910 31.495 26.590 ;
+      RECT 31.705 6.910 31.995 37.900 ;
+      RECT 32.205 1.410 32.495 49.210 ;
+      RECT 32.705 2.410 32.995 60.520 ;
+      RECT 33.205 3.410 33.495 71.830 ;
+      RECT 37.745 5.410 38.035 26.590 ;
+      RECT 38.245 4.410 38.535 37.900 ;
+      RECT 38.745 3.910 39.035 49.210 ;
+      RECT 39.245 4.910 39.535 60.520 ;
+      RECT 39.745 5.910 40.035 71.830 ;
+      RECT 44.285 2.910 44.575 26.590 ;
+      RECT 44.785 1.910 45.075 37.900 ;
+      RECT 45.285 6.410 45.575 49.210 ;
+      RECT 45.785 7.410 46.075 60.520 ;
+      RECT 46.285 8.410 46.575 71.830 ;
+      RECT 56.775 48.875 57.155 49.255 ;
     LAYER Metal5 ;
-      RECT 1.000 43.450 7.580 43.830 ;
-      RECT 2.380 8.940 49.540 18.140 ;
-      RECT 2.380 18.140 7.580 43.450 ;
-      RECT 2.380 43.830 7.580 69.140 ;
-      RECT 2.380 69.140 49.540 78.340 ;
-      RECT 8.960 19.520 14.160 28.720 ;
-      RECT 8.960 29.280 14.160 38.480 ;
-      RECT 8.960 39.040 14.160 48.240 ;
-      RECT 8.960 48.800 14.160 58.000 ;
-      RECT 8.960 58.560 14.160 67.760 ;
-      RECT 14.720 19.520 19.920 28.720 ;
-      RECT 14.720 29.280 19.920 38.480 ;
-      RECT 14.720 39.040 19.920 48.240 ;
-      RECT 14.720 48.800 19.920 58.000 ;
-      RECT 14.720 58.560 19.920 67.760 ;
-      RECT 20.480 19.520 25.680 28.720 ;
-      RECT 20.480 29.280 25.680 38.480 ;
-      RECT 20.480 39.040 25.680 48.240 ;
-      RECT 20.480 48.800 25.680 58.000 ;
-      RECT 20.480 58.560 25.680 67.760 ;
-      RECT 26.240 19.520 31.440 28.720 ;
-      RECT 26.240 29.280 31.440 38.480 ;
-      RECT 26.240 39.040 31.440 48.240 ;
-      RECT 26.240 48.800 31.440 58.000 ;
-      RECT 26.240 58.560 31.440 67.760 ;
-      RECT 32.000 19.520 37.200 28.720 ;
-      RECT 32.000 29.280 37.200 38.480 ;
-      RECT 32.000 39.040 37.200 48.240 ;
-      RECT 32.000 48.800 37.200 58.000 ;
-      RECT 32.000 58.560 37.200 67.760 ;
-      RECT 37.760 19.520 42.960 28.720 ;
-      RECT 37.760 29.280 42.960 38.480 ;
-      RECT 37.760 39.040 42.960 48.240 ;
-      RECT 37.760 48.800 42.960 58.000 ;
-      RECT 37.760 58.560 42.960 67.760 ;
-      RECT 44.340 18.140 49.540 43.450 ;
-      RECT 44.340 43.450 50.920 43.830 ;
-      RECT 44.340 43.830 49.540 69.140 ;
+      RECT 1.000 48.875 8.355 49.255 ;
+      RECT 2.380 8.940 55.775 19.690 ;
+      RECT 2.380 19.690 8.355 48.875 ;
+      RECT 2.380 49.255 8.355 78.440 ;
+      RECT 2.380 78.440 55.775 89.190 ;
+      RECT 9.740 21.070 15.715 31.820 ;
+      RECT 9.740 32.380 15.715 43.130 ;
+      RECT 9.740 43.690 15.715 54.440 ;
+      RECT 9.740 55.000 15.715 65.750 ;
+      RECT 9.740 66.310 15.715 77.060 ;
+      RECT 16.280 21.070 22.255 31.820 ;
+      RECT 16.280 32.380 22.255 43.130 ;
+      RECT 16.280 43.690 22.255 54.440 ;
+      RECT 16.280 55.000 22.255 65.750 ;
+      RECT 16.280 66.310 22.255 77.060 ;
+      RECT 22.820 21.070 28.795 31.820 ;
+      RECT 22.820 32.380 28.795 43.130 ;
+      RECT 22.820 43.690 28.795 54.440 ;
+      RECT 22.820 55.000 28.795 65.750 ;
+      RECT 22.820 66.310 28.795 77.060 ;
+      RECT 29.360 21.070 35.335 31.820 ;
+      RECT 29.360 32.380 35.335 43.130 ;
+      RECT 29.360 43.690 35.335 54.440 ;
+      RECT 29.360 55.000 35.335 65.750 ;
+      RECT 29.360 66.310 35.335 77.060 ;
+      RECT 35.900 21.070 41.875 31.820 ;
+      RECT 35.900 32.380 41.875 43.130 ;
+      RECT 35.900 43.690 41.875 54.440 ;
+      RECT 35.900 55.000 41.875 65.750 ;
+      RECT 35.900 66.310 41.875 77.060 ;
+      RECT 42.440 21.070 48.415 31.820 ;
+      RECT 42.440 32.380 48.415 43.130 ;
+      RECT 42.440 43.690 48.415 54.440 ;
+      RECT 42.440 55.000 48.415 65.750 ;
+      RECT 42.440 66.310 48.415 77.060 ;
+      RECT 49.800 19.690 55.775 48.875 ;
+      RECT 49.800 48.875 57.155 49.255 ;
+      RECT 49.800 49.255 55.775 78.440 ;
     LAYER TopMetal1 ;
-      RECT 2.920 9.480 49.000 17.600 ;
-      RECT 2.920 17.600 7.040 69.680 ;
-      RECT 2.920 69.680 49.000 77.800 ;
-      RECT 8.680 19.240 43.240 42.820 ;
-      RECT 8.680 42.820 25.140 44.460 ;
-      RECT 8.680 44.460 43.240 68.040 ;
-      RECT 26.780 42.820 43.240 44.460 ;
-      RECT 44.880 17.600 49.000 69.680 ;
+      RECT 2.920 9.480 55.235 19.150 ;
+      RECT 2.920 19.150 7.815 78.980 ;
+      RECT 2.920 78.980 55.235 88.650 ;
+      RECT 9.460 20.790 48.700 48.245 ;
+      RECT 9.460 48.245 28.260 49.885 ;
+      RECT 9.460 49.885 48.700 77.340 ;
+      RECT 29.900 48.245 48.700 49.885 ;
+      RECT 50.340 19.150 55.235 78.980 ;
   END
 END dac_array
 

@@ -175,7 +175,7 @@ C {lab_pin.sym} 1100.0 1300.0 0 0 {name=l123 lab=DB13}
 C {lab_pin.sym} 1100.0 1320.0 0 0 {name=l124 lab=DB14}
 C {lab_pin.sym} 1100.0 1340.0 0 0 {name=l125 lab=VREF}
 C {lab_pin.sym} 1100.0 1360.0 0 0 {name=l126 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1400 1200 0 0 {name=CT w=5.87u l=5.87u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1400 1200 0 0 {name=CT w=7.26u l=7.26u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 1400.0 1170.0 0 0 {name=l127 lab=TOP}
 C {lab_pin.sym} 1400.0 1230.0 0 0 {name=l128 lab=VSS}
 C {samp_switch.sym} 200 1500 0 0 {name=XSWR}
@@ -185,10 +185,10 @@ C {lab_pin.sym} 100.0 1540.0 0 0 {name=l131 lab=SH}
 C {lab_pin.sym} 300.0 1500.0 0 0 {name=l132 lab=SHB}
 C {lab_pin.sym} 300.0 1520.0 0 0 {name=l133 lab=VDDH}
 C {lab_pin.sym} 300.0 1540.0 0 0 {name=l134 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 600 1500 0 0 {name=CR w=31.24u l=31.24u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 600 1500 0 0 {name=CR w=37.24u l=37.24u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 600.0 1470.0 0 0 {name=l135 lab=REFN}
 C {lab_pin.sym} 600.0 1530.0 0 0 {name=l136 lab=BR}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1500 0 0 {name=MR w=6u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1500 0 0 {name=MR w=15.75u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020.0 1470.0 0 0 {name=l137 lab=BR}
 C {lab_pin.sym} 980.0 1500.0 0 0 {name=l138 lab=VDDH}
 C {lab_pin.sym} 1020.0 1530.0 0 0 {name=l139 lab=VSS}

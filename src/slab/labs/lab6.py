@@ -12,6 +12,7 @@ Results: JSON per (bench, corner) under build/sar4/results/ for `slab spec check
 from __future__ import annotations
 
 import json
+import re
 import math
 import sys
 import time
@@ -342,6 +343,16 @@ def run_all(decks: list[Deck], desc: str, keep_errors: bool = False,
             d = Deck(d.name, d.text.replace(".option klu\n", ".option klu method=gear\n"),
                      group=d.group, files=d.files, timeout=d.timeout)
             r = run_decks([d], check=False, desc=desc + " (gear retry)")[0]
+        log = d.path.with_suffix(".log")
+        no_op = "_error" in r and log.exists() and \
+            "source stepping failed" in log.read_text(errors="replace").lower()
+        if no_op and "rshunt" not in d.text:
+            # no DC operating point at all (gmin and source stepping fail on a PSP internal node;
+            # seen on the extracted block at c11, tt and ss): 1e12 ohm from every node to ground.
+            # On the 2 pF top plate that is a 2 s time constant, 0.2 ppm over a conversion.
+            d = Deck(d.name, re.sub(r"^\.option klu(.*)$", r".option klu\1 rshunt=1e12", d.text, count=1,
+                                    flags=re.M), group=d.group, files=d.files, timeout=d.timeout)
+            r = run_decks([d], check=False, desc=desc + " (rshunt retry)")[0]
         if "_error" in r:
             log = d.path.with_suffix(".log")
             text = log.read_text(errors="replace") if log.exists() else ""

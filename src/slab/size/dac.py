@@ -507,12 +507,16 @@ def _on_grid(name: str, x: float, space: dict) -> float:
 
 
 def hand_start(space: dict) -> dict:
-    """Starting point from the hand analysis (slab.hand), raised by the 95 % bound factor the
-    Monte Carlo checks apply, snapped up onto the search grid."""
-    from slab.hand import estimates
-    e = estimates()
+    """Starting point from the hand analysis (slab.hand): the cap side is the larger of the
+    matching side (raised by the 95 % bound factor the Monte Carlo checks apply) and the smallest
+    side within the top-plate gain budget; snapped up onto the search grid."""
+    from slab import hand
+    e = hand.estimates()
     k = 1 + SIGMA_Z95 / math.sqrt(2 * (N_UNITS * 30 - 1))
     side = e["unit_cap_side_um"] * k
+    st = space["cap_side_um"][2]
+    while hand.top_gain_spread(side) > hand.top_gain_spread_max() and side < space["cap_side_um"][1]:
+        side += st
     wl = e["input_pair_wl_min_um2"] * (1 + SIGMA_Z95 / math.sqrt(2 * (CMP_MC_RUNS - 1))) ** 2
     ql = 1.0
     lo, hi, st = space["cap_side_um"]

@@ -363,10 +363,20 @@ def _read_wave(path: Path) -> tuple[np.ndarray, np.ndarray]:
     return d[:, 0], d[:, 1]
 
 
-AFTER_EDGE_S = 3e-9   # the model's switches are compared from 3 ns after each edge on (7 % of half a clock)
+AFTER_EDGE_S = 3e-9   # the model's switches are compared from 3 ns after each edge on (7 % of half a clock) ...
 
 
-def _errors(rs: dict, rv: dict, lsb: float, tclk: float, t0: float = 10e-9) -> dict:
+def after_edge_s(params: dict, vdd: float) -> float:
+    """... or later when the unit is slow: a bottom plate slews rail to rail at the switch's
+    current limit, then settles in time constants; the transistor's drive during the slew is what
+    the tanh switch only approximates. Window: slew time + 5 tau (9.55 um units: about 7 ns)."""
+    c = params["cu"] + params["cbp"]
+    slew = vdd * c / min(params["isat_n"], params["isat_p"])
+    return max(AFTER_EDGE_S, slew + 5 * max(params["ron_n"], params["ron_p"]) * c)
+
+
+def _errors(rs: dict, rv: dict, lsb: float, tclk: float, t0: float = 10e-9,
+            after: float = AFTER_EDGE_S) -> dict:
     n = len(CODES)
     out = {}
     for key, name in (("ve", "settled_max_err_lsb"), ("vh", "half_clock_max_err_lsb")):
@@ -377,7 +387,7 @@ def _errors(rs: dict, rv: dict, lsb: float, tclk: float, t0: float = 10e-9) -> d
         out[name] = float(np.max(np.abs(a - b)) / lsb)
     ts, ys = _read_wave(Path(rs["_deck"]).parent / "top.txt")
     tv, yv = _read_wave(Path(rv["_deck"]).parent / "top.txt")
-    tk = [t0 + i * tclk + AFTER_EDGE_S for i in range(1, n)]
+    tk = [t0 + i * tclk + after for i in range(1, n)]
     e = np.interp(tk, ts, ys) - np.interp(tk, tv, yv)
     out["after_edge_max_err_lsb"] = float(np.max(np.abs(e)) / lsb)
     return out
@@ -429,12 +439,13 @@ def compare(corner: str = "tt_27_3v3", skew: bool = False, tclk: float | None = 
         decks.append(_deck("va", corner, tclk, params, [1.0] * UNITS, osdi, tag="_unity"))
     runs = run_decks(decks, desc=f"dac15 VA vs spice {corner}")
     lsb = c.vdd / 16  # 4-bit quantizer LSB, as in slab.hand (vref/16)
-    extra = {"lsb_v": lsb, "tclk_s": tclk, "after_edge_s": AFTER_EDGE_S, "codes": CODES, "skew": sk, "weights": weights,
-             "params": params, **_errors(runs[0], runs[1], lsb, tclk)}
+    after = after_edge_s(params, c.vdd)
+    extra = {"lsb_v": lsb, "tclk_s": tclk, "after_edge_s": after, "codes": CODES, "skew": sk, "weights": weights,
+             "params": params, **_errors(runs[0], runs[1], lsb, tclk, after=after)}
     if extracted:
         extra["pex"] = str(pex)
     if skew or extracted:
-        extra["unity_model"] = _errors(runs[0], runs[2], lsb, tclk)
+        extra["unity_model"] = _errors(runs[0], runs[2], lsb, tclk, after=after)
     n = len(CODES)
     extra.update({
         "v_end_spice": [runs[0][f"ve{i}"] for i in range(n)],
