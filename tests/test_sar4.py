@@ -80,7 +80,9 @@ def test_sixteen_code_centres_tt(logic, tmp_path):
     assert (tmp_path / "sar4_codes_tt_27_3v3.json").exists()
     assert sorted(r["transition_err_lsb"]) == list(range(1, 16))
     assert r["transition_err_lsb_max"] < lab6.DEFAULT_TOL_LSB, r["transition_err_lsb"]
-    assert -3.0 < r["gain_error_pct"] < 0.0
+    # the trim cap puts the schematic's gain above 1 by half the schematic-to-layout spread
+    # (slab.hand.top_plate_budget: +1.4 %); the layout's wiring takes it below 1 by as much
+    assert 0.0 < r["gain_error_pct"] < 3.0
 
 
 # short form at the extreme corners (CI budget: two decks each, one round on 2 cores): one side
@@ -183,22 +185,43 @@ def test_postlayout_codes_tt_short(post_tt):
     by = {p["label"]: p for p in r["points"]}
     assert by["t08lo"]["got"] == 7, r["fails"]
     assert abs(r["transition_err_lsb"][8]) < lab6.DEFAULT_TOL_LSB
-    # the top-plate step is measured on the extraction (a unit of VREF * Cu / Ctot, below VREF/16)
-    assert -15.0 < r["gain_error_pct"] < 0.0, r["gain_error_pct"]
+    # the top-plate step is measured on the extraction (a unit of VREF * Cu / Ctot): the layout's
+    # wiring takes it below VREF/16 by about the trim's design margin (-1.4 %)
+    assert -3.0 < r["gain_error_pct"] < 0.0, r["gain_error_pct"]
     got = _held_against_spec(out)
     assert ("sar4_codes_pex", "conversion_rate") in got and ("sar4_codes_pex", "supply_current") in got
 
 
-PEX_GAP = "open with the block layout (cells/sar4_block), measured 16 Dec 2026 at tt: "
-
-
-@pytest.mark.xfail(strict=True, reason=PEX_GAP + "DAC step 0.184 V (VREF/16 = 0.206 V, -10.7 %): about "
-                   "37 fF of extracted top-plate parasitics (21 fF to VSS) compress the transfer towards "
-                   "VCM, end transitions 0.83 LSB in; c01 converts to 0")
 def test_postlayout_end_code_tt(post_tt):
+    """c01, next to the low end, where a DAC gain error shows first (with 3.55 um units and no
+    trim cap the extracted block converted it to 0: -10.7 % gain)."""
     r, _ = post_tt
     by = {p["label"]: p for p in r["points"]}
     assert by["c01"]["got"] == 1, r["fails"]
+
+
+# post-layout short form at the extreme corners: one end code each (where a gain error shows),
+# one deck per corner, run side by side
+POST_SHORT_EXTREME = {"ss_125_3v0": "c01", "ff_m40_3v6": "c14"}
+
+
+def test_postlayout_end_codes_extreme_corners(logic, block_pex, tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+    lab6.use_analog(block_pex, "pex")
+    try:
+        with ThreadPoolExecutor(2) as pool:
+            res = dict(zip(POST_SHORT_EXTREME, pool.map(
+                lambda c: lab6.run_codes(c, logic, labels=[POST_SHORT_EXTREME[c]], out_dir=tmp_path / c),
+                POST_SHORT_EXTREME)))
+    finally:
+        lab6.use_analog(None)
+    for corner, label in POST_SHORT_EXTREME.items():
+        r = res[corner]
+        assert r["fails"] == [], (corner, r["fails"])
+        assert [p["got"] for p in r["points"]] == [int(label[1:])], corner
+        # every transition this conversion tried sits within tolerance
+        assert max(abs(v) for v in r["transition_err_lsb"].values() if v == v) < lab6.DEFAULT_TOL_LSB, corner
+        _held_against_spec(tmp_path / corner)
 
 
 @pytest.mark.slow

@@ -24,7 +24,7 @@ Top-plate sampling onto the 15-unit DAC, single ended, LSB = VREF/16, input rang
   (= VREF/2) onto REFN, a replica of the top plate (see below).
 * **Bit cycles** (4 clocks, MSB first): trial code `b` puts `b` units on VSS and `15-b` on VREF.
   Charge conservation on TOP gives `V(TOP) = VIN + (8 - b) * VREF * Cu / Ctot`, so with
-  `Ctot ~ 16 Cu` the comparator (`TOP > REFN`) answers `VIN > b * LSB`: keep the bit if yes.
+  `Ctot = 16 Cu` (the top-plate budget below) the comparator (`TOP > REFN`) answers `VIN > b * LSB`: keep the bit if yes.
   The MSB trial needs no DAC move at all (trial 8 = sample state): the first decision compares the
   held input with VCM directly.
 * **Transfer**: code k for `k*LSB <= VIN < (k+1)*LSB`; transitions at `t * VREF/16`, t = 1..15;
@@ -47,26 +47,47 @@ the data-weighted-averaging selection of the lab 4 DWA (`rtl/dwa.v`, same rotati
 version is combinational from the trial register because it changes four times per conversion).
 `rtl/sar4_tb.v` checks the rotation on every trial, the sample state, and every code.
 
+### Top-plate budget: 16 units on TOP, schematic and layout
+
+The input is held on TOP unattenuated while a unit moves TOP by `VREF * Cu / Ctot`, so the trial
+levels are VREF/16 apart only if TOP carries 16 units in all; every fF on TOP that is not a unit is
+a gain error, centred on the MSB trial and 7 times as large at the outer transitions. The layout
+adds wiring (TOP to VSS, to the comparator, to REFN) that the schematic does not have. The first
+whole-block extraction, with 3.55 um units, carried 37 fF of it against 20 fF units: step 0.184 V
+(-10.7 %), end transitions 0.83 LSB inside, 7 of 16 code centres wrong. The design now:
+
+* **Budget** (`slab.hand`, "Top-plate capacitance budget"): the DAC gain may cost 0.1 LSB at the
+  outer transitions (of the bench's 0.25 LSB tolerance), so the schematic and the layout may differ
+  in gain by at most 2 x 0.1 / 7 = 2.86 %. That difference is (wiring - fringe) / 16 Cu, with the
+  wiring fitted from Magic extractions of this block at 4-12 um units (39.0 fF + 2.01 fF/um, plus
+  7.5 fF measured beyond the static extraction) and checked against the gains measured on both.
+* **Units** large enough for it: `slab size dac` holds it as the constraint `top_plate_gain_spread`
+  (analytic), which binds: 9.55 um units (139 fF), where matching alone needed 3.55 um.
+* **Trim cap** `XCT` (7.26 um cmim, TOP to VSS; drawn by `cells/sar4_core/sar4_core.py` beside the
+  TOP route) brings TOP to the point where the schematic's gain and the layout's lie symmetrically
+  about 1 (`top_plate_budget()`: +1.4 % and -1.4 %), so neither view depends on the other being
+  exact.
+* **Replica** `XCR` (37.24 um plate, 15 units of capacitance) and its switch `XMR` (15 x the unit
+  nmos, 15.75u) follow `cells/dac/sizes.yaml` through `slab.hand.replica_side_um`;
+  `tests/test_top_plate.py` holds the netlist to these formulas.
+
+Measured at tt (16 code centres, transition slope): schematic gain +1.4 % (transitions within
+0.103 LSB), extracted block -1.2 % (within 0.093 LSB).
+
 ### Reference side (kickback)
 
-The StrongARM's input pair (10u/2u) draws its channel charge from the inputs when it fires:
-0.1-0.2 V on a 0.33 pF node, within the first 0.3 ns, while it decides. Two findings:
+The StrongARM's input pair (10u/2u) draws its channel charge from the inputs when it fires (found
+with the 0.33 pF top plate of the first sizing: 0.1-0.2 V within the first 0.3 ns). Two findings:
 
 1. With VCM on the comparator directly (ideal source), only TOP moved: a 20 mV decision (code 3
    centre) came out wrong. REFN is therefore a replica of TOP: one cmim plate of 15 unit areas
-   (13.94 um side) whose bottom is held at VSS through an nmos 15x the unit switch, sampled to VCM
-   by a second `samp_switch`. Kick and sampling charge injection are then common mode.
+   whose bottom is held at VSS through an nmos 15x the unit switch, sampled to VCM by a second
+   `samp_switch`. Kick and sampling charge injection are then common mode.
 2. The kick also flows through the caps into the bottom plates: those on VREF (dac15's default
-   1.2u/0.4u pmos) bounced 0.1 V, those on VSS 0.04 V, the replica's 0.02 V, so TOP still fell
-   faster and a 30 mV decision at code 1 came out wrong. The quantizer instantiates dac15 with
-   `pw=3.2u`, which gives the pmos about the nmos's on-resistance: the bottom-plate RC is then the
-   same whatever the code and matches the replica. (Owner of cells/dac: the unit's default pw
-   could be raised for the same reason.)
-
-Isolated-analog check (ideal 1.2 V controls, `sar4_analog` only, tt): transition 1 at 0.2425 V
-(ideal VREF/16 = 0.206 V; 1.05 effective LSB from VCM's side), transition 15 at about 3.066 V;
-DAC step 0.2025 V per unit (VREF/16 = 0.206 V, gain -1.8 % from the comparator gate and switch
-parasitics on TOP).
+   pmos then) bounced 0.1 V, those on VSS 0.04 V, the replica's 0.02 V, so TOP still fell faster and
+   a 30 mV decision at code 1 came out wrong. The quantizer instantiates dac15 with `pw=3.2u`, which
+   gave the pmos about the nmos's on-resistance at the time. With the 9.55 um units the sizer's
+   switches (nmos 1.05u, pmos 0.70u) are wider and the override is kept as it is.
 
 ### Logic interface
 
