@@ -138,7 +138,7 @@ SAR_SETUP_S = 0.2e-9           # stdcell flip-flop setup
 
 def sar_timing_budget(t_clk: float = SAR_T_CLK_S, c_unit: float | None = None,
                       ron_unit_ohm: float = 5e3, ron_sample_ohm: float = 5e3,
-                      c_parasitic: float = 30e-15) -> dict:
+                      c_parasitic: float | None = None) -> dict:
     """Where each nanosecond of a conversion goes, and the margins left.
 
     Sample: 2 clocks, top plate (15 units + parasitics) through the sampling switch.
@@ -146,8 +146,11 @@ def sar_timing_budget(t_clk: float = SAR_T_CLK_S, c_unit: float | None = None,
     half for the comparator to decide (the NAND latch holds the decision across the capture edge,
     so no hold race with the comparator's reset).
     """
-    if c_unit is None:
-        c_unit = cmim_cap_f(3.6)
+    if c_unit is None:   # the accepted unit (cells/dac/sizes.yaml)
+        from slab.size.dac import load_sizes
+        c_unit = unit_cap_f(load_sizes().cw)
+    if c_parasitic is None:   # trim cap + parasitics: the top plate holds 16 units (budget below)
+        c_parasitic = c_unit
     half = t_clk / 2
     n_tau = settling_tau_count()
     c_top = N_UNITS * c_unit + c_parasitic

@@ -348,9 +348,10 @@ def run_all(decks: list[Deck], desc: str, keep_errors: bool = False,
             "source stepping failed" in log.read_text(errors="replace").lower()
         if no_op and "rshunt" not in d.text:
             # no DC operating point at all (gmin and source stepping fail on a PSP internal node;
-            # seen on the extracted block at c11, tt and ss): 1e12 ohm from every node to ground.
-            # On the 2 pF top plate that is a 2 s time constant, 0.2 ppm over a conversion.
-            d = Deck(d.name, re.sub(r"^\.option klu(.*)$", r".option klu\1 rshunt=1e12", d.text, count=1,
+            # seen on the extracted block at c11 at tt and ss, c15 at ff): 1e10 ohm from every node
+            # to ground (1e12 was not enough at ff). On the 2 pF top plate that is a 20 ms time
+            # constant: 31 uV (0.00015 LSB) of droop over a conversion.
+            d = Deck(d.name, re.sub(r"^\.option klu(.*)$", r".option klu\1 rshunt=1e10", d.text, count=1,
                                     flags=re.M), group=d.group, files=d.files, timeout=d.timeout)
             r = run_decks([d], check=False, desc=desc + " (rshunt retry)")[0]
         if "_error" in r:

@@ -102,8 +102,8 @@ From `slab.hand.sar_timing_budget()` (section "SAR timing budget" of `src/slab/h
 
 | phase | window | needs |
 |---|---|---|
-| sample | 2 T - LS delay = 164.8 ns | top plate 0.33 pF through ~5 kohm: tau 1.7 ns, ~100 tau |
-| DAC settle (first half of a bit cycle) | T/2 - logic - LS = 39 ns | 5.1 tau to 0.1 LSB; unit tau ~0.1 ns |
+| sample | 2 T - LS delay = 164.8 ns | top plate 2.2 pF (16 units of 139 fF) through ~5 kohm: tau 11 ns, 15 tau (5.1 needed) |
+| DAC settle (first half of a bit cycle) | T/2 - logic - LS = 39 ns | 5.1 tau to 0.1 LSB; unit tau ~0.7 ns |
 | decide (second half) | T/2 - LS - latch - setup = 39.3 ns | spec decision time 20 ns: 19 ns margin |
 | pointer update, code out | edge ending bit 0 | inside the next sample phase |
 
@@ -177,11 +177,11 @@ Conversion rate 2.003 MS/s (6 clocks of 83.2 ns). Supply at 2 MS/s: VDDH + VDDL 
 
 <!-- end of generated tables -->
 
-Design state of these figures: the DAC unit was resized at 04:23 (commit 81b509d: cap 3.58 ->
-3.55 um, nmos switch 0.65 -> 0.30 um; the quantizer's pw=3.2u override stands). Schematic tt codes
-ran 04:11-04:31 (straddling it), supply and FFT at tt, ss codes/supply, block benches and ff
-supply after it. The post-layout rows are the block extraction of 04:02 (before the layout
-followed the resize, commit 1557461): re-run `make lab6-pex` on the current layout.
+Design state of these figures: the rows come from the JSON of the last run of each bench. Code,
+block and FFT rows at tt/ss/ff were re-run on 16 December from 07:35 with the top-plate budget in
+place (9.55 um units, trim cap 7.26 um, replica 37.24 um; commit "trim cap drawn in sar4_core");
+the supply at 2 MS/s (five back-to-back conversions), the transition sides and the ss/ff FFTs
+were not re-run with these sizes (`slab lab 6 --ref --long`).
 
 Earlier, separate runs (before the long form existed): logic 194 cells, 2613 um2, 1660
 transistors, Icarus 48 conversions 0 errors (2 s); level shifter worst edge 0.89 / 1.58 / 0.57 ns
@@ -191,26 +191,22 @@ and switch Ron 1.5-3.7 / 2.3-6.0 / 1.1-2.4 kohm at tt / ss / ff; all 46 points r
 
 ### Post-layout findings (whole block extracted, December 16)
 
-* **Gain**: the extracted top plate carries about 37 fF besides the DAC (21 fF to VSS, 7 fF to a
-  comparator-internal node, 4 fF to VDDH) against about 1.2 unit of parasitics in the schematic:
-  the DAC step is 0.184 V at tt (VREF/16 = 0.206 V, -10.7 %; schematic 0.204 V, -1.1 %). With
-  top-plate sampling the transfer is compressed about VCM (full-scale gain -11.9 % at tt, -10.7 %
-  at ss; schematic -2.3 %), so the end transitions sit 0.83 LSB inside: c01..c03 convert one low
-  and c11..c14 one high at tt (9/16 centres right; 11/16 at ss). INL after an end-point fit is
-  0.02 LSB (schematic 0.03): a gain error, not a non-linearity.
-* **Supply**: the bit-cycle average of the code decks is 46.8 uA at tt post-layout against
-  22.7 uA on the schematic (still under 100 uA); not yet traced.
-* **Sampled offset**: with the switches open (as the SAR uses it) the comparator trips at
-  -12.5 / -7.5 / -17.5 mV (+-2.5) post-layout at tt / ss / ff (schematic +7.5 / +7.5 / +12.5 mV);
-  with the switches closed the in-place offset is -3.25 / -2.25 / -3.75 mV. At 0.06-0.09 LSB it
-  costs no code, but a fixed 10 mV input around VCM does not test the comparator, so the decision
-  time is measured 10 mV beyond the sampled trip point: 3.66 / 6.38 / 2.34 ns post-layout
-  (schematic 0.94 / 1.66 / 0.62 ns; spec 20 ns), CMPCLK to CMP through shifters and latch.
-* DAC settling post-layout: 3.1e-3 / 3.9e-3 / 2.7e-3 LSB at T/2 (spec 0.1 LSB).
+* **Gain, first layout** (3.55 um units, no trim cap): 37 fF of extracted wiring on TOP against
+  20 fF units; DAC step 0.184 V (-10.7 %), end transitions 0.83 LSB inside, 9/16 centres right at
+  tt. Cured by the top-plate budget above, not by chasing single fF: 16/16 centres at tt, ss and
+  ff post-layout, transition errors within 0.093 / 0.071 / 0.121 LSB (schematic tt 0.103 LSB),
+  the extracted gain -1.2 % at tt against the schematic's +1.4 %, as the budget centres them.
+* **Convergence**: a few extracted decks (c11 at tt and ss, c15 at ff) find no DC operating point
+  (gmin and source stepping fail on a PSP internal node); the runner retries them with Gear
+  integration and then with 1e10 ohm from every node to ground (`rshunt`, 0.00015 LSB of droop
+  on the top plate over a conversion).
+* **Supply**: the bit-cycle average of the code decks (an upper bound of the supply at 2 MS/s) is
+  54.0 / 41.2 / 63.8 uA post-layout at tt / ss / ff, 30.5 uA on the schematic at tt (the larger
+  units switch more charge; the gap to the schematic is the wiring on the switched nets).
+* **Comparator in place** post-layout: decision time 3.38 / 5.91 / 2.15 ns at 10 mV beyond the
+  sampled trip point (schematic 0.94 / 1.62 / 0.60 ns; spec 20 ns); offset with the switches
+  closed +1.75 / +4.75 / -0.75 mV, as sampled -2.5 mV (+-2.5) at all three.
+* DAC settling post-layout: 3.9e-4 / 4.8e-4 / 3.4e-4 LSB at T/2 (spec 0.1 LSB).
 * An earlier extraction (before the comparator route columns were reordered, commit ecab272)
   had 2.6 fF from CLKH to REFN and turned every code above 11 into 11; the post-layout runs now
   read a snapshot of the netlist so a re-extraction cannot mix two layouts within one run.
-
-Open (owners of cells/sar4_block and the circuit): bring the top-plate parasitics down (TOP
-routing away from VSS, shielding only where it adds to both TOP and REFN), or size for them
-(the gain is VREF * Cu / Ctot; the replica REFN should then also see the same parasitics).

@@ -9,7 +9,7 @@ array, in one layout drawn by klayout.db scripts. The SAR logic (`sar4_logic`) i
 |---|---|
 | `cells/sar4_block/sar4_analog_layout.py` | top: `python sar4_analog_layout.py OUT.gds [SIZES.yaml]` (also writes `OUT.nets.json`, probe points for naming internal nets in the extraction) |
 | `cells/sar4/ls_up_layout.py`, `ls_down_layout.py`, `samp_switch_layout.py` | the leaf cells, each a script beside its netlist; `segments()` gives the devices to the block |
-| `cells/sar4_core/sar4_core.py` (unchanged) | DAC array + comparator + TOP route, placed whole |
+| `cells/sar4_core/sar4_core.py` | DAC array + comparator + TOP route + trim cap, placed whole |
 | `src/slab/layout/mosrow.py` | transistor strips: two rows, four routing channels, left-edge track packing, Metal4 joins and ports |
 | `src/slab/signoff/block.py` | sign-off: `python -m slab.signoff.block gds\|drc\|lvs\|pex\|netgen\|rules\|area\|leaves\|faults\|all` |
 | `mk/sar4_block.mk` | `make sar4_block-gds/-drc/-lvs/-pex/-rules/-area/-leaves/-faults/-ref/-test` |
@@ -19,7 +19,7 @@ array, in one layout drawn by klayout.db scripts. The SAR logic (`sar4_logic`) i
 
 ## Floorplan
 
-    [ sar4_core: DAC array | comparator ] |7 columns| [ replica cap 13.94 um ]
+    [ sar4_core: DAC array | comparator, trim cap above it ] |7 columns| [ replica cap 37.24 um ]
     [ strip: 15 x (ls_up k + unit switch k) | ls_up clk, samp | 2 sampling switches |
       replica nmos | 2 ls_down | NAND latch ]
 
@@ -30,7 +30,8 @@ array, in one layout drawn by klayout.db scripts. The SAR logic (`sar4_logic`) i
   C3 PMOS gates); each terminal drops a Metal2 line to its net's track, tracks are packed by the
   left-edge rule, a net in several channels is joined by Metal4 columns. ptap strip under C0,
   one ntap strip per NWell group over C3.
-* **Devices as drawn**: unit switch pmos 3.2u as 2 x 1.6u fingers, replica nmos 9u as 5 x 1.8u,
+* **Devices as drawn**: unit switch pmos 3.2u as 2 x 1.6u fingers, replica nmos 15.75u as 9 x 1.75u
+  (sizes read from the netlist's XMR line),
   NAND2 with the sizes of `sg13g2_nand2_1` (drawn here from lv transistors; the kit cell is not
   copied). KLayout LVS merges the parallel fingers, so sizes compare to the schematic's.
 * **Routes out of the strip**: Metal4 columns from the strip's top channel: B0..B14 up to the
@@ -42,11 +43,11 @@ array, in one layout drawn by klayout.db scripts. The SAR logic (`sar4_logic`) i
 
 ## Sign-off (measured 16 Dec 2026, machine shared with other runs)
 
-Figures below are with the DAC sizes of 03:30 (unit cap 3.58 um, switch nmos 0.65u). The layout
-reads the sizes (cells/dac/sizes.yaml for the array, dac15.spice + the XDAC overrides for the
-switches), so it follows `slab size dac`: with the 04:18 sizes (3.55 um, nmos 0.30u) the block is
-314.89 x 78.16 um = 0.02461 mm2, DAC + comparator 71.08 x 48.60 um = 0.00345 mm2, DRC 0, LVS
-248 devices, Netgen match, sar4_top DRC 0 / LVS 2286 devices.
+Figures with the present DAC sizes (9.55 um units, nmos 1.05u, pmos 0.70u; the quantizer's
+`pw=3.2u` override) and the trim cap: block 318.21 x 119.66 um = 0.03808 mm2, DAC + comparator
+95.08 x 90.60 um = 0.00861 mm2, kit DRC 0 (28-32 s), kit LVS clean with 249 devices (232 MOS + 15
+unit caps + replica + trim cap, 5-7 s). The rows below are from the first sizing (3.55 um) where
+not restated here; the layout reads the sizes, so it follows `slab size dac`.
 
 | check | result | time |
 |---|---|---|
@@ -75,18 +76,21 @@ The comparator's route columns are ordered CLKH, OUTP, OUTN, VDDH, TOP, VSS, REF
 and REFN next to the clock column (first order) CLKH coupled 2.60 fF into REFN and 0.48 fF into
 TOP; now 0.26 / 0.33 fF.
 
-Extracted wiring capacitance (sum of coupling caps on the net, excluding cap_cmim): TOP 50 fF
-(21 fF to VSS, 1.0-1.1 fF to each B<k>, 1.1 fF to REFN), REFN 28 fF, OUTP 48 fF / OUTN 53 fF,
-CLKH 65 fF, B<k> 84-123 fF (the bottom-plate tracks run from each switch to the array's pins).
-TOP now carries about 23 fF more than REFN: the replica no longer matches the top plate
-exactly (it was drawn as 15 unit areas); the post-layout 16-code bench shows whether that matters.
+Extracted wiring capacitance (sum of coupling caps on the net, excluding cap_cmim), 9.55 um
+units: TOP 94.8 fF, of which 59.6 fF to nets other than the units' own bottom plates (35.3 fF to
+VSS, 7.2 fF to a comparator-internal node, 4.9 fF to OUTN, 4.8 fF to VDDH) and 2.3-2.4 fF to each
+B<k> (fringe, adds to that unit); REFN 34.4 fF. The DAC's gain does not depend on these being
+small: the units are sized and the trim cap XCT placed so that TOP carries 16 units with them
+(cells/sar4/README.md, "Top-plate budget"); `slab.hand` keeps the straight-line fit of the
+static part over unit sides 4-12 um (47.0 / 51.1 / 55.3 / 59.7 / 63.0 fF).
 
 ## Area
 
 `python -m slab.signoff.block area` -> `build/sar4_block/results/layout_area_block.json`:
-`block_area` 0.02468 mm2 (whole block) and `area` 0.00347 mm2 (the DAC + comparator part: the
-sar4_core instance inside the block, the same cell as `cells/sar4_core`, whose own area row is
-unchanged).
+`block_area` 0.03808 mm2 (whole block, 318.21 x 119.66 um) and `area` 0.00861 mm2 (the DAC +
+comparator part, 95.08 x 90.60 um, trim cap included: the sar4_core instance inside the block,
+the same cell as `cells/sar4_core`). Limit 0.015 mm2: margin 43 %. With the 3.55 um units of the
+first sizing it was 0.00345 mm2; the top-plate budget costs the difference.
 
 ## Planted faults (`python -m slab.signoff.block faults`, tests)
 

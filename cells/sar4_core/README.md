@@ -29,7 +29,7 @@ Pins (Metal3 pin + label at the left end of a track): inp inn clk outp outn vdd 
 | check | comparator | sar4_core |
 |---|---|---|
 | kit DRC, main + extra rules, no density | 0 violations, 12-16 s | 0 violations, 12-19 s |
-| kit LVS + pin-name check | clean, 15 devices with W/L, 4 s | clean, 30 devices (15 unit caps, 15 MOS), 4 s |
+| kit LVS + pin-name check | clean, 15 devices with W/L, 4 s | clean, 31 devices (15 unit caps, trim cap, 15 MOS), 4 s |
 | Magic extraction | 18 devices (3 two-finger devices split), 66 caps, 0.4 s | - |
 
 Tests plant faults LVS must catch: a wrong W of XMIN, outp/outn labels swapped, the TopMetal2
@@ -49,10 +49,11 @@ the full-width tracks); all within the spec (20 ns, 100 uA, 10 mV) with wide mar
 Run time: corners 9-14 s, with the 30-run Monte Carlo 51 s.
 
 ## Area row
-`{"bench": "layout_area", "cell": "sar4_core", "corner": "layout", "figures": {"area": 0.003474}}`
-in `build/sar4_core/results/layout_area_layout.json`: bounding box of the top, 71.17 x 48.81 um =
-0.00347 mm2 (limit 0.015 mm2, margin 77 %). The array alone is 33.27 x 48.81 um (1624 um2), the
-comparator 857 um2; the rest is the 5 um gap holding the TOP stack.
+`{"bench": "layout_area", "cell": "sar4_core", "corner": "layout", "figures": {"area": 0.008615}}`
+in `build/sar4_core/results/layout_area_layout.json`: bounding box of the top, 95.08 x 90.60 um =
+0.00861 mm2 (limit 0.015 mm2, margin 43 %) with the 9.55 um units the top-plate budget needs. The
+array alone is 57.18 x 90.60 um (5181 um2), the comparator 857 um2; the trim cap sits above the
+comparator inside the bounding box. (With the 3.55 um units of the first sizing: 0.00347 mm2.)
 
 ## The joined top
 - Ground: a Metal1 strap from the array's guard ring to the comparator's ptap strip; one pin VSS
@@ -61,9 +62,11 @@ comparator 857 um2; the rest is the 5 um gap holding the TOP stack.
   the route climbs on a TopVia2 at the plate centre (the TOP pin), crosses the ring on TopMetal2,
   comes down a TopVia2/TopVia1/Via4/Via3 stack in the gap and runs on Metal3 to the left end of the
   comparator's inp track. inn (the reference side) stays a pin.
-- Not in it yet: the comparator track and the route add wiring capacitance to TOP (it scales the
-  DAC step, it does not change the code weights); the whole-block extraction and the 16-code bench
-  on it wait for the switches and logic.
+- Trim cap XCT (TOP to VSS, 7.26 um cmim; size from the XCT line of `sar4_core.spice`, the same
+  as in `cells/sar4/sar4_analog.spice`): above the comparator, centred on the TopMetal2 route,
+  which drops onto its top plate by a TopVia2; its Metal5 bottom plate goes down Via4..Via1 to a
+  Metal1 strap into the array's guard ring. It brings the top plate to 16 units with the wiring
+  (cells/sar4/README.md, "Top-plate budget"); drawn beside the route it adds 1.6 fF of its own.
 
 ## Tests (CI short form, measured)
 `tests/test_comparator_layout.py` 43 s (DRC, LVS, two planted LVS faults, centroid, devices vs
