@@ -156,22 +156,23 @@ all points at each corner, supply, block and FFT at all three corners.
 
 | view | corner | codes right | max abs transition error (LSB) | INL, end-point fit (LSB) | DAC step (V) | supply at 2 MS/s (uA) | bit-cycle supply (uA) | decision (ns) | offset closed / sampled (mV) | DAC settling (LSB) | SNDR / SFDR (dB) | ENOB |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| schematic | tt_27_3v3 | 46/46 (16 centres, 30 transition sides) | 0.184 | 0.026 | 0.2039 | 17.3 | 22.7 | 0.94 | +6.25 / +7.5 | 3.0e-03 | 26.04 / 34.58 | 4.03 |
-| schematic | ss_125_3v0 | 46/46 (16 centres, 30 transition sides) | 0.155 | 0.031 | 0.1861 | 15.6 | 20.3 | 1.66 | +5.25 / +7.5 | 2.5e-03 | - | - |
-| schematic | ff_m40_3v6 | - | - | - | - | 20.2 | - | 0.62 | +7.25 / +12.5 | 3.2e-03 | - | - |
-| post-layout (whole block extracted) | tt_27_3v3 | 9/16 (16 centres, 0 transition sides) | 0.836 | 0.020 | 0.1842 | - | 46.8 | 3.66 | -3.25 / -12.5 | 3.1e-03 | - | - |
-| post-layout (whole block extracted) | ss_125_3v0 | 11/16 (16 centres, 0 transition sides) | 0.753 | 0.023 | 0.1693 | - | 37.8 | 6.38 | -2.25 / -7.5 | 3.9e-03 | - | - |
-| post-layout (whole block extracted) | ff_m40_3v6 | 9/16 (16 centres, 0 transition sides) | 0.934 | 0.013 | 0.1980 | - | 54.9 | 2.34 | -3.75 / -17.5 | 2.7e-03 | - | - |
+| schematic | tt_27_3v3 | 16/16 (16 centres, 0 transition sides) | 0.103 | 0.006 | 0.2096 | - | 30.5 | 0.94 | +0.75 / +2.5 | 1.0e-04 | 26.07 / 32.68 | 4.04 |
+| schematic | ss_125_3v0 | 16/16 (16 centres, 0 transition sides) | 0.111 | 0.007 | 0.1906 | - | 27.5 | 1.62 | +1.25 / +2.5 | 1.6e-04 | - | - |
+| schematic | ff_m40_3v6 | 16/16 (16 centres, 0 transition sides) | 0.095 | 0.005 | 0.2284 | - | 34.4 | 0.60 | +0.25 / -2.5 | 2.2e-04 | - | - |
+| post-layout (whole block extracted) | tt_27_3v3 | 16/16 (16 centres, 0 transition sides) | 0.093 | 0.004 | 0.2042 | - | 54.0 | 3.38 | +1.75 / -2.5 | 3.9e-04 | - | - |
+| post-layout (whole block extracted) | ss_125_3v0 | 16/16 (16 centres, 0 transition sides) | 0.071 | 0.005 | 0.1862 | - | 41.2 | 5.91 | +4.75 / -2.5 | 4.8e-04 | - | - |
+| post-layout (whole block extracted) | ff_m40_3v6 | 16/16 (16 centres, 0 transition sides) | 0.121 | 0.005 | 0.2220 | - | 63.4 | 2.15 | -0.75 / -2.5 | 3.4e-04 | - | - |
 
 Transition errors (LSB = VREF/16; estimated from the top plate and replica 3 ns before each strobe, every conversion that tried that code):
 
 | view | corner | t1 | t2 | t3 | t4 | t5 | t6 | t7 | t8 | t9 | t10 | t11 | t12 | t13 | t14 | t15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| schematic | tt_27_3v3 | +0.184 | +0.152 | +0.120 | +0.093 | +0.072 | +0.047 | +0.025 | -0.001 | -0.022 | -0.049 | -0.074 | -0.094 | -0.111 | -0.126 | -0.141 |
-| schematic | ss_125_3v0 | +0.155 | +0.128 | +0.101 | +0.077 | +0.056 | +0.035 | +0.019 | +0.000 | -0.016 | -0.036 | -0.052 | -0.068 | -0.073 | -0.090 | -0.095 |
-| post-layout (whole block extracted) | tt_27_3v3 | +0.836 | +0.710 | +0.593 | +0.471 | +0.353 | +0.240 | +0.119 | -0.001 | -0.132 | -0.251 | -0.357 | -0.489 | -0.612 | -0.720 | -0.830 |
-| post-layout (whole block extracted) | ss_125_3v0 | +0.753 | +0.640 | +0.539 | +0.424 | +0.313 | +0.213 | +0.108 | -0.001 | -0.119 | -0.231 | -0.330 | -0.434 | -0.542 | -0.640 | -0.742 |
-| post-layout (whole block extracted) | ff_m40_3v6 | +0.921 | +0.785 | +0.660 | +0.521 | +0.393 | +0.271 | +0.138 | -0.002 | -0.139 | -0.278 | -0.397 | -0.532 | -0.681 | -0.805 | -0.934 |
+| schematic | tt_27_3v3 | -0.095 | -0.083 | -0.071 | -0.056 | -0.042 | -0.027 | -0.016 | -0.001 | +0.016 | +0.029 | +0.041 | +0.058 | +0.074 | +0.089 | +0.103 |
+| schematic | ss_125_3v0 | -0.102 | -0.089 | -0.075 | -0.061 | -0.046 | -0.030 | -0.014 | +0.000 | +0.014 | +0.028 | +0.047 | +0.059 | +0.078 | +0.094 | +0.111 |
+| schematic | ff_m40_3v6 | -0.088 | -0.075 | -0.063 | -0.051 | -0.039 | -0.025 | -0.013 | +0.002 | +0.013 | +0.025 | +0.039 | +0.052 | +0.065 | +0.081 | +0.095 |
+| post-layout (whole block extracted) | tt_27_3v3 | +0.093 | +0.080 | +0.065 | +0.053 | +0.039 | +0.027 | +0.015 | +0.003 | -0.010 | -0.023 | -0.034 | -0.046 | -0.058 | -0.070 | -0.081 |
+| post-layout (whole block extracted) | ss_125_3v0 | +0.071 | +0.061 | +0.050 | +0.040 | +0.030 | +0.021 | +0.012 | +0.002 | -0.007 | -0.016 | -0.025 | -0.034 | -0.042 | -0.050 | -0.058 |
+| post-layout (whole block extracted) | ff_m40_3v6 | +0.121 | +0.104 | +0.085 | +0.068 | +0.051 | +0.037 | +0.019 | +0.003 | -0.014 | -0.030 | -0.046 | -0.061 | -0.078 | -0.095 | -0.106 |
 
 Conversion rate 2.003 MS/s (6 clocks of 83.2 ns). Supply at 2 MS/s: VDDH + VDDL + VREF over 4 whole back-to-back conversions (logic at transistor level included); bit-cycle supply: the single-conversion decks' average (an upper bound). Decision time through the up-shifter, comparator, down-shifter and latch (CMPCLK to CMP) at 10 mV; offset: systematic, in place, with the sampling switches closed (VIN ramp, 0.5 mV steps) and as the SAR uses it, sampled and floating (5 mV steps, +-2.5 mV). FFT: 64 conversions, 7 cycles, -0.5 dBFS, analog part at transistor level, SAR RTL via Verilator d_cosim.
 
