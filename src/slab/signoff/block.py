@@ -688,6 +688,8 @@ def top_signoff(out: Path | None = None, drc_too: bool = True):
     d = Path(out) if out else out_dir("top")
     d.mkdir(parents=True, exist_ok=True)
     gds = d / f"{TOP_CELL}.gds"
+    if not logic_gds().is_file():
+        raise SlabError(f"no placed and routed SAR logic at {logic_gds()}: run `make sar4_block-logic` first")
     p = subprocess.run([sys.executable, str(TOP_SCRIPT), str(logic_gds()), str(gds)], cwd=ROOT,
                        capture_output=True, text=True)
     if p.returncode != 0 or not gds.is_file():
