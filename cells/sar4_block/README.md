@@ -125,9 +125,9 @@ rst_n dout_0..3 valid VIN VCM VDDH VDDL VREF VSS.
 
 | sar4_top | result | time |
 |---|---|---|
-| size | 314.89 x 160.66 um = 0.05059 mm2 (bounding box; the logic die is mostly its PDN rings and margin) | |
-| kit DRC, no density | 0 violations | 99 s |
-| kit LVS against ORFS gates (nets renamed to the block's) + sar4_analog flattened + kit stdcell netlists, pin check | netlists match, 2286 devices | 9 s |
+| size | 318.21 x 160.66 um = 0.05113 mm2 (bounding box; the logic die is mostly its PDN rings and margin) | |
+| kit DRC, no density | 0 violations | 94-99 s |
+| kit LVS against ORFS gates (nets renamed to the block's) + sar4_analog flattened + kit stdcell netlists, pin check | netlists match, 2287 devices (with the trim cap; 9.55 um units) | 9-13 s |
 
 The LVS reference is the ORFS gate netlist, not `cells/sar4/sar4.spice`'s Yosys netlist (the
 flow synthesises and buffers on its own); both come from `rtl/sar4.v`. Long-form tests only
@@ -135,7 +135,7 @@ flow synthesises and buffers on its own); both come from `rtl/sar4.v`. Long-form
 sar4_analog's extraction with the logic as RTL or Yosys gates).
 
 ## Not done
-* sar4_top is not compact (0.0506 mm2 bounding box, much of it empty) and not extracted.
+* sar4_top is not compact (0.0511 mm2 bounding box, much of it empty) and not extracted.
 * The strip is one long row (315 um): folding it into two strips beside the core would about
   halve the bounding box; the DAC + comparator area row does not depend on it.
 * No density fill (not a finished tile).
