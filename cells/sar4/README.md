@@ -156,9 +156,9 @@ all points at each corner, supply, block and FFT at all three corners.
 
 | view | corner | codes right | max abs transition error (LSB) | INL, end-point fit (LSB) | DAC step (V) | supply at 2 MS/s (uA) | bit-cycle supply (uA) | decision (ns) | offset closed / sampled (mV) | DAC settling (LSB) | SNDR / SFDR (dB) | ENOB |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| schematic | tt_27_3v3 | 16/16 (16 centres, 0 transition sides) | 0.103 | 0.006 | 0.2096 | - | 30.5 | 0.94 | +0.75 / +2.5 | 1.0e-04 | 26.07 / 32.68 | 4.04 |
-| schematic | ss_125_3v0 | 16/16 (16 centres, 0 transition sides) | 0.111 | 0.007 | 0.1906 | - | 27.5 | 1.62 | +1.25 / +2.5 | 1.6e-04 | - | - |
-| schematic | ff_m40_3v6 | 16/16 (16 centres, 0 transition sides) | 0.095 | 0.005 | 0.2284 | - | 34.4 | 0.60 | +0.25 / -2.5 | 2.2e-04 | - | - |
+| schematic | tt_27_3v3 | 16/16 (16 centres, 0 transition sides) | 0.103 | 0.006 | 0.2096 | 23.2 | 30.5 | 0.94 | +0.75 / +2.5 | 1.0e-04 | 26.07 / 32.68 | 4.04 |
+| schematic | ss_125_3v0 | 16/16 (16 centres, 0 transition sides) | 0.111 | 0.007 | 0.1906 | - | 27.5 | 1.62 | +1.25 / +2.5 | 1.6e-04 | 26.07 / 32.68 | 4.04 |
+| schematic | ff_m40_3v6 | 16/16 (16 centres, 0 transition sides) | 0.095 | 0.005 | 0.2284 | - | 34.4 | 0.60 | +0.25 / -2.5 | 2.2e-04 | 26.07 / 32.68 | 4.04 |
 | post-layout (whole block extracted) | tt_27_3v3 | 16/16 (16 centres, 0 transition sides) | 0.093 | 0.004 | 0.2042 | - | 54.0 | 3.38 | +1.75 / -2.5 | 3.9e-04 | - | - |
 | post-layout (whole block extracted) | ss_125_3v0 | 16/16 (16 centres, 0 transition sides) | 0.071 | 0.005 | 0.1862 | - | 41.2 | 5.91 | +4.75 / -2.5 | 4.8e-04 | - | - |
 | post-layout (whole block extracted) | ff_m40_3v6 | 16/16 (16 centres, 0 transition sides) | 0.121 | 0.005 | 0.2220 | - | 63.4 | 2.15 | -0.75 / -2.5 | 3.4e-04 | - | - |
@@ -181,8 +181,9 @@ Conversion rate 2.003 MS/s (6 clocks of 83.2 ns). Supply at 2 MS/s: VDDH + VDDL 
 Design state of these figures: the rows come from the JSON of the last run of each bench. Code,
 block and FFT rows at tt/ss/ff were re-run on 16 December from 07:35 with the top-plate budget in
 place (9.55 um units, trim cap 7.26 um, replica 37.24 um; commit "trim cap drawn in sar4_core");
-the supply at 2 MS/s (five back-to-back conversions), the transition sides and the ss/ff FFTs
-were not re-run with these sizes (`slab lab 6 --ref --long`).
+FFTs at all three corners and the supply at 2 MS/s at tt (five back-to-back conversions, 23.2 uA)
+likewise; the transition sides and the ss/ff supply runs were not re-run with these sizes
+(`slab lab 6 --ref --long`).
 
 Earlier, separate runs (before the long form existed): logic 194 cells, 2613 um2, 1660
 transistors, Icarus 48 conversions 0 errors (2 s); level shifter worst edge 0.89 / 1.58 / 0.57 ns
