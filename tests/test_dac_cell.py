@@ -65,9 +65,9 @@ def test_switching_current_at_tt(tt_eval):
 def test_ktc_noise_at_tt(tt_eval):
     """Integrated top-plate noise in the sampling phase: at least sqrt(kT/C) of the 15 units, and
     within the sizer's budget (3 sigma <= 0.1 LSB). The figure integrates to 10 GHz, so it also
-    holds the bottom-plate switches' noise above the sampling pole: with the 8 um units and the
-    1.85 um pmos it is 3.7x the units' kT/C (1.3-2x with 3.55 um units and 0.30 um switches), so
-    no fixed ratio to kT/C is asserted."""
+    holds the bottom-plate switches' noise above the sampling pole: 129 uV, 2.9x the units' kT/C,
+    with 9.55 um units and 1.05/0.70 um switches (3.7x in a trial at 8 um with a 1.85 um pmos;
+    under 2.5x with 3.55 um units and 0.30 um switches), so no fixed ratio to kT/C is asserted."""
     f = tt_eval["corners"]["tt_27_3v3"]
     c_units = 15 * tt_eval["mc"]["_extra"]["mean_ff"] * 1e-15
     ktc_uv = math.sqrt(1.380649e-23 * 300.15 / c_units) * 1e6

@@ -1,12 +1,12 @@
 """The quantizer's top-plate capacitance budget (slab.hand, 'Top-plate capacitance budget'):
 the unit size, the trim cap XCT and the replica follow from it and from cells/dac/sizes.yaml."""
-import re
 from pathlib import Path
 
 import pytest
 import yaml
 
 from slab import hand
+from slab.layout.draw import instance_sizes
 from slab.size import dac
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,10 +14,7 @@ SAR4 = ROOT / "cells/sar4/sar4_analog.spice"
 
 
 def _inst(name):
-    for ln in SAR4.read_text().splitlines():
-        if ln.split()[:1] == [name]:
-            return {k: float(v.rstrip("u")) for k, v in re.findall(r"(\w+)=([0-9.]+u?)", ln)}
-    raise AssertionError(f"{name} not in {SAR4}")
+    return instance_sizes(SAR4, (name,))[name]
 
 
 def test_extracted_wiring_of_the_old_units_breaks_the_budget():
@@ -60,7 +57,4 @@ def test_replica_follows_the_units():
 
 def test_sar4_core_draws_the_same_trim_cap():
     core = ROOT / "cells/sar4_core/sar4_core.spice"
-    line = [ln for ln in core.read_text().splitlines() if ln.split()[:1] == ["XCT"]]
-    assert len(line) == 1
-    assert dict(re.findall(r"(\w+)=([0-9.]+u?)", line[0])) == \
-        {k: f"{v:g}u" for k, v in _inst("XCT").items()}
+    assert instance_sizes(core, ("XCT",))["XCT"] == _inst("XCT")

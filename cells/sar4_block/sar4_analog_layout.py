@@ -36,7 +36,7 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "src"))
 from slab.layout import rules as R  # noqa: E402
-from slab.layout.draw import Drawer, read_sizes  # noqa: E402
+from slab.layout.draw import Drawer, instance_sizes, read_sizes  # noqa: E402
 from slab.layout.mosrow import PADN, PITCH, WIRE, Seg, Strip  # noqa: E402
 
 CELL = "sar4_analog"
@@ -96,19 +96,11 @@ def unit_switch_sizes():
 
 
 def netlist_sizes():
-    """{instance: {param: value in um}} of XCR, XMR and XCT in cells/sar4/sar4_analog.spice
-    (XCT is drawn by sar4_core, which reads it through this function)."""
-    out = {}
-    for ln in (ROOT / "cells/sar4/sar4_analog.spice").read_text().splitlines():
-        name = ln.split()[0] if ln.split() else ""
-        if name in ("XCR", "XMR", "XCT"):
-            out[name] = {k: _um(v) for k, v in (w.split("=", 1) for w in ln.split() if "=" in w)
-                         if k in ("w", "l")}
-    if set(out) != {"XCR", "XMR", "XCT"}:
-        raise SystemExit(f"sar4_analog: XCR, XMR and XCT lines expected in the netlist, found {sorted(out)}")
-    for k in ("XCR", "XCT"):
-        if abs(out[k]["w"] - out[k]["l"]) > 1e-9:
-            raise SystemExit(f"sar4_analog: {k} is drawn square, the netlist has w != l")
+    """{instance: {"w", "l"} in um} of the replica cap XCR and its switch XMR in
+    cells/sar4/sar4_analog.spice (the trim cap XCT is drawn by sar4_core from its own netlist)."""
+    out = instance_sizes(ROOT / "cells/sar4/sar4_analog.spice", ("XCR", "XMR"))
+    if out["XCR"]["w"] != out["XCR"]["l"]:
+        raise SystemExit("sar4_analog: XCR is drawn square, the netlist has w != l")
     return out
 
 

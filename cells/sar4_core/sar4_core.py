@@ -28,7 +28,7 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "src"))
 from slab.layout import rules as R  # noqa: E402
-from slab.layout.draw import Drawer, read_sizes  # noqa: E402
+from slab.layout.draw import Drawer, instance_sizes, read_sizes  # noqa: E402
 
 CELL = "sar4_core"
 GAP = 5.0      # design choice: array guard ring to the comparator's outermost shape (um); holds the TOP stack
@@ -96,14 +96,10 @@ def build(sizes):
 
 def trim_side():
     """Side (um) of the square trim cap: the XCT line of sar4_core.spice."""
-    import re
-    for ln in NETLIST.read_text().splitlines():
-        if ln.split()[:1] == ["XCT"]:
-            w = re.search(r"\bw=([0-9.]+)u", ln)
-            ll = re.search(r"\bl=([0-9.]+)u", ln)
-            if w and ll and w.group(1) == ll.group(1):
-                return float(w.group(1))
-    raise SystemExit(f"sar4_core: no square XCT line (w=..u l=..u) in {NETLIST}")
+    c = instance_sizes(NETLIST, ("XCT",))["XCT"]
+    if c["w"] != c["l"]:
+        raise SystemExit(f"sar4_core: XCT is drawn square, {NETLIST} has w != l")
+    return c["w"]
 
 
 def trim_cap(d, side, x1, ty, xs, ring, y_floor):

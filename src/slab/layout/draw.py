@@ -5,6 +5,7 @@ Every number a helper needs comes from slab.layout.rules; callers pass geometry 
 from __future__ import annotations
 
 import math
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -13,6 +14,20 @@ import yaml
 from slab.errors import SlabError
 from slab.layout import rules as R
 from slab.paths import CELLS
+
+
+def instance_sizes(netlist: Path, names: tuple[str, ...]) -> dict[str, dict[str, float]]:
+    """{instance: {"w": um, "l": um}} read from the element lines of a cell netlist (`w=..u`,
+    `l=..u`), so a layout script draws what the netlist says. Every name must be there."""
+    out = {}
+    for ln in Path(netlist).read_text().splitlines():
+        t = ln.split()
+        if t and t[0] in names:
+            out[t[0]] = {k: float(v) for k, v in re.findall(r"\b([wl])=([0-9.]+)u\b", ln)}
+    missing = [n for n in names if set(out.get(n, {})) != {"w", "l"}]
+    if missing:
+        raise SlabError(f"{netlist}: no w=..u l=..u on {', '.join(missing)}")
+    return out
 
 
 def read_sizes(path: str | Path | None = None) -> dict:
